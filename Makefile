@@ -1,0 +1,69 @@
+PYTHON ?= python3
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+CELLS = mirror cascode_inverter
+BENCHES = gain
+
+BUILD = build
+MAG = $(BUILD)/mag
+GDS = $(BUILD)/gds
+NETLIST = $(BUILD)/netlist
+
+# xschem wants a ~/.xschem folder and stops without a netlist when there is
+# none, so every run gets a home of its own inside the build folder.
+XSCHEM_HOME = $(abspath $(BUILD)/xschem_home)
+XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschem/xschemrc) --tcl 'set undo_type memory'
+
+LAYOUT_SOURCES = $(wildcard nitlay/*.py)
+
+.PHONY: all layout netlist test pytest signoff pending clean
+.DELETE_ON_ERROR:
+
+all: layout netlist
+
+layout: $(CELLS:%=$(GDS)/%.gds)
+
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
+
+# device cells, drawn once by the kit's generators
+$(MAG)/devices.done: $(LAYOUT_SOURCES)
+	mkdir -p $(MAG)
+	$(PYTHON) -m nitlay.build devices $(MAG)/devices.tcl
+	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) devices.tcl > devices.out 2>&1 || { cat devices.out; exit 1; }
+	touch $@
+
+$(GDS)/%.gds: $(MAG)/devices.done $(LAYOUT_SOURCES)
+	mkdir -p $(GDS)
+	$(PYTHON) -m nitlay.build cell $* $(MAG)/$*.tcl --devices $(MAG) --gds $@
+	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.out 2>&1 || { cat $*.out; exit 1; }
+	test -s $@
+
+$(NETLIST)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	mkdir -p $(dir $@) $(XSCHEM_HOME)/.xschem
+	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' --tcl 'set lvs_netlist 1' -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
+	test -s $@
+
+$(NETLIST)/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/%.sch) xschem/xschemrc
+	mkdir -p $(dir $@) $(XSCHEM_HOME)/.xschem
+	cd xschem/tb && $(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
+	test -s $@
+
+# The pending list is printed whatever the verdict, and the verdict decides the exit code.
+test: all
+	$(PYTHON) -m pytest -q
+	@status=0; signoff run signoff/nitlay.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/nitlay.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf $(BUILD)

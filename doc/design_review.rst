@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the front end was read by reviewers before any design work, and the faults they found are kept here with the case that shows each one, its fix and the test or run that covers it. Where that test belongs to a later build step, the entry says so, and the item stands in ``signoff/pending`` until the test exists. No limit of the specification was eased by any fix.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - serious
+     - The idle comparator's 200 fF plate swings 1 V back to its tap at every reset. A 380 kΩ ladder tap is still 70 mV to 130 mV off when φ1 falls, so Cf·ΔV reads 14 % to 26 % high and the first period after a reversal 33 % to 100 % high.
+     - Class-AB followers drive both compare voltages and settle such a kick within 0.5 mV before φ1 falls. Their offsets are trimmed with the ladder. The reversal_error row measures the first full period after a reversal.
+     - The reversal case of the fvi bench, build step 6. Not built yet.
+   * - 2
+     - serious
+     - OUT starts 5 mV to 8 mV from VREF, and with trim steps and comparator offset ΔV+ and ΔV− differ by up to 12.6 mV, which is 2.5 % on a polarity that shares the other's calibration.
+     - Each polarity is calibrated on its own at ±1 nA and ±300 nA, and the calibrated-gain row takes the worse one. A level-shift capacitor in place of S3 is allowed.
+     - fvi bench at both polarities over the tt mismatch samples, build step 6. Not built yet. With the inverter gain of at least 75 dB measured in this step and β of about 0.1, the start offset works out at 1 mV to 2 mV for trip points 0.35 V to 1.0 V from VREF, by hand from the plan's formula.
+   * - 3
+     - serious
+     - The loop's tracking lag charges all 5.65 pF at IN and is not linear in I. At 1.5 µA the part the calibration cannot absorb is 0.4 % to 1 % at 85 °C.
+     - The headstage inverter runs at about 2.5 µA, OUT is not a pin, and the lag is budgeted and modelled.
+     - The inverter runs at 2.50 µA at every corner, shown by the supply figure of the gain bench (3.0 µA with IBIAS and the VCP branch). The fvi bench at ff_hot near 100 nA is build step 6 and not built yet.
+   * - 4
+     - serious
+     - The loop holds G still, so a leak at G appears at the input multiplied by about 6.6. An n+ S1 on G would put about 2 pA at the input at 85 °C.
+     - A pfet input, so that S1 on G is a pfet, S2a in a deep-n-well p-well at VCMD, a leakage budget with the factor 6.6, and no n+ on floating nodes.
+     - The input is a pfet_g5v0d10v5 with its trip point at AVDD − 1.0 V (gain bench, all corners). The leakage bench is build step 3 and the fvi runs at ±100 pA are build step 6. Neither is built yet.
+   * - 5
+     - serious
+     - The noise estimate left out the sampled kT/C of about 63 µV rms on G, which is 4 pA rms per period at 3 nA. A transient has no device noise, so a bench fed only from .noise would print a false pass of about 0.5 pA.
+     - The noise bench adds switch noise as trnoise or an analytic kT/C term, and the 2 pA stretch row is expected to stand unmet with this analysis.
+     - The stretch noise bench, compared with the kT/C hand estimate, build step 7. Not built yet.
+   * - 6
+     - serious
+     - The cap-high corner raises MiM capacitance by 11.5 % and widens plate edges by 0.095 µm, so a correct design read 17 % to 19 % high against a 15 % limit at ss_cold.
+     - The calibrated-gain row compares with the nominal of the run's cap corner, from a reference MiM of the drawn Cf geometry, and its limit is 10 %.
+     - fvi bench at all corners and the cf_small fault, build step 6. Not built yet.
+   * - 7
+     - serious
+     - The CI time had no basis. The fvi bench alone might take one to three hours on two cores.
+     - Each bench's cost is measured when it is built and kept in ``doc/ci_budget.md``, and the short forms are cut first.
+     - ``doc/ci_budget.md`` holds the times of this step. Each later bench adds its own.
+   * - 8
+     - serious
+     - A 0.42/0.5 S2a has 38 kΩ at ss, −40 °C, 3.135 V and VCMD 1.8 V, which is 251 ns with 6.6 pF against a 250 ns reset.
+     - S2a is sized for a time constant of 30 ns or less at that crossing and sits in a p-well at VCMD.
+     - The crossings study at VCMD 1.4 V and 1.8 V, build step 9, after the headstage of build step 3. Not built yet.
+   * - 9
+     - serious
+     - Shorting one ladder unit keeps the grid, so the trim finds a neighbour within 3.5 mV and the ladder_tap_short fault could never fail the threshold row.
+     - The patch shorts the upper tree's output to the tap chosen at tt, so the other corners miss by about 105 mV.
+     - The ladder_tap_short fault entry, build step 4. Not planted yet.
+   * - 10
+     - serious
+     - The input_l_halved fault was expected not to fail the gain row, because halving the input L mainly raises gm.
+     - None that keeps the design honest. The load is not weakened to catch the fault.
+     - The input_l_halved fault entry of this step. The fault is not caught, with the gains given in ``doc/cascode_inverter.md``, and the miss is listed in ``signoff/pending``.
+   * - 11
+     - minor
+     - g5v0d10v5 devices are not modelled below W = 0.42 µm, so a switch with half-size dummies needs a main W of 0.84 µm.
+     - The primitive spec refuses a switch narrower than 0.84 µm, and the charge and diffusion budgets were doubled.
+     - ``tests/test_spec.py`` checks 0.84 µm and 0.83 µm. The compensated_switch cell is build step 2.
+   * - 12
+     - minor
+     - At 3.135 V the top upper code reached only 2.098 V with a 7 mV LSB.
+     - The LSB is 7.5 mV, for a span of ±116 mV.
+     - The trim bench, build step 4. Not built yet. The second review below found that this is still short.
+   * - 13
+     - minor
+     - The first logic stage after a comparator sits at mid-rail in every auto-zero and draws 20 µA to 31 µA at 0.42/0.5.
+     - It is on DVDD and current-starved or gated.
+     - The comparator and supply benches, build steps 5 and 6. Not built yet.
+   * - 14
+     - minor
+     - The ladder draws about 2.8 µA at ff_hot_high because of the res_xhigh_po temperature coefficient.
+     - The ladder runs at 1 µA behind followers.
+     - The supply bench, build step 6. Not built yet.
+   * - 15
+     - minor
+     - IN follows VCMD only at a reset.
+     - A command step is issued with an RST pulse, and the datasheet says so.
+     - The headstage datasheet, build step 8. Not written yet.
+   * - 16
+     - minor
+     - dummy_removed catches only when the removed dummy is on the gate side of the comparator's auto-zero switch.
+     - The patch names that dummy.
+     - The dummy_removed fault entry, build step 5. Not planted yet.
+   * - 17
+     - minor
+     - The 60 fF range has a loop gain of about 10 with 5 pF at IN.
+     - It is characterised in the datasheet and carries no binding row.
+     - The headstage datasheet, build step 8. Not written yet.
+   * - 18
+     - minor
+     - At 100 pA the comparator output crosses the logic threshold very slowly.
+     - The output is a latch with hysteresis that only the sequencer clears.
+     - The offset bench and the fvi runs at ±100 pA, build steps 5 and 6. Not built yet.
+   * - 19
+     - minor
+     - The gain bench measured only at Vout = Vin.
+     - It also prints the gain at the window edges, held by a stretch row.
+     - The gain bench of this step prints low_gain_db and high_gain_db, and ``nitlay/post.py`` gives window_gain_db to the inverter_gain_window row, at least 75.9 dB at every corner.
+   * - 20
+     - minor
+     - Charge on G reaches OUT multiplied by about 5.6, which is 40 mV on 60 fF.
+     - It is calibrated away, and the 60 fF range is characterised only.
+     - The headstage and its datasheet, build steps 3 and 8. Not built yet.
+   * - 21
+     - minor
+     - After calibration 1 mV of AVDD moves the reading by about 0.13 %.
+     - The datasheet states the sensitivity.
+     - The headstage datasheet, build step 8. Not written yet.
+   * - 22
+     - minor
+     - The reviewers disagreed on whether 20 ns of comparator delay fits in about 0.6 µA per stage.
+     - The comparator step measures it.
+     - The offset bench and the comparator's delay, build step 5. Not built yet.

@@ -1,0 +1,59 @@
+"""Writes the Magic Tcl that draws the device cells and the primitives."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from nitlay import cells, spec as specs
+from nitlay.layout import CellLayout, device_cell, device_params
+from nitlay.magic import Script
+
+
+def devices_script():
+    specs.check_all()
+    script = Script(microns=False)
+    seen = set()
+    for structure in specs.STRUCTURES.values():
+        for device in structure.devices:
+            cell = device_cell(device)
+            if cell not in seen:
+                seen.add(cell)
+                script.draw_device(cell, device.model, device_params(device))
+    return script
+
+
+def cell_script(name, device_folder, gds):
+    plan = cells.plan(name)
+    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, device_folder)
+    script = layout.build()
+    script.save(plan.name, gds)
+    return script
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nitlay.build")
+    sub = parser.add_subparsers(dest="what", required=True)
+    devices = sub.add_parser("devices", help="Tcl that draws every device cell of the spec")
+    devices.add_argument("tcl")
+    cell = sub.add_parser("cell", help="Tcl that draws one primitive")
+    cell.add_argument("name")
+    cell.add_argument("tcl")
+    cell.add_argument("--devices", required=True, help="folder of the device cells")
+    cell.add_argument("--gds", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.what == "devices":
+            script = devices_script()
+        else:
+            script = cell_script(args.name, args.devices, str(Path(args.gds).resolve()))
+    except (specs.SpecError, ValueError, FileNotFoundError) as error:
+        print(f"nitlay.build: {error}", file=sys.stderr)
+        return 1
+    Path(args.tcl).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.tcl).write_text(script.text())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

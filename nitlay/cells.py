@@ -1,0 +1,56 @@
+"""Floor plans of the primitives: port order, structures from top to bottom, and the nets of each device."""
+
+from dataclasses import dataclass
+
+from nitlay import spec as specs
+
+
+@dataclass(frozen=True)
+class CellPlan:
+    name: str
+    ports: tuple
+    structures: tuple
+    nets: dict
+
+
+MIRROR = CellPlan(
+    name="mirror",
+    ports=("AVDD", "VSS", "IBIAS", "VCP"),
+    structures=(
+        ("mirror_p", (("cascode_bias_top", "cascode_bias_diode"),)),
+        ("mirror_n", (("reference_cascode", "cascode_bias_cascode"), ("reference", "cascode_bias"))),
+    ),
+    nets={
+        # drain, gate, source
+        "cascode_bias_top": ("cascode_bias_mid", "VCP", "AVDD"),
+        "cascode_bias_diode": ("VCP", "VCP", "cascode_bias_mid"),
+        "reference_cascode": ("IBIAS", "IBIAS", "reference_mid"),
+        "reference": ("reference_mid", "IBIAS", "VSS"),
+        "cascode_bias_cascode": ("VCP", "IBIAS", "cascode_sink_mid"),
+        "cascode_bias": ("cascode_sink_mid", "IBIAS", "VSS"),
+    },
+)
+
+CASCODE_INVERTER = CellPlan(
+    name="cascode_inverter",
+    ports=("AVDD", "VSS", "G", "Y", "VBN", "VCP"),
+    structures=(
+        ("inverter_p", (("cascode", "input", "cascode"),)),
+        ("inverter_n", (("source_cascode",), ("source",))),
+    ),
+    nets={
+        "input": ("P1", "G", "AVDD"),
+        "cascode": ("Y", "VCP", "P1"),
+        "source_cascode": ("Y", "VBN", "N1"),
+        "source": ("N1", "VBN", "VSS"),
+    },
+)
+
+PLANS = {plan.name: plan for plan in (MIRROR, CASCODE_INVERTER)}
+
+
+def plan(name):
+    try:
+        return PLANS[name]
+    except KeyError:
+        raise specs.SpecError(f"no cell {name!r}; the built cells are {', '.join(sorted(PLANS))}") from None

@@ -1,0 +1,157 @@
+"""Primitive spec: the device, size, fingers, dummies and ring of every matched structure.
+
+The layout generators read nothing else. A bad entry is refused here with a
+clear message, before any layout or netlist is written.
+"""
+
+from dataclasses import dataclass
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class ModelRange:
+    w_min: float
+    w_max: float
+    l_min: float
+    l_max: float
+    polarity: str
+
+
+# Model bins of the sky130A kit in micrometres, read from its ngspice models.
+# A size outside them stops ngspice with "could not find a valid modelname".
+KIT_DEVICES = {
+    "pfet_g5v0d10v5": ModelRange(0.42, 1010.0, 0.5, 20.2, "p"),
+    "nfet_g5v0d10v5": ModelRange(0.42, 1010.0, 0.5, 20.2, "n"),
+    "nfet_03v3_nvt": ModelRange(0.42, 101.0, 0.5, 0.908, "n"),
+}
+
+RING_TYPES = {"ptap": "n", "ntap": "p"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    def check(self, where):
+        if self.model not in KIT_DEVICES:
+            raise SpecError(f"{where}: unknown device {self.model!r}, the kit offers {', '.join(sorted(KIT_DEVICES))}")
+        bins = KIT_DEVICES[self.model]
+        if not bins.w_min <= self.w <= bins.w_max:
+            raise SpecError(f"{where}: {self.model} W = {self.w:g} um is outside the model bins {bins.w_min:g} to {bins.w_max:g} um")
+        if not bins.l_min <= self.l <= bins.l_max:
+            raise SpecError(f"{where}: {self.model} L = {self.l:g} um is outside the model bins {bins.l_min:g} to {bins.l_max:g} um")
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise SpecError(f"{where}: fingers must be a whole number of at least 1, not {self.fingers!r}")
+
+    @property
+    def polarity(self):
+        return KIT_DEVICES[self.model].polarity
+
+
+@dataclass(frozen=True)
+class Structure:
+    """Devices that sit in one guard ring, with dummy fingers at both ends of each row."""
+
+    name: str
+    devices: tuple
+    ring: str | None
+    dummies: int = 1
+    switch: bool = False
+
+    def check(self):
+        if not self.devices:
+            raise SpecError(f"{self.name}: a structure needs at least one device")
+        if self.ring is None or self.ring == "":
+            raise SpecError(f"{self.name}: ring type missing, give one of {', '.join(RING_TYPES)}")
+        if self.ring not in RING_TYPES:
+            raise SpecError(f"{self.name}: unknown ring type {self.ring!r}, give one of {', '.join(RING_TYPES)}")
+        if not isinstance(self.dummies, int) or self.dummies < 1:
+            raise SpecError(f"{self.name}: a matched structure needs at least one dummy at each row end, not {self.dummies!r}")
+        for device in self.devices:
+            device.check(f"{self.name}.{device.name}")
+            if device.polarity != RING_TYPES[self.ring]:
+                raise SpecError(f"{self.name}.{device.name}: a {device.model} does not belong in a {self.ring} ring")
+            if self.switch and device.w < 2 * KIT_DEVICES[device.model].w_min:
+                raise SpecError(
+                    f"{self.name}.{device.name}: a switch of W = {device.w:g} um would need half-size dummies of "
+                    f"{device.w / 2:g} um, below the model bins ({KIT_DEVICES[device.model].w_min:g} um)")
+        names = [device.name for device in self.devices]
+        if len(set(names)) != len(names):
+            raise SpecError(f"{self.name}: device names repeat")
+        return self
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise SpecError(f"{self.name}: no device {name!r}")
+
+
+# Bias mirror. IBIAS feeds a self-cascoded diode: the nfet_g5v0d10v5 sets the
+# current and the nfet_03v3_nvt above it, on the same gate, is its cascode.
+MIRROR_N = Structure(
+    name="mirror_n",
+    ring="ptap",
+    devices=(
+        Device("reference_cascode", "nfet_03v3_nvt", 1.0, 0.9),
+        Device("reference", "nfet_g5v0d10v5", 1.0, 4.0),
+        Device("cascode_bias_cascode", "nfet_03v3_nvt", 1.0, 0.9),
+        Device("cascode_bias", "nfet_g5v0d10v5", 1.0, 4.0),
+    ),
+)
+
+MIRROR_P = Structure(
+    name="mirror_p",
+    ring="ntap",
+    devices=(
+        Device("cascode_bias_top", "pfet_g5v0d10v5", 0.5, 8.0),
+        Device("cascode_bias_diode", "pfet_g5v0d10v5", 2.0, 1.0),
+    ),
+)
+
+# Integrator inverter. Ten current-source units carry 2.5 uA against the
+# mirror's single 250 nA unit.
+INVERTER_P = Structure(
+    name="inverter_p",
+    ring="ntap",
+    devices=(
+        Device("input", "pfet_g5v0d10v5", 10.0, 1.0, fingers=4),
+        Device("cascode", "pfet_g5v0d10v5", 10.0, 1.0, fingers=2),
+    ),
+)
+
+INVERTER_N = Structure(
+    name="inverter_n",
+    ring="ptap",
+    devices=(
+        Device("source_cascode", "nfet_03v3_nvt", 1.0, 0.9, fingers=10),
+        Device("source", "nfet_g5v0d10v5", 1.0, 4.0, fingers=10),
+    ),
+)
+
+STRUCTURES = {s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N)}
+
+CELLS = {
+    "mirror": ("mirror_n", "mirror_p"),
+    "cascode_inverter": ("inverter_p", "inverter_n"),
+}
+
+
+def check_all(structures=None):
+    for structure in (structures or STRUCTURES).values():
+        structure.check()
+    return True
+
+
+def structure(name):
+    try:
+        return STRUCTURES[name].check()
+    except KeyError:
+        raise SpecError(f"no structure {name!r} in the primitive spec") from None

@@ -1,0 +1,94 @@
+import dataclasses
+
+import pytest
+
+from nitlay import spec
+from nitlay.spec import Device, SpecError, Structure
+
+
+def nfet_structure(*devices, ring="ptap", **options):
+    return Structure(name="trial", devices=devices, ring=ring, **options)
+
+
+def test_the_spec_of_the_project_is_accepted():
+    assert spec.check_all()
+
+
+@pytest.mark.parametrize("length", [0.5, 0.908])
+def test_native_length_inside_the_model_bins(length):
+    nfet_structure(Device("m", "nfet_03v3_nvt", 1.0, length)).check()
+
+
+@pytest.mark.parametrize("length", [0.495, 0.913])
+def test_native_length_just_past_the_model_bins(length):
+    with pytest.raises(SpecError, match="outside the model bins 0.5 to 0.908"):
+        nfet_structure(Device("m", "nfet_03v3_nvt", 1.0, length)).check()
+
+
+def test_thick_oxide_width_at_and_below_the_smallest_bin():
+    nfet_structure(Device("m", "nfet_g5v0d10v5", 0.42, 0.5)).check()
+    with pytest.raises(SpecError, match="W = 0.415 um is outside"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 0.415, 0.5)).check()
+
+
+def test_switch_width_allows_half_size_dummies():
+    nfet_structure(Device("s", "nfet_g5v0d10v5", 0.84, 0.5), switch=True).check()
+    with pytest.raises(SpecError, match="half-size dummies of 0.415 um"):
+        nfet_structure(Device("s", "nfet_g5v0d10v5", 0.83, 0.5), switch=True).check()
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(SpecError, match="unknown device 'nokit'"):
+        nfet_structure(Device("m", "nokit", 1.0, 1.0)).check()
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5])
+def test_fingers_must_be_a_whole_positive_count(fingers):
+    with pytest.raises(SpecError, match="fingers must be a whole number"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 1.0, 1.0, fingers=fingers)).check()
+
+
+def test_one_finger_is_enough():
+    nfet_structure(Device("m", "nfet_g5v0d10v5", 1.0, 1.0, fingers=1)).check()
+
+
+@pytest.mark.parametrize("ring", [None, ""])
+def test_missing_ring_type_is_refused(ring):
+    with pytest.raises(SpecError, match="ring type missing"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 1.0, 1.0), ring=ring).check()
+
+
+def test_unknown_ring_type_is_refused():
+    with pytest.raises(SpecError, match="unknown ring type 'nokit'"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 1.0, 1.0), ring="nokit").check()
+
+
+def test_device_in_a_ring_of_the_wrong_polarity_is_refused():
+    with pytest.raises(SpecError, match="does not belong in a ptap ring"):
+        nfet_structure(Device("m", "pfet_g5v0d10v5", 1.0, 1.0)).check()
+
+
+def test_a_matched_structure_needs_dummies():
+    with pytest.raises(SpecError, match="at least one dummy"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 1.0, 1.0), dummies=0).check()
+
+
+def test_repeated_device_names_are_refused():
+    device = Device("m", "nfet_g5v0d10v5", 1.0, 1.0)
+    with pytest.raises(SpecError, match="names repeat"):
+        nfet_structure(device, dataclasses.replace(device)).check()
+
+
+def test_unknown_structure_and_device_are_refused():
+    with pytest.raises(SpecError, match="no structure 'nokit'"):
+        spec.structure("nokit")
+    with pytest.raises(SpecError, match="no device 'nokit'"):
+        spec.structure("inverter_p").device("nokit")
+
+
+def test_inverter_current_source_is_ten_mirror_units():
+    inverter = spec.structure("inverter_n")
+    mirror = spec.structure("mirror_n")
+    assert inverter.device("source").fingers == 10 * mirror.device("reference").fingers
+    assert inverter.device("source").w == mirror.device("reference").w
+    assert inverter.device("source").l == mirror.device("reference").l

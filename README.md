@@ -1,0 +1,51 @@
+# nitlay
+
+nitlay is a Python library of SKY130 layout primitives and the
+current-to-frequency front end built from them: the integrating headstage of a
+whole-cell patch-clamp recorder, after "An Integrated Patch-Clamp Amplifier in
+Silicon-on-Sapphire CMOS". An input current is integrated on a feedback
+capacitor, and the rate of resets is f = I / (Cf·ΔV).
+
+Every cell is drawn by Python that writes Magic Tcl. The primitives are
+parameterised generators:
+
+| Primitive | Contents |
+|---|---|
+| `mirror` | bias mirror from IBIAS with dummies and a closed ring |
+| `cascode_inverter` | the integrator's cascoded inverter with dummies and rings |
+| `compensated_switch` | pfet, nfet or transmission gate with half-size dummies |
+| `mim_array` | common-centroid MiM unit array with dummy units and a ring |
+| `res_ladder` | res_xhigh_po string with fine sections, dummy strips and a ring |
+
+The front-end blocks built from them are `headstage`, `comparator`,
+`window_comparator`, `reset_sequencer`, `trim_ladder`, `channel` and
+`frontend`. Built so far: `mirror` and `cascode_inverter`.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+    make          # builds every layout, netlist and view
+    make test     # runs pytest, `signoff run signoff/nitlay.toml`, prints signoff/pending
+
+The project needs Magic, netgen, xschem, ngspice, KLayout and `signoff`
+(installed on the machine), Python 3.11 or later, and the sky130A kit under
+`$PDK_ROOT`. CI runs `bash .ci/run`, which does both steps in a fresh virtual
+environment.
+
+Only `SIGNOFF PASS` on the last line of `signoff` is signed off.
+`SIGNOFF OPEN` means that every failure is listed, with its reason, in
+`signoff/pending`.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `nitlay/` | Python package: spec, generators, Magic Tcl writer, calibration, layout check, paper figures |
+| `xschem/` | cell schematics and symbols, `xschem/tb/` testbenches |
+| `model/` | Verilog-A model of the headstage |
+| `cace/` | one CACE datasheet per block |
+| `signoff/` | `nitlay.toml`, the locked limits, `pending` |
+| `lef/` | committed LEF |
+| `doc/` | design notes, datasheet, design review, CI budget |
+| `tests/` | pytest; `tests/cases/` our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted-fault patches |
