@@ -15,6 +15,6 @@ The machine of these measurements has 8 cores. Times are wall-clock seconds of s
 | of which the input_l_halved fault (copy, rebuild, 40 samples) | 11.5 | the check time in its report |
 | one gain-bench run of ngspice on the extracted netlists | 0.61 | `/usr/bin/time ngspice -b run.sp` in the run folder of `signoff sim` |
 | one `signoff sim signoff/nitlay.toml gain --corner tt --samples 0`, with extraction | 3.5 | `/usr/bin/time` |
-| `bash .ci/run` on a clean clone, with apt and pip installs | CI_TOTAL | `/usr/bin/time bash .ci/run` |
+| `bash .ci/run` on a clean clone, with apt and pip installs | 49 | `/usr/bin/time bash .ci/run` |
 
 Signoff spreads the runs of a check over the cores, so on two cores the spec and fault checks take up to four times as long, about 80 s together. The whole CI run of this step stays well under five minutes.
