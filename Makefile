@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS = mirror cascode_inverter
+CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg mim_array
 BENCHES = gain
 
 BUILD = build
@@ -17,7 +17,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschem/xschem
 
 LAYOUT_SOURCES = $(wildcard nitlay/*.py)
 
-.PHONY: all layout netlist test pytest signoff pending clean
+.PHONY: all layout netlist check-layout test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: layout netlist
@@ -49,9 +49,13 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/
 	cd xschem/tb && $(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
 	test -s $@
 
+check-layout: layout
+	$(PYTHON) -m nitlay.layout_check $(GDS)
+
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory check-layout
 	@status=0; signoff run signoff/nitlay.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import cells, spec as specs
+from nitlay import cells, mim, spec as specs
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -14,15 +14,20 @@ def devices_script():
     script = Script(microns=False)
     seen = set()
     for structure in specs.STRUCTURES.values():
-        for device in structure.devices:
+        for device in structure.drawn_devices():
             cell = device_cell(device)
             if cell not in seen:
                 seen.add(cell)
                 script.draw_device(cell, device.model, device_params(device))
+    mim.devices_script(script)
     return script
 
 
 def cell_script(name, device_folder, gds):
+    if name == "mim_array":
+        script = mim.MimLayout(device_folder).build()
+        script.save(name, gds)
+        return script
     plan = cells.plan(name)
     layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, device_folder)
     script = layout.build()

@@ -46,7 +46,23 @@ CASCODE_INVERTER = CellPlan(
     },
 )
 
-PLANS = {plan.name: plan for plan in (MIRROR, CASCODE_INVERTER)}
+# A switch device's nets are drain, gate, source and the gate of its dummies.
+# The pfet conducts while PHIB is low, the nfet while PHI is high.
+COMPENSATED_SWITCH_P = CellPlan(
+    name="compensated_switch_p",
+    ports=("A", "B", "PHI", "PHIB", "AVDD"),
+    structures=(("switch_p", (("main",),)),),
+    nets={"main": ("B", "PHIB", "A", "PHI")},
+)
+
+COMPENSATED_SWITCH_TG = CellPlan(
+    name="compensated_switch_tg",
+    ports=("A", "B", "PHI", "PHIB", "AVDD", "VSS"),
+    structures=(("switch_tg_p", (("main_p",),)), ("switch_tg_n", (("main_n",),))),
+    nets={"main_p": ("B", "PHIB", "A", "PHI"), "main_n": ("B", "PHI", "A", "PHIB")},
+)
+
+PLANS = {plan.name: plan for plan in (MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG)}
 
 
 def plan(name):

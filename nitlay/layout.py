@@ -141,11 +141,19 @@ class CellLayout:
             places = names.count(name)
             if device.fingers % places:
                 raise specs.SpecError(f"{structure.name}.{name}: {device.fingers} fingers do not split over {places} places")
-            drain, gate, source = self.nets[name]
+            drain, gate, source = self.nets[name][:3]
             for _ in range(device.fingers // places):
                 index = used.get(name, 0)
                 used[name] = index + 1
-                fingers.append(Finger(device, drain, gate, source, f"{name}_{index}"))
+                main = Finger(device, drain, gate, source, f"{name}_{index}")
+                if structure.switch:
+                    dummy = structure.half_dummy(device)
+                    dummy_gate = self.nets[name][3]
+                    fingers.append(Finger(dummy, source, dummy_gate, source, f"{name}_{index}_dummy_source"))
+                    fingers.append(main)
+                    fingers.append(Finger(dummy, drain, dummy_gate, drain, f"{name}_{index}_dummy_drain"))
+                else:
+                    fingers.append(main)
         rail = RAILS[structure.ring]
         left = [Finger(fingers[0].device, rail, rail, rail, f"dummy_left_{names[0]}_{i}") for i in range(structure.dummies)]
         right = [Finger(fingers[-1].device, rail, rail, rail, f"dummy_right_{names[-1]}_{i}") for i in range(structure.dummies)]

@@ -72,7 +72,8 @@ class Structure:
             raise SpecError(f"{self.name}: ring type missing, give one of {', '.join(RING_TYPES)}")
         if self.ring not in RING_TYPES:
             raise SpecError(f"{self.name}: unknown ring type {self.ring!r}, give one of {', '.join(RING_TYPES)}")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
+        fewest = 0 if self.switch else 1
+        if not isinstance(self.dummies, int) or self.dummies < fewest:
             raise SpecError(f"{self.name}: a matched structure needs at least one dummy at each row end, not {self.dummies!r}")
         for device in self.devices:
             device.check(f"{self.name}.{device.name}")
@@ -86,6 +87,17 @@ class Structure:
         if len(set(names)) != len(names):
             raise SpecError(f"{self.name}: device names repeat")
         return self
+
+    def half_dummy(self, device):
+        """The half-size dummy beside each terminal of a switch."""
+        return Device(f"{device.name}_dummy", device.model, device.w / 2, device.l)
+
+    def drawn_devices(self):
+        """Every device size the layout places, with a switch's half-size dummies."""
+        devices = list(self.devices)
+        if self.switch:
+            devices += [self.half_dummy(device) for device in self.devices]
+        return devices
 
     def device(self, name):
         for device in self.devices:
@@ -136,11 +148,84 @@ INVERTER_N = Structure(
     ),
 )
 
-STRUCTURES = {s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N)}
+# Compensated switches. Each main device has a dummy of half its width beside
+# each terminal, with source and drain shorted and its gate in antiphase. The
+# smallest main width is 0.84 um, so that the dummies stay in the model bins.
+SWITCH_P = Structure(
+    name="switch_p",
+    ring="ntap",
+    switch=True,
+    dummies=0,
+    devices=(Device("main", "pfet_g5v0d10v5", 0.84, 0.5),),
+)
+
+SWITCH_TG_P = Structure(
+    name="switch_tg_p",
+    ring="ntap",
+    switch=True,
+    dummies=0,
+    devices=(Device("main_p", "pfet_g5v0d10v5", 0.84, 0.5),),
+)
+
+SWITCH_TG_N = Structure(
+    name="switch_tg_n",
+    ring="ptap",
+    switch=True,
+    dummies=0,
+    devices=(Device("main_n", "nfet_g5v0d10v5", 0.84, 0.5),),
+)
+
+@dataclass(frozen=True)
+class MimUnit:
+    w: float
+    l: float
+
+    def check(self, where):
+        if not MIM_RANGE[0] <= self.w <= MIM_RANGE[1] or not MIM_RANGE[0] <= self.l <= MIM_RANGE[1]:
+            raise SpecError(f"{where}: cap_mim_m3_1 of {self.w:g} x {self.l:g} um is outside {MIM_RANGE[0]:g} to {MIM_RANGE[1]:g} um")
+        return self
+
+    def capacitance_ff(self):
+        """The kit's nominal capacitance, 2 fF/um2 over the plate grown by 0.15 um."""
+        return MIM_AREA_FF * (self.w + MIM_GROWTH) * (self.l + MIM_GROWTH)
+
+
+MIM_RANGE = (2.0, 30.0)
+MIM_AREA_FF = 2.0
+MIM_GROWTH = 0.15
+
+# Unit geometry of the headstage capacitors. Cs is four units of 250 fF and
+# Cf540 two of 270 fF, both above 10 um so that the cap corner's edge growth
+# stays small (review finding 6). Cf60 is a single unit.
+MIM_UNITS = {
+    "cs": MimUnit(11.03, 11.03),
+    "cf540": MimUnit(11.47, 11.47),
+    "cf60": MimUnit(5.33, 5.33),
+    "dummy": MimUnit(11.03, 11.03),
+}
+
+# Common-centroid core, surrounded in the layout by a ring of dummy units.
+MIM_CORE = (
+    ("cs", "dummy", "cs"),
+    ("cf540", "cf60", "cf540"),
+    ("cs", "dummy", "cs"),
+)
+
+
+def mim_unit(name):
+    try:
+        return MIM_UNITS[name].check(f"mim unit {name}")
+    except KeyError:
+        raise SpecError(f"no MiM unit {name!r} in the primitive spec") from None
+
+
+STRUCTURES = {s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N)}
 
 CELLS = {
     "mirror": ("mirror_n", "mirror_p"),
     "cascode_inverter": ("inverter_p", "inverter_n"),
+    "compensated_switch_p": ("switch_p",),
+    "compensated_switch_tg": ("switch_tg_p", "switch_tg_n"),
 }
 
 

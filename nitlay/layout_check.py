@@ -1,0 +1,411 @@
+"""Guard rings and dummies of the built primitives, read from their GDS.
+
+R-C extraction cannot see a guard ring, so every matched structure of a cell
+is looked for here: a closed ring of tap whose hole holds exactly the gates
+that the primitive spec and the floor plan call for, row-end dummies and the
+half-size dummies of a switch included.
+"""
+
+import argparse
+import importlib
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+NWELL = (64, 20)
+
+# Sizes are compared in whole nanometres.
+TOLERANCE = 5
+
+DEFAULT_FOLDER = "build/gds"
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Gate:
+    w: int
+    l: int
+    polarity: str
+    x: int
+    y: int
+
+    @property
+    def size(self):
+        return (self.w, self.l, self.polarity)
+
+
+@dataclass(frozen=True)
+class Ring:
+    closed: bool
+    tap: str
+    gates: tuple
+    x: int
+    y: int
+
+
+def microns(nanometres):
+    return f"{nanometres / 1000:g}"
+
+
+def describe(size, count):
+    w, l, polarity = size
+    return f"{plural(count, polarity + 'fet gate')} of W = {microns(w)} um, L = {microns(l)} um"
+
+
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def at(gate):
+    return f"({microns(gate.x)}, {microns(gate.y)}) um"
+
+
+def nanometres(value):
+    return round(value * 1000)
+
+
+# Expected gates
+
+def expected_gates(structure, rows):
+    """Gate sizes (W, L, polarity) in nm that the ring of one structure must hold."""
+    sizes = []
+    for device in structure.devices:
+        sizes += [(nanometres(device.w), nanometres(device.l), device.polarity)] * device.fingers
+    for row in rows:
+        for name in (row[0], row[-1]):
+            device = structure.device(name)
+            sizes += [(nanometres(device.w), nanometres(device.l), device.polarity)] * structure.dummies
+    # The floor plan puts a half-size dummy beside each terminal of every switch finger.
+    if structure.switch:
+        for device in structure.devices:
+            sizes += [half_size(device)] * (2 * device.fingers)
+    return sizes
+
+
+def half_size(device):
+    return (nanometres(device.w / 2), nanometres(device.l), device.polarity)
+
+
+def same_size(a, b):
+    return a[2] == b[2] and abs(a[0] - b[0]) <= TOLERANCE and abs(a[1] - b[1]) <= TOLERANCE
+
+
+def compare(expected, gates):
+    """Expected sizes that no gate answers, and gates that no expected size answers."""
+    unused = list(gates)
+    missing = []
+    for size in sorted(expected):
+        candidates = [gate for gate in unused if same_size(size, gate.size)]
+        if not candidates:
+            missing.append(size)
+            continue
+        nearest = min(candidates, key=lambda gate: (abs(gate.w - size[0]) + abs(gate.l - size[1]), gate.x, gate.y))
+        unused.remove(nearest)
+    return missing, unused
+
+
+def closest_ring(expected, rings, taken):
+    """Index of the free ring whose gates answer most of the expected sizes, or None if none answers any."""
+    best = None
+    best_key = None
+    for index, ring in enumerate(rings):
+        if index in taken or not ring.gates:
+            continue
+        missing, extra = compare(expected, ring.gates)
+        answered = len(expected) - len(missing)
+        if answered == 0:
+            continue
+        key = (answered, -len(extra), ring.closed)
+        if best_key is None or key > best_key:
+            best, best_key = index, key
+    return best
+
+
+# Reading the GDS
+
+def read_layout(path, cell):
+    """Gates and rings of one cell, flattened, with sizes in nm."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{cell}: no GDS at {path}, run `make layout` first")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{cell}: KLayout cannot read {path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{cell}: {path} has no cell {cell!r} and {len(tops)} top cells")
+        top = tops[0]
+
+    scale = layout.dbu * 1000
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    def size(value):
+        return round(value * scale)
+
+    diff, tap, poly, nwell = region(DIFF), region(TAP), region(POLY), region(NWELL)
+    gate_region = diff & poly
+    source_drain = diff - poly
+    problems = []
+
+    def where(box):
+        return f"({microns(size(box.left))}, {microns(size(box.bottom))}) um"
+
+    def covered(box):
+        return (db.Region(box) - source_drain).is_empty()
+
+    # gates
+    gates = {}
+    for polygon in gate_region.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            problems.append(f"{cell}: cannot classify the gate at {where(box)}, it is not a rectangle")
+            continue
+        across_x = covered(db.Box(box.left - 1, box.bottom, box.left, box.top)) and covered(db.Box(box.right, box.bottom, box.right + 1, box.top))
+        across_y = covered(db.Box(box.left, box.bottom - 1, box.right, box.bottom)) and covered(db.Box(box.left, box.top, box.right, box.top + 1))
+        if across_x == across_y:
+            problems.append(f"{cell}: cannot classify the gate at {where(box)}, diffusion does not continue on both sides in one direction")
+            continue
+        length, width = (box.width(), box.height()) if across_x else (box.height(), box.width())
+        shape = db.Region(box)
+        if (shape - nwell).is_empty():
+            polarity = "p"
+        elif (shape & nwell).is_empty():
+            polarity = "n"
+        else:
+            problems.append(f"{cell}: cannot classify the gate at {where(box)}, it is partly in nwell")
+            continue
+        center = box.center()
+        gates[(box.left, box.bottom, box.right, box.top)] = Gate(size(width), size(length), polarity, size(center.x), size(center.y))
+
+    for polygon in diff.not_interacting(gate_region).each():
+        problems.append(f"{cell}: cannot classify the diffusion at {where(polygon.bbox())}, it has no gate")
+
+    def gates_inside(area):
+        found = [gates[key] for key in ((b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in gate_region.inside(area).each())) if key in gates]
+        return tuple(sorted(found, key=lambda gate: (gate.x, gate.y)))
+
+    # rings
+    rings = []
+    for polygon in tap.each():
+        box = polygon.bbox()
+        shape = db.Region(polygon)
+        if (shape - nwell).is_empty():
+            kind = "ntap"
+        elif (shape & nwell).is_empty():
+            kind = "ptap"
+        else:
+            problems.append(f"{cell}: cannot classify the tap at {where(box)}, it is partly in nwell")
+            continue
+        if polygon.holes() == 0:
+            rings.append(Ring(False, kind, gates_inside(db.Region(box)), size(box.left), size(box.bottom)))
+        for hole in range(polygon.holes()):
+            area = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            corner = area.bbox()
+            rings.append(Ring(True, kind, gates_inside(area), size(corner.left), size(corner.bottom)))
+
+    if problems:
+        raise CheckError("\n".join(problems))
+    return sorted(gates.values(), key=lambda gate: (gate.x, gate.y)), sorted(rings, key=lambda ring: (ring.x, ring.y))
+
+
+# Comparison
+
+def check_rings(cell, plan, gates, rings):
+    """Problems of one cell; plan is a list of (structure, rows)."""
+    problems = []
+    claimed = {}
+
+    # exact matches first, so that a faulty structure cannot take a good one's ring
+    pending = []
+    for structure, rows in plan:
+        expected = expected_gates(structure, rows)
+        for index, ring in enumerate(rings):
+            if index in claimed.values() or not ring.closed or not ring.gates:
+                continue
+            if compare(expected, ring.gates) == ([], []):
+                claimed[structure.name] = index
+                break
+        else:
+            pending.append((structure, expected))
+
+    for structure, expected in pending:
+        index = closest_ring(expected, rings, set(claimed.values()))
+        if index is None:
+            problems.append(f"{cell}: no guard ring holds the devices of {structure.name}")
+            continue
+        claimed[structure.name] = index
+        ring = rings[index]
+        if not ring.closed:
+            problems.append(f"{cell}: the guard ring of {structure.name} is open")
+        problems += differences(cell, structure, expected, ring.gates)
+
+    for structure, _ in plan:
+        if structure.name in claimed and rings[claimed[structure.name]].tap != structure.ring:
+            problems.append(f"{cell}: the guard ring of {structure.name} is {rings[claimed[structure.name]].tap}, the spec asks for {structure.ring}")
+
+    # gates that no structure's closed ring holds
+    held = {gate for index in claimed.values() if rings[index].closed for gate in rings[index].gates}
+    in_other_ring = {gate for ring in rings if ring.closed for gate in ring.gates}
+    outside = [gate for gate in gates if gate not in held and gate not in in_other_ring]
+    stray = [gate for gate in gates if gate not in held and gate in in_other_ring]
+    if outside:
+        verb = "lies" if len(outside) == 1 else "lie"
+        problems.append(f"{cell}: {plural(len(outside), 'gate')} {verb} outside every closed guard ring, the first at {at(outside[0])}")
+    if stray:
+        verb = "sits" if len(stray) == 1 else "sit"
+        problems.append(f"{cell}: {plural(len(stray), 'gate')} {verb} in a closed guard ring that belongs to no structure, the first at {at(stray[0])}")
+    return problems
+
+
+def differences(cell, structure, expected, gates):
+    problems = []
+    missing, extra = compare(expected, gates)
+
+    # Gates beside a switch with a missing half-size dummy's L are taken as its dummies.
+    if structure.switch:
+        wrong = {}
+        for gate in list(extra):
+            halves = [
+                device for device in structure.devices
+                if half_size(device) in missing and device.polarity == gate.polarity and abs(nanometres(device.l) - gate.l) <= TOLERANCE
+            ]
+            if not halves:
+                continue
+            device = min(halves, key=lambda device: (abs(half_size(device)[0] - gate.w), device.name))
+            missing.remove(half_size(device))
+            extra.remove(gate)
+            wrong.setdefault(device.name, []).append(gate.w)
+        for name, widths in wrong.items():
+            half = microns(half_size(structure.device(name))[0])
+            if len(widths) == 1:
+                problems.append(f"{cell}: {structure.name}.{name} has a switch dummy of the wrong width, {microns(widths[0])} um where W/2 = {half} um")
+            else:
+                problems.append(
+                    f"{cell}: {structure.name}.{name} has {len(widths)} switch dummies of the wrong width, "
+                    f"the narrowest {microns(min(widths))} um and the widest {microns(max(widths))} um where W/2 = {half} um")
+
+    wanted = Counter(expected)
+    for size, count in sorted(Counter(missing).items()):
+        problems.append(f"{cell}: {structure.name} lacks {count} of its {describe(size, wanted[size])}, a dummy or finger is missing")
+    for size, group in group_by_size(extra):
+        problems.append(f"{cell}: {structure.name} has {describe(size, len(group))} that it should not, the first at {at(group[0])}")
+    return problems
+
+
+def group_by_size(gates):
+    groups = {}
+    for gate in gates:
+        groups.setdefault(gate.size, []).append(gate)
+    return sorted(groups.items())
+
+
+def check_cell(path, cell, plan):
+    try:
+        gates, rings = read_layout(path, cell)
+    except CheckError as error:
+        return str(error).splitlines()
+    return check_rings(cell, plan, gates, rings)
+
+
+# Spec and floor plans
+
+def load_plans(names):
+    """Structures and rows of each named cell, and the problems met on the way."""
+    try:
+        spec = importlib.import_module("nitlay.spec")
+        cells = importlib.import_module("nitlay.cells")
+    except Exception as error:
+        raise CheckError(f"the primitive spec cannot be imported: {type(error).__name__}: {error}") from None
+
+    plans = {}
+    problems = []
+    for cell in names or spec.CELLS:
+        if cell not in spec.CELLS:
+            problems.append(f"{cell}: unknown cell, the spec has {', '.join(sorted(spec.CELLS))}")
+            continue
+        if cell not in cells.PLANS:
+            problems.append(f"{cell}: the cell has no floor plan in nitlay.cells")
+            continue
+        rows = dict(cells.PLANS[cell].structures)
+        plan = []
+        for name in spec.CELLS[cell]:
+            try:
+                structure = spec.structure(name)
+            except spec.SpecError as error:
+                problems.append(f"{cell}: {error}")
+                continue
+            if name not in rows:
+                problems.append(f"{cell}: the floor plan has no rows for {name}")
+                continue
+            try:
+                for row in rows[name]:
+                    for device in row:
+                        structure.device(device)
+            except spec.SpecError as error:
+                problems.append(f"{cell}: {error}")
+                continue
+            plan.append((structure, rows[name]))
+        plans[cell] = plan
+    if not plans and not problems:
+        problems.append("the spec names no cells")
+    return plans, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m nitlay.layout_check",
+        description="Checks the guard rings and dummies of the built primitives.")
+    parser.add_argument("--gds-folder", help=f"folder of the built GDS, {DEFAULT_FOLDER} if not given")
+    parser.add_argument("targets", nargs="*", metavar="CELL",
+                        help="cells to check, all cells of the spec if none; an argument with a slash names the GDS folder")
+    args = parser.parse_args(argv)
+
+    # The Makefile names the folder as a plain argument.
+    folders = [target for target in args.targets if "/" in target]
+    names = [target for target in args.targets if "/" not in target]
+    if args.gds_folder:
+        folders.append(args.gds_folder)
+    if len({str(Path(folder)) for folder in folders}) > 1:
+        print(f"layout check: more than one GDS folder given: {', '.join(folders)}")
+        return 1
+    folder = Path(folders[0] if folders else DEFAULT_FOLDER)
+
+    try:
+        plans, problems = load_plans(names)
+    except CheckError as error:
+        print(f"layout check: {error}")
+        return 1
+
+    for cell, plan in plans.items():
+        problems += check_cell(folder / f"{cell}.gds", cell, plan)
+
+    if problems:
+        for problem in problems:
+            print(problem)
+        print(f"layout check: {plural(len(problems), 'problem')}")
+        return 1
+    structures = sum(len(plan) for plan in plans.values())
+    print(f"layout check: {structures} structures in {len(plans)} cells, rings closed and dummies in place")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+# This script generated the GDS files in this folder, the inputs of
+# tests/test_layout_check.py. Run it again with KLayout's Python module after
+# changing a case, and commit the GDS files with it.
+
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+NWELL = (64, 20)
+
+SOURCE_DRAIN = 0.5
+END_CAP = 0.2
+DEVICE_GAP = 0.5
+RING_MARGIN = 0.6
+RING_WIDTH = 0.5
+NWELL_MARGIN = 0.6
+GAP = 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.name = name
+        self.top = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def device(self, x, y, w, l, rotated=False):
+        """One finger with its lower left corner at (x, y); returns the far edge along the row."""
+        length = 2 * SOURCE_DRAIN + l
+        if rotated:
+            self.box(DIFF, x, y, x + w, y + length)
+            self.box(POLY, x - END_CAP, y + SOURCE_DRAIN, x + w + END_CAP, y + SOURCE_DRAIN + l)
+            return y + length
+        self.box(DIFF, x, y, x + length, y + w)
+        self.box(POLY, x + SOURCE_DRAIN, y - END_CAP, x + SOURCE_DRAIN + l, y + w + END_CAP)
+        return x + length
+
+    def row(self, x, y, sizes):
+        """Fingers side by side; returns the box they take."""
+        start = x
+        for w, l in sizes:
+            x = self.device(x, y, w, l) + DEVICE_GAP
+        height = max(w for w, _ in sizes)
+        return (start, y - END_CAP, x - DEVICE_GAP, y + height + END_CAP)
+
+    def column(self, x, y, sizes):
+        """Rotated fingers one above the other; returns the box they take."""
+        start = y
+        for w, l in sizes:
+            y = self.device(x, y, w, l, rotated=True) + DEVICE_GAP
+        width = max(w for w, _ in sizes)
+        return (x - END_CAP, start, x + width + END_CAP, y - DEVICE_GAP)
+
+    def ring(self, devices, gap=0.0, nwell=False):
+        """A tap frame around a device box, cut on its right side when gap is given."""
+        x1, y1, x2, y2 = devices
+        x1, y1, x2, y2 = x1 - RING_MARGIN, y1 - RING_MARGIN, x2 + RING_MARGIN, y2 + RING_MARGIN
+        w = RING_WIDTH
+        self.box(TAP, x1 - w, y1 - w, x2 + w, y1)
+        self.box(TAP, x1 - w, y2, x2 + w, y2 + w)
+        self.box(TAP, x1 - w, y1, x1, y2)
+        if gap:
+            middle = round((y1 + y2) / 2, 3)
+            self.box(TAP, x2, y1, x2 + w, middle)
+            self.box(TAP, x2, middle + gap, x2 + w, y2)
+        else:
+            self.box(TAP, x2, y1, x2 + w, y2)
+        if nwell:
+            margin = w + NWELL_MARGIN
+            self.box(NWELL, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+    def write(self):
+        # without time stamps a rerun writes the same bytes
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(HERE / f"{self.name}.gds"), options)
+
+
+# Structure case_n, a ptap ring around one row: dummy a, a, a, b, dummy b.
+A = (1.0, 0.5)
+B = (2.0, 0.6)
+# Structure case_p, an ntap ring in nwell around a column of rotated fingers: dummy c, c, dummy c.
+C = (2.0, 0.8)
+
+
+def matched(name, gap=0.0, n_row=(A, A, A, B, B), stray=False):
+    drawing = Drawing(name)
+    drawing.ring(drawing.row(0.0, 0.0, n_row), gap=gap)
+    drawing.ring(drawing.column(0.0, 6.0, (C, C, C)), nwell=True)
+    if stray:
+        drawing.device(12.0, 0.0, *A)
+    drawing.write()
+
+
+# Structure case_switch, no row-end dummies and a dummy of half W on each side of the switch.
+S = (2.0, 0.5)
+
+
+def switch(name, left, right):
+    drawing = Drawing(name)
+    drawing.ring(drawing.row(0.0, 0.0, ((left, S[1]), S, (right, S[1]))))
+    drawing.write()
+
+
+def unclassified(name):
+    # The poly of the second finger sits on the end of its diffusion.
+    drawing = Drawing(name)
+    x = drawing.device(0.0, 0.0, *A) + DEVICE_GAP
+    drawing.box(DIFF, x, 0.0, x + SOURCE_DRAIN + A[1], A[0])
+    drawing.box(POLY, x + SOURCE_DRAIN, -END_CAP, x + SOURCE_DRAIN + A[1] + 0.2, A[0] + END_CAP)
+    drawing.ring((0.0, -END_CAP, x + SOURCE_DRAIN + A[1] + 0.2, A[0] + END_CAP))
+    drawing.write()
+
+
+if __name__ == "__main__":
+    matched("closed")
+    matched("open", gap=GAP)
+    matched("missing_dummy", n_row=(A, A, A, B))
+    matched("stray_gate", stray=True)
+    switch("switch", 1.0, 1.0)
+    switch("switch_narrow_first", 0.9, 1.2)
+    switch("switch_wide_first", 1.2, 0.9)
+    unclassified("unclassified")

@@ -1,0 +1,198 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nitlay import layout_check, spec
+from nitlay.layout_check import Gate, Ring, check_cell, closest_ring, compare, differences, main
+from nitlay.spec import Device, Structure
+
+CASES = Path(__file__).parent / "cases" / "layout_check"
+ROOT = Path(__file__).parent.parent
+
+CASE_N = Structure(
+    name="case_n",
+    ring="ptap",
+    devices=(Device("a", "nfet_g5v0d10v5", 1.0, 0.5, fingers=2), Device("b", "nfet_03v3_nvt", 2.0, 0.6)),
+)
+CASE_P = Structure(name="case_p", ring="ntap", devices=(Device("c", "pfet_g5v0d10v5", 2.0, 0.8),))
+MATCHED = [(CASE_N, (("a", "b"),)), (CASE_P, (("c",),))]
+
+CASE_SWITCH = Structure(
+    name="case_switch", ring="ptap", switch=True, dummies=0, devices=(Device("s", "nfet_g5v0d10v5", 2.0, 0.5),)
+)
+SWITCH = [(CASE_SWITCH, (("s",),))]
+
+
+def run(case, plan):
+    return check_cell(CASES / f"{case}.gds", case, plan)
+
+
+def gate(w, l=500, polarity="n", x=0):
+    return Gate(w, l, polarity, x, 0)
+
+
+# Cases drawn by make_cases.py
+
+def test_closed_rings_pass():
+    assert run("closed", MATCHED) == []
+
+
+def test_rotated_fingers_are_read_with_their_length_along_the_diffusion():
+    gates, _ = layout_check.read_layout(CASES / "closed.gds", "closed")
+    assert sorted(gate.size for gate in gates if gate.polarity == "p") == [(2000, 800, "p")] * 3
+
+
+def test_gap_of_one_grid_step_opens_the_ring():
+    layout = db.Layout()
+    layout.read(str(CASES / "open.gds"))
+    tap = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(65, 44)))
+    assert all(polygon.holes() == 0 for polygon in tap.sized(2).merged().each() if polygon.bbox().bottom < 0)
+    assert any(polygon.holes() == 1 for polygon in tap.sized(3).merged().each() if polygon.bbox().bottom < 0)
+
+    problems = run("open", MATCHED)
+    assert "open: the guard ring of case_n is open" in problems
+    assert any("5 gates lie outside every closed guard ring" in problem for problem in problems)
+
+
+def test_missing_dummy_fails():
+    assert run("missing_dummy", MATCHED) == [
+        "missing_dummy: case_n lacks 1 of its 2 nfet gates of W = 2 um, L = 0.6 um, a dummy or finger is missing"
+    ]
+
+
+def test_gate_outside_every_ring_fails():
+    assert run("stray_gate", MATCHED) == ["stray_gate: 1 gate lies outside every closed guard ring, the first at (12.75, 0.5) um"]
+
+
+def test_structure_without_a_ring_fails():
+    other = Structure(name="other", ring="ptap", devices=(Device("d", "nfet_g5v0d10v5", 3.0, 1.0),))
+    problems = run("closed", [(other, (("d",),)), (CASE_P, (("c",),))])
+    assert "closed: no guard ring holds the devices of other" in problems
+    assert "closed: 5 gates sit in a closed guard ring that belongs to no structure, the first at (0.75, 0.5) um" in problems
+
+
+def test_ring_of_the_wrong_tap_fails():
+    wrong = Structure(name="case_p", ring="ptap", devices=CASE_P.devices)
+    assert run("closed", [(CASE_N, (("a", "b"),)), (wrong, (("c",),))]) == ["closed: the guard ring of case_p is ntap, the spec asks for ptap"]
+
+
+def test_switch_with_half_size_dummies_passes():
+    assert run("switch", SWITCH) == []
+
+
+@pytest.mark.parametrize("case", ["switch_narrow_first", "switch_wide_first"])
+def test_switch_dummies_of_the_wrong_width_fail_in_either_order(case):
+    assert run(case, SWITCH) == [
+        f"{case}: case_switch.s has 2 switch dummies of the wrong width, "
+        "the narrowest 0.9 um and the widest 1.2 um where W/2 = 1 um"
+    ]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wrong_switch_dummy_is_charged_to_the_nearest_half_width_in_either_order(order):
+    devices = (Device("s", "nfet_g5v0d10v5", 2.0, 0.5), Device("t", "nfet_g5v0d10v5", 4.0, 0.5))[::order]
+    structure = Structure(name="pair", ring="ptap", switch=True, dummies=0, devices=devices)
+    widths = [2000, 4000, 1000, 1100, 2000, 1900]
+    gates = tuple(gate(w, x=index) for index, w in enumerate(widths))
+    assert sorted(differences("pair", structure, layout_check.expected_gates(structure, (("s", "t"),)), gates)) == [
+        "pair: pair.s has a switch dummy of the wrong width, 1.1 um where W/2 = 1 um",
+        "pair: pair.t has a switch dummy of the wrong width, 1.9 um where W/2 = 2 um",
+    ]
+
+
+def test_shape_that_cannot_be_classified_fails():
+    assert run("unclassified", [(CASE_N, (("a", "b"),))]) == [
+        "unclassified: cannot classify the gate at (2.5, 0) um, diffusion does not continue on both sides in one direction"
+    ]
+
+
+def test_missing_gds_fails(tmp_path):
+    assert check_cell(tmp_path / "closed.gds", "closed", MATCHED) == [f"closed: no GDS at {tmp_path / 'closed.gds'}, run `make layout` first"]
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "closed.gds"
+    garbled.write_text("closed ring around case_n\n")
+    [problem] = check_cell(garbled, "closed", MATCHED)
+    assert problem.startswith(f"closed: KLayout cannot read {garbled}")
+
+
+# Size comparison and ring choice
+
+@pytest.mark.parametrize("offset", [5, -5])
+def test_sizes_within_five_nanometres_match(offset):
+    assert compare([(1000, 500, "n")], [gate(1000 + offset, 500 + offset)]) == ([], [])
+
+
+@pytest.mark.parametrize("offset", [6, -6])
+def test_sizes_six_nanometres_apart_do_not_match(offset):
+    assert compare([(1000, 500, "n")], [gate(1000 + offset)]) == ([(1000, 500, "n")], [gate(1000 + offset)])
+    assert compare([(1000, 500, "n")], [gate(1000, 500 + offset)]) == ([(1000, 500, "n")], [gate(1000, 500 + offset)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_size_takes_the_nearest_gate_in_either_order(order):
+    found = [gate(998, x=0), gate(1004, x=1)][::order]
+    assert compare([(1000, 500, "n"), (1009, 500, "n")], found) == ([], [])
+
+
+def test_polarity_must_match():
+    assert compare([(1000, 500, "n")], [gate(1000, polarity="p")]) == ([(1000, 500, "n")], [gate(1000, polarity="p")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_ring_is_the_one_answering_most_sizes_in_either_order(order):
+    expected = [(1000, 500, "n")] * 3
+    fuller = Ring(True, "ptap", (gate(1000, x=0), gate(1000, x=1), gate(2000, x=2)), 0, 0)
+    poorer = Ring(True, "ptap", (gate(1000, x=3),), 0, 0)
+    rings = [fuller, poorer][::order]
+    assert rings[closest_ring(expected, rings, set())] is fuller
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_ring_prefers_fewer_unexpected_gates_in_either_order(order):
+    expected = [(1000, 500, "n")] * 2
+    clean = Ring(True, "ptap", (gate(1000, x=0),), 0, 0)
+    crowded = Ring(True, "ptap", (gate(1000, x=1), gate(3000, x=2)), 0, 0)
+    rings = [clean, crowded][::order]
+    assert rings[closest_ring(expected, rings, set())] is clean
+
+
+# Command line and spec
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    assert main(["--gds-folder", str(tmp_path), "nocell"]) == 1
+    assert "nocell: unknown cell" in capsys.readouterr().out
+
+
+def test_spec_that_fails_its_check_fails(tmp_path, monkeypatch, capsys):
+    broken = Structure(name="mirror_n", ring="", devices=spec.MIRROR_N.devices)
+    monkeypatch.setitem(spec.STRUCTURES, "mirror_n", broken)
+    assert main(["--gds-folder", str(tmp_path), "mirror"]) == 1
+    assert "mirror: mirror_n: ring type missing" in capsys.readouterr().out
+
+
+def test_spec_that_cannot_be_imported_fails(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "nitlay.spec", None)
+    assert main(["mirror"]) == 1
+    assert "layout check: the primitive spec cannot be imported" in capsys.readouterr().out
+
+
+def test_two_gds_folders_fail(capsys):
+    assert main(["--gds-folder", "build/gds", "other/gds"]) == 1
+    assert "more than one GDS folder" in capsys.readouterr().out
+
+
+def test_built_cells(capsys):
+    folder = ROOT / "build" / "gds"
+    absent = [cell for cell in spec.CELLS if not (folder / f"{cell}.gds").is_file()]
+    if absent:
+        pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
+
+    # the folder is named as the Makefile names it
+    status = main([f"{folder}/"])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert out == f"layout check: {sum(map(len, spec.CELLS.values()))} structures in {len(spec.CELLS)} cells, rings closed and dummies in place\n"
