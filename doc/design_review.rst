@@ -34,7 +34,7 @@ First review of the plan
      - serious
      - The loop holds G still, so a leak at G appears at the input multiplied by about 6.6. An n+ S1 on G would put about 2 pA at the input at 85 °C.
      - A pfet input, so that S1 on G is a pfet, S2a in a deep-n-well p-well at VCMD, a leakage budget with the factor 6.6, and no n+ on floating nodes.
-     - The input is a pfet_g5v0d10v5 with its trip point at AVDD − 1.0 V (gain bench, all corners). The leakage bench is build step 3 and the fvi runs at ±100 pA are build step 6. Neither is built yet.
+     - The input is a pfet_g5v0d10v5 with its trip point at AVDD − 1.0 V (gain bench, all corners), and S1 has a cell of its own, ``compensated_switch_p``, clean in DRC and LVS. The leakage bench is build step 3 and the fvi runs at ±100 pA are build step 6. Neither is built yet.
    * - 5
      - serious
      - The noise estimate left out the sampled kT/C of about 63 µV rms on G, which is 4 pA rms per period at 3 nA. A transient has no device noise, so a bench fed only from .noise would print a false pass of about 0.5 pA.
@@ -44,7 +44,7 @@ First review of the plan
      - serious
      - The cap-high corner raises MiM capacitance by 11.5 % and widens plate edges by 0.095 µm, so a correct design read 17 % to 19 % high against a 15 % limit at ss_cold.
      - The calibrated-gain row compares with the nominal of the run's cap corner, from a reference MiM of the drawn Cf geometry, and its limit is 10 %.
-     - fvi bench at all corners and the cf_small fault, build step 6. Not built yet.
+     - The Cf540 units of ``mim_array`` are 11.47 µm and the Cs units 11.03 µm. ``tests/test_mim_capacitance.py`` compares the extracted Cs and Cf with the kit formula. The fvi bench at all corners and the cf_small fault are build step 6 and not built yet.
    * - 7
      - serious
      - The CI time had no basis. The fvi bench alone might take one to three hours on two cores.
@@ -69,7 +69,7 @@ First review of the plan
      - minor
      - g5v0d10v5 devices are not modelled below W = 0.42 µm, so a switch with half-size dummies needs a main W of 0.84 µm.
      - The primitive spec refuses a switch narrower than 0.84 µm, and the charge and diffusion budgets were doubled.
-     - ``tests/test_spec.py`` checks 0.84 µm and 0.83 µm. The compensated_switch cell is build step 2.
+     - ``tests/test_spec.py`` checks 0.84 µm and 0.83 µm. The layout check confirms half-width dummies on both switch cells, and its tests plant dummies of the wrong width.
    * - 12
      - minor
      - At 3.135 V the top upper code reached only 2.098 V with a 7 mV LSB.
@@ -125,3 +125,33 @@ First review of the plan
      - The reviewers disagreed on whether 20 ns of comparator delay fits in about 0.6 µA per stage.
      - The comparator step measures it.
      - The offset bench and the comparator's delay, build step 5. Not built yet.
+
+Second review of the plan
+-------------------------
+
+The second review read the plan and the specification without simulating. Each case was then run in the shortest form that could show it, one device at one corner or a calculation, on the kit's models. All three held. The parts they touch are not built yet, so their rules went into the changes to the plan (``doc/plan_changes.md``) and their cases into ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - The comparator's 0.84/0.5 µm pfet auto-zero switch leaks into its 200 fF gate node at ff and 85 °C. With its gate at AVDD it draws 1.55 pA, and with its gate 0.33 V lower at DVDD 3.135 V it draws 630 pA, against a budget of 33 fA. At 100 pA that reads 4.7 % and about 1900 % high. The reviewer's estimate of 1 pA was far too low, and equal supplies do not help.
+     - Every comparator auto-zero switch becomes a pfet T-switch, two pfets in series with an nfet that clamps their midpoint to VSS while open, which leaked 18 fA in the same run. The comparator phases swing to AVDD through level shifters.
+     - A single-device DC run at ff, 85 °C on the kit models. The project's row comparator_droop at ff_hot and ff_hot_high with DVDD at 3.135 V and 3.465 V, listed until the comparator of build step 5 exists.
+   * - S2
+     - serious
+     - A reversal in mid-period hides a compare voltage that a follower left off after its kick, because the mixed interval is not counted. With 20 mV left off the first full period reads within 0.08 % after a mid-period reversal, against 4.17 % after a reversal during a reset. The plan also reversed in one direction only.
+     - The fvi bench changes the current during a reset, from +30 nA to −30 nA and back, and reports the worse first full period.
+     - A calculation with the plan's values. The rule is part of the fvi bench of build step 6, listed as plan:case:reversal_in_reset.
+   * - S3
+     - serious
+     - VREF is fixed while the compare voltages follow AVDD, so at 3.135 V the upper tap must move 110.5 mV of its ±116 mV span. That leaves 10.4 mV for tap mismatch and follower offset, against about 9.5 mV at 3σ, and the specification samples mismatch only at 3.3 V.
+     - Both trim trees get 6 bits at a 5 mV LSB, which leaves at least 47 mV at either supply limit and lowers trim quantisation to 0.5 %.
+     - A calculation with a fixed-seed Monte Carlo of the string. The project's row threshold_supply_limits with 40 samples at AVDD 3.135 V and 3.465 V, listed until the trim_ladder of build step 4 exists.

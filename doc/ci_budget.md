@@ -18,3 +18,16 @@ The machine of these measurements has 8 cores. Times are wall-clock seconds of s
 | `bash .ci/run` on a clean clone, with apt and pip installs | 49 | `/usr/bin/time bash .ci/run` |
 
 Signoff spreads the runs of a check over the cores, so on two cores the spec and fault checks take up to four times as long, about 80 s together. The whole CI run of this step stays well under five minutes.
+
+## Build step 2
+
+Measured on the same 8-core machine after `compensated_switch_p`, `compensated_switch_tg` and `mim_array` were added.
+
+| What | Time (s) | Measured with |
+|---|---|---|
+| `make test` after `make` (pytest, layout check, `signoff run`) | 54 | `time make test` |
+| of which pytest, mostly the MiM extraction and its two ngspice runs | 20 | the pytest summary line |
+| of which the input_l_halved and ring_opened faults | 19 | the check time in the signoff report |
+| `bash .ci/run` on a clean clone, with apt and pip installs | 83 | `/usr/bin/time bash .ci/run` |
+
+On two cores the sign-off part may take about three times as long, so the whole CI run should stay near four minutes.
