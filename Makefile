@@ -50,7 +50,7 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/
 	test -s $@
 
 check-layout: layout
-	$(PYTHON) -m nitlay.layout_check $(GDS)
+	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
 test: all

@@ -19,11 +19,16 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
+CAPM = (89, 44)
+
+# MiM units of one grid row or column lie within this distance of each other.
+GRID_SNAP = 5000
 
 # Sizes are compared in whole nanometres.
 TOLERANCE = 5
 
 DEFAULT_FOLDER = "build/gds"
+MIM_CELL = "mim_array"
 
 
 class CheckError(Exception):
@@ -317,6 +322,83 @@ def group_by_size(gates):
     return sorted(groups.items())
 
 
+# MiM arrays
+
+def read_mim(path, cell):
+    """Capm plates (W, L, x, y) in nm and the tap rings of one cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{cell}: no GDS at {path}, run `make layout` first")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{cell}: KLayout cannot read {path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{cell}: {path} has no cell {cell!r}")
+    scale = layout.dbu * 1000
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    plates = []
+    for polygon in region(CAPM).each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise CheckError(f"{cell}: cannot classify the MiM plate at ({microns(round(box.left * scale))}, {microns(round(box.bottom * scale))}) um, it is not a rectangle")
+        centre = box.center()
+        plates.append((round(box.width() * scale), round(box.height() * scale), round(centre.x * scale), round(centre.y * scale)))
+    if not plates:
+        raise CheckError(f"{cell}: no MiM plate in {path}")
+    holes = [db.Polygon(list(polygon.each_point_hole(hole))) for polygon in region(TAP).each() for hole in range(polygon.holes())]
+    plate_region = region(CAPM)
+    closed = any((plate_region - db.Region(hole)).is_empty() for hole in holes)
+    return plates, closed
+
+
+def grid(values):
+    """Index of each value in a grid whose lines lie GRID_SNAP or more apart."""
+    lines = []
+    for value in sorted(set(values)):
+        if not lines or value - lines[-1][-1] > GRID_SNAP:
+            lines.append([value])
+        else:
+            lines[-1].append(value)
+    return {value: index for index, line in enumerate(lines) for value in line}, len(lines)
+
+
+def check_mim(path, cell, pattern, units):
+    """Problems of a MiM array against its pattern of unit kinds, top row first."""
+    try:
+        plates, closed = read_mim(path, cell)
+    except CheckError as error:
+        return [str(error)]
+    problems = []
+    if not closed:
+        problems.append(f"{cell}: the guard ring of {cell} is open")
+    rows, row_count = grid([-plate[3] for plate in plates])
+    columns, column_count = grid([plate[2] for plate in plates])
+    if (row_count, column_count) != (len(pattern), len(pattern[0])):
+        problems.append(f"{cell}: the MiM units stand in {row_count} rows and {column_count} columns, the spec asks for {len(pattern)} and {len(pattern[0])}")
+        return problems
+    found = {}
+    for w, l, x, y in plates:
+        found.setdefault((rows[-y], columns[x]), []).append((w, l))
+    for r, row in enumerate(pattern):
+        for c, kind in enumerate(row):
+            want = (nanometres(units[kind].w), nanometres(units[kind].l))
+            here = found.get((r, c), [])
+            role = "dummy unit" if kind == "dummy" else f"{kind} unit"
+            if not here:
+                problems.append(f"{cell}: the {role} at row {r}, column {c} is missing")
+            elif len(here) > 1 or abs(here[0][0] - want[0]) > TOLERANCE or abs(here[0][1] - want[1]) > TOLERANCE:
+                sizes = ", ".join(f"{microns(w)} x {microns(l)} um" for w, l in here)
+                problems.append(f"{cell}: row {r}, column {c} holds {sizes} where the {role} is {microns(want[0])} x {microns(want[1])} um")
+    return problems
+
+
 def check_cell(path, cell, plan):
     try:
         gates, rings = read_layout(path, cell)
@@ -373,37 +455,36 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nitlay.layout_check",
         description="Checks the guard rings and dummies of the built primitives.")
-    parser.add_argument("--gds-folder", help=f"folder of the built GDS, {DEFAULT_FOLDER} if not given")
-    parser.add_argument("targets", nargs="*", metavar="CELL",
-                        help="cells to check, all cells of the spec if none; an argument with a slash names the GDS folder")
+    parser.add_argument("--gds-folder", default=DEFAULT_FOLDER, help=f"folder of the built GDS, {DEFAULT_FOLDER} if not given")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check, all cells of the spec if none")
     args = parser.parse_args(argv)
+    folder = Path(args.gds_folder)
 
-    # The Makefile names the folder as a plain argument.
-    folders = [target for target in args.targets if "/" in target]
-    names = [target for target in args.targets if "/" not in target]
-    if args.gds_folder:
-        folders.append(args.gds_folder)
-    if len({str(Path(folder)) for folder in folders}) > 1:
-        print(f"layout check: more than one GDS folder given: {', '.join(folders)}")
-        return 1
-    folder = Path(folders[0] if folders else DEFAULT_FOLDER)
-
+    arrays = [name for name in args.cells if name == MIM_CELL] or ([] if args.cells else [MIM_CELL])
+    names = [name for name in args.cells if name != MIM_CELL]
     try:
-        plans, problems = load_plans(names)
+        plans, problems = load_plans(names) if names or not args.cells else ({}, [])
     except CheckError as error:
         print(f"layout check: {error}")
         return 1
 
     for cell, plan in plans.items():
         problems += check_cell(folder / f"{cell}.gds", cell, plan)
+    if arrays:
+        try:
+            spec = importlib.import_module("nitlay.spec")
+            mim = importlib.import_module("nitlay.mim")
+            problems += check_mim(folder / f"{MIM_CELL}.gds", MIM_CELL, mim.pattern(), spec.MIM_UNITS)
+        except Exception as error:
+            problems.append(f"{MIM_CELL}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
 
     if problems:
         for problem in problems:
             print(problem)
         print(f"layout check: {plural(len(problems), 'problem')}")
         return 1
-    structures = sum(len(plan) for plan in plans.values())
-    print(f"layout check: {structures} structures in {len(plans)} cells, rings closed and dummies in place")
+    structures = sum(len(plan) for plan in plans.values()) + len(arrays)
+    print(f"layout check: {structures} structures in {len(plans) + len(arrays)} cells, rings closed and dummies in place")
     return 0
 
 

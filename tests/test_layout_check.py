@@ -180,19 +180,77 @@ def test_spec_that_cannot_be_imported_fails(monkeypatch, capsys):
     assert "layout check: the primitive spec cannot be imported" in capsys.readouterr().out
 
 
-def test_two_gds_folders_fail(capsys):
-    assert main(["--gds-folder", "build/gds", "other/gds"]) == 1
-    assert "more than one GDS folder" in capsys.readouterr().out
-
-
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
     absent = [cell for cell in spec.CELLS if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
 
-    # the folder is named as the Makefile names it
-    status = main([f"{folder}/"])
+    if not (folder / "mim_array.gds").is_file():
+        pytest.fail(f"no GDS of mim_array in {folder}, run `make layout` first")
+
+    status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    assert out == f"layout check: {sum(map(len, spec.CELLS.values()))} structures in {len(spec.CELLS)} cells, rings closed and dummies in place\n"
+    structures = sum(map(len, spec.CELLS.values())) + 1
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 1} cells, rings closed and dummies in place\n"
+
+
+# MiM arrays, drawn by make_cases.py
+
+MIM_PATTERN = (("dummy", "dummy", "dummy"), ("dummy", "core", "dummy"), ("dummy", "dummy", "dummy"))
+MIM_UNITS = {"core": spec.MimUnit(4.0, 4.0), "dummy": spec.MimUnit(3.0, 3.0)}
+
+
+def run_mim(case):
+    return layout_check.check_mim(CASES / f"{case}.gds", case, MIM_PATTERN, MIM_UNITS)
+
+
+def test_mim_array_in_a_closed_ring_passes():
+    assert run_mim("mim_closed") == []
+
+
+def test_mim_ring_with_a_gap_of_one_grid_step_fails():
+    assert run_mim("mim_open") == ["mim_open: the guard ring of mim_open is open"]
+
+
+def test_mim_array_without_a_dummy_unit_fails():
+    assert run_mim("mim_missing_dummy") == ["mim_missing_dummy: the dummy unit at row 0, column 2 is missing"]
+
+
+def test_mim_unit_of_the_wrong_size_fails():
+    assert run_mim("mim_swapped") == ["mim_swapped: row 1, column 1 holds 3 x 3 um where the core unit is 4 x 4 um"]
+
+
+def test_mim_unit_just_past_the_size_tolerance_fails():
+    units = {"core": spec.MimUnit(4.006, 4.0), "dummy": spec.MimUnit(3.0, 3.0)}
+    assert layout_check.check_mim(CASES / "mim_closed.gds", "mim_closed", MIM_PATTERN, units) == [
+        "mim_closed: row 1, column 1 holds 4 x 4 um where the core unit is 4.006 x 4 um"
+    ]
+    units["core"] = spec.MimUnit(4.005, 4.0)
+    assert layout_check.check_mim(CASES / "mim_closed.gds", "mim_closed", MIM_PATTERN, units) == []
+
+
+def test_mim_array_of_the_wrong_shape_fails():
+    pattern = MIM_PATTERN + (("dummy", "dummy", "dummy"),)
+    assert layout_check.check_mim(CASES / "mim_closed.gds", "mim_closed", pattern, MIM_UNITS) == [
+        "mim_closed: the MiM units stand in 3 rows and 3 columns, the spec asks for 4 and 3"
+    ]
+
+
+def test_mim_missing_or_garbled_gds_fails(tmp_path):
+    assert layout_check.check_mim(tmp_path / "nokit.gds", "nokit", MIM_PATTERN, MIM_UNITS)[0].startswith("nokit: no GDS at")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    assert "KLayout cannot read" in layout_check.check_mim(garbled, "garbled", MIM_PATTERN, MIM_UNITS)[0]
+
+
+def test_gds_without_mim_plates_fails():
+    assert layout_check.check_mim(CASES / "closed.gds", "closed", MIM_PATTERN, MIM_UNITS) == ["closed: no MiM plate in " + str(CASES / "closed.gds")]
+
+
+@pytest.mark.parametrize("values", [[0, 6000, 12000, 200, 12300], [12300, 200, 12000, 6000, 0]])
+def test_grid_lines_in_either_order(values):
+    index, count = layout_check.grid(values)
+    assert count == 3
+    assert [index[value] for value in (0, 200, 6000, 12000, 12300)] == [0, 0, 1, 2, 2]

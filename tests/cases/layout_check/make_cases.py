@@ -12,6 +12,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
+CAPM = (89, 44)
 
 SOURCE_DRAIN = 0.5
 END_CAP = 0.2
@@ -121,6 +122,26 @@ def unclassified(name):
     drawing.write()
 
 
+# MiM pattern of the tests: a core unit of 4 um in a ring of dummy units of 3 um, 6 um apart.
+MIM_PITCH = 6.0
+MIM_SIZES = {"core": 4.0, "dummy": 3.0}
+MIM_PATTERN = (("dummy", "dummy", "dummy"), ("dummy", "core", "dummy"), ("dummy", "dummy", "dummy"))
+
+
+def mim(name, gap=0.0, leave_out=None, swap=None):
+    drawing = Drawing(name)
+    for r, row in enumerate(MIM_PATTERN):
+        for c, kind in enumerate(row):
+            if (r, c) == leave_out:
+                continue
+            size = MIM_SIZES[swap[1]] if swap and (r, c) == swap[0] else MIM_SIZES[kind]
+            x, y = c * MIM_PITCH, -r * MIM_PITCH
+            drawing.box(CAPM, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    half = max(MIM_SIZES.values()) / 2
+    drawing.ring((-half, -2 * MIM_PITCH - half, 2 * MIM_PITCH + half, half), gap=gap)
+    drawing.write()
+
+
 if __name__ == "__main__":
     matched("closed")
     matched("open", gap=GAP)
@@ -130,3 +151,7 @@ if __name__ == "__main__":
     switch("switch_narrow_first", 0.9, 1.2)
     switch("switch_wide_first", 1.2, 0.9)
     unclassified("unclassified")
+    mim("mim_closed")
+    mim("mim_open", gap=GAP)
+    mim("mim_missing_dummy", leave_out=(0, 2))
+    mim("mim_swapped", swap=((1, 1), "dummy"))

@@ -22,7 +22,7 @@ The kit formula is C = 2 fF/µm² · (W + 0.15 µm) · (L + 0.15 µm). Cs and Cf
 
 ## Layout
 
-The core bottom plates are joined by narrow metal3 bridges and a spine on the left rather than by one sheet, because a sheet under the gaps coupled the top-plate wiring to IN. Metal4 tabs lead each top plate into the gap above or below its row, where a via4 lands on a metal5 strap of its net. The straps end on metal4 trunks to the right of the array, where the ports are labelled. A dummy inside the core has both plates on IN and one in the outer ring both plates on VSS. The array is 8,774 µm², well above the plan's estimate of 2,000 µm² for the headstage MiM, because the dummy ring uses full units.
+The core bottom plates are joined by narrow metal3 bridges and a spine on the left rather than by one sheet, because a sheet under the gaps coupled the top-plate wiring to IN. Metal4 tabs lead each top plate into the gap above or below its row, where a via4 lands on a metal5 strap of its net. The straps end on metal4 trunks to the right of the array, where the ports are labelled. A dummy inside the core has both plates on IN and one in the outer ring both plates on VSS. The layout check confirms the closed guard ring and the size of the unit at every place of the pattern, dummy units included. The array is 8,774 µm², well above the plan's estimate of 2,000 µm² for the headstage MiM, because the dummy ring uses full units.
 
 ## Extracted capacitance
 
