@@ -13,7 +13,7 @@ C {mirror.sym} 0 0 0 0 {name=xbias}
 C {cascode_inverter.sym} 400 0 0 0 {name=xdut}
 C {vsource.sym} -400 0 0 0 {name=vsupply value=\{vdd\} savecurrent=false}
 C {isource.sym} -250 0 0 0 {name=ibias value=250n}
-C {bsource.sym} 700 0 0 0 {name=bloop VAR=V FUNC="v(Y) + kloop*(v(Y)-vtarget)"}
+C {bsource.sym} 700 0 0 0 {name=bloop VAR=V FUNC="max(0, min(vdd, v(Y) + kloop*(v(Y)-vtarget)))"}
 C {ind.sym} 900 0 0 0 {name=lloop value=1e9}
 C {capa.sym} 1100 0 0 0 {name=cprobe value=1}
 C {vsource.sym} 1300 0 0 0 {name=vprobe value="dc 0 ac 1" savecurrent=false}

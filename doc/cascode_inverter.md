@@ -43,6 +43,10 @@ The sizes come from the following reasons.
 
 Every finger is an nf = 1 device drawn by the kit's generator. The fingers of a structure stand in rows with one dummy at each row end, whose gate, source and drain sit on the rail of the ring. The pfets share one n-well inside an n-tap ring on AVDD, and the nfets sit inside a p-tap ring on VSS. Sources and drains drop on metal1 to metal2 tracks below each row, gates rise to tracks above it, and nets that leave a row run on metal3 trunks to the right of the rings, where the ports are labelled.
 
+## Gain bench
+
+The bench `xschem/tb/gain.sch` biases the inverter from the mirror with 250 nA into IBIAS. A behavioural source and a 1 GH inductor close a DC loop around the inverter, which holds Y at the trip point (G follows Y) or, with a loop gain of 10⁵, at one window edge. The source is clamped to the rails, because without the clamp ngspice can settle on a false solution with G hundreds of volts high. A 1 F capacitor lets the AC probe drive G alone at 10 mHz, so v(Y)/v(G) is the open-loop gain at that operating point. The bench prints the DC output at each window edge, and `nitlay/post.py` refuses a run whose output is more than 5 mV from its edge before it gives window_gain_db, the lesser of the two edge gains.
+
 ## Results
 
 The figures below come from `signoff sim signoff/nitlay.toml gain` on the extracted netlists, run on the commit that added this note, with the gain bench `xschem/tb/gain.sch`. The corner rows used `--samples 0`, and `signoff run signoff/nitlay.toml` judges the same rows.
@@ -54,7 +58,7 @@ The figures below come from `signoff sim signoff/nitlay.toml gain` on the extrac
 | ff_hot | 2.279 | 75.3 | 76.0 | 76.5 | 3.01 |
 | ff_hot_high | 2.609 | 75.5 | 76.3 | 78.2 | 3.01 |
 
-Over the 40 mismatch samples at tt the gain at the trip point lies between 78.25 dB and 78.87 dB. The worst gain of 75.3 dB at ff_hot leaves 15.3 dB against the 60 dB row, and the worst window gain of 76.0 dB leaves 16.0 dB against the stretch row. The AVDD current includes IBIAS and the VCP branch.
+Over the 40 mismatch samples at tt the gain at the trip point lies between 78.25 dB and 78.87 dB. The worst gain of 75.3 dB at ff_hot leaves 15.3 dB against the 60 dB row, and the worst window gain of 76.0 dB leaves 16.0 dB against the stretch row. The AVDD current includes IBIAS and the VCP branch. Over the tt samples it spreads from 2.70 µA to 3.38 µA, since the inverter's ten current-source units mirror a single reference unit of 1/4 µm.
 
 ### Hand check
 
