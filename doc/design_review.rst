@@ -143,7 +143,7 @@ The second review read the plan and the specification without simulating. Each c
    * - S1
      - serious
      - The comparator's 0.84/0.5 µm pfet auto-zero switch leaks into its 200 fF gate node at ff and 85 °C. With its gate at AVDD it draws 1.55 pA, and with its gate 0.33 V lower at DVDD 3.135 V it draws 630 pA, against a budget of 33 fA. At 100 pA that reads 4.7 % and about 1900 % high. The reviewer's estimate of 1 pA was far too low, and equal supplies do not help.
-     - Every comparator auto-zero switch becomes a pfet T-switch, two pfets in series with an nfet that clamps their midpoint to VSS while open, which leaked 18 fA in the same run. The comparator phases swing to AVDD through level shifters.
+     - Every comparator auto-zero switch becomes a pfet T-switch, two pfets in series with an nfet that clamps their midpoint to VSS while open, which leaked 18 fA in the same run. The auto-zero phases swing to AVDD through level shifters. The review of the changed plan below added the order in which the T-switch opens.
      - A single-device DC run at ff, 85 °C on the kit models. The project's row comparator_droop at ff_hot and ff_hot_high with DVDD at 3.135 V and 3.465 V, listed until the comparator of build step 5 exists.
    * - S2
      - serious
@@ -153,5 +153,42 @@ The second review read the plan and the specification without simulating. Each c
    * - S3
      - serious
      - VREF is fixed while the compare voltages follow AVDD, so at 3.135 V the upper tap must move 110.5 mV of its ±116 mV span. That leaves 10.4 mV for tap mismatch and follower offset, against about 9.5 mV at 3σ, and the specification samples mismatch only at 3.3 V.
-     - Both trim trees get 6 bits at a 5 mV LSB, which leaves at least 47 mV at either supply limit and lowers trim quantisation to 0.5 %.
+     - The trim keeps the 5 bits that the locked row describes, and each fine section is centred on the middle of the taps that the supply range needs, which leaves at least 15.4 mV of tap and follower error at either supply limit. A 6-bit trim was worked out as well and not taken (see the review of the changed plan below).
      - A calculation with a fixed-seed Monte Carlo of the string. The project's row threshold_supply_limits with 40 samples at AVDD 3.135 V and 3.465 V, listed until the trim_ladder of build step 4 exists.
+
+Review of the changed plan
+--------------------------
+
+The changes to the plan were then read by a reviewer who had only the specification, the architecture and the changes. The reviewer rebuilt the inverter and mirror from the changes, which gave the same 75.3 dB at ff_hot, and worked each case with short single-point runs on the kit's models. The comparator does not exist yet, so the first case used a stand-in first stage with ideal gate edges. Every fix went into ``doc/plan_changes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - When both pfets of a T-switch open together, their floating midpoint rises towards AVDD (3.43 V at ff_hot_high) and part of that charge reaches the gate node, which no dummy on the outer terminals cancels. In a stand-in first stage with Cs of 200 fF this moved the offset by −4.6 mV at tt, −4.8 mV at ff_hot, −5.5 mV at ff_hot_high and −1.7 mV at ss_cold, against the ±2 mV row, and by up to +74 mV with the shunt on the pfet gate line.
+     - The gate-side pfet opens first, the outer pfet about 5 ns later and the shunt after that, and the gate-side dummy is sized on the offset bench (0.52 µm in the stand-in, within ±0.4 mV). The layout check takes such a dummy width from the primitive spec. The T-switch is adopted only when the offset bench of the real comparator holds its mean well inside the row.
+     - The stand-in runs of the review. The offset bench and the comparator_droop row of build step 5, listed as plan:case:t_switch_charge.
+   * - R2
+     - minor
+     - The level shifters now draw their switching charge from AVDD, which the supply row counts. At 0.8 MHz they take 0.52 µA to 0.90 µA, which raises the worst corner from 8.8 µA to about 9.7 µA against 10 µA.
+     - The supply budget gets a line for them, and only the auto-zero pfets and their dummies are shifted. The shunts and the plate switches stay on DVDD phases.
+     - The review's transient of the shifters. The supply bench of build step 6, listed as plan:case:shifter_supply.
+   * - R3
+     - minor
+     - The reversal rule said only that the current changes in reset. In an ideal-element headstage a reversal just before φ1 falls left 0.29 % in the first period, against 0.03 % at the start of the reset, so the figure was not repeatable.
+     - The reversal is fixed at the start of the reset, and a second pair of reversals just before φ1 falls is held to the same row.
+     - The review's ideal-element run. The reversal case of the fvi bench, build step 6, listed as plan:case:reversal_in_reset.
+   * - R4
+     - minor
+     - The 6-bit trim of the first change departed from the locked threshold row, which speaks of a 5-bit trim, and a finer step made the row easier to meet. The change also understated its case, since the 5-bit span left 5.75 mV of ladder range at 3.135 V.
+     - The trim stays at 5 bits and 7.5 mV, with each fine section centred on the middle of the taps that the supply range needs.
+     - The project's row threshold_supply_limits with the trim bench of build step 4, listed until it exists.
+
+The reviewer also worked cases that did not hold. S1 keeps 0.53 V of off margin at ff_hot_high with DVDD at 3.135 V. The T-switch leaks 13 fA to 34 fA at ff and 85 °C, inside the 33 fA budget. The gain of the changed inverter stays at 75.3 dB or more at the trip point and 76.0 dB at the window edges. The single reference unit spreads every mirrored current by about 4.9 % σ, which keeps the supply row at tt. The gate node of the comparator that does not fire reaches AVDD but does not pass it. The reviewer did not examine the real comparator, the follower's recovery, the sequencer, noise, area, the sf and fs corners, the VCMD crossings or any extracted layout.

@@ -1,6 +1,6 @@
 # Changes to the plan
 
-The plan of the front end is the architecture document shared with the project. This note records where the built design departs from it and the changes that the second review of the plan brought in. Each change names the sections of the architecture it replaces. Everything not named here stands as written there.
+The plan of the front end is the architecture document shared with the project. This note records where the built design departs from it, the changes that the second review of the plan brought in, and the corrections that a fresh review of those changes asked for. Each change names the sections of the architecture it replaces. Everything not named here stands as written there.
 
 ## Integrator inverter and bias mirror
 
@@ -20,28 +20,31 @@ Single pfet auto-zero switches leak far beyond the budget of 0.5 mV over 3 ms on
 
 | Section | Change |
 |---|---|
-| Cells, `compensated_switch` | A fourth type, the pfet T-switch. Two 0.84/0.5 µm pfets in series, with a 0.84/0.5 µm nfet_g5v0d10v5 that pulls their midpoint to VSS while they are open, and the half-size dummies kept on the outer terminals. A single-device run gave 18 fA into the gate node at ff and 85 °C |
-| Window comparator | Every auto-zero switch of both gain stages is a pfet T-switch. Only the gate-side pfet's channel reaches the gate node, so the charge budget is unchanged |
-| Reset sequencer | The logic stays on DVDD. The phases of the comparator switches pass through g5v0d10v5 level shifters to swing between VSS and AVDD, so that no switch gate sits below AVDD when off |
+| Cells, `compensated_switch` | A fourth type, the pfet T-switch. Two 0.84/0.5 µm pfets in series, with a 0.84/0.5 µm nfet_g5v0d10v5 that pulls their midpoint to VSS while they are open. A single-device run gave 18 fA into the gate node at ff and 85 °C |
+| Window comparator | Every auto-zero switch of both gain stages is a pfet T-switch. It opens in three steps. The gate-side pfet opens first, the outer pfet about 5 ns later and the shunt nfet closes after that, and closing runs the other way. Opened together, the floating midpoint rises towards AVDD and puts 4 mV to 5.5 mV of offset on the gate node, which no dummy on the outer terminals can cancel |
+| Window comparator, dummies | The gate-side dummy is sized on the offset bench rather than fixed at half the width. In a stand-in first stage a 0.52 µm dummy brought the gate-node step within ±0.4 mV at tt, ss_cold, ff_hot and ff_hot_high, which is no worse than the single pfet switch |
+| Reset sequencer | The logic stays on DVDD. The three phases of the auto-zero pfets and the phase of their dummies pass through g5v0d10v5 level shifters to swing between VSS and AVDD, so that no switch gate sits below AVDD when off. The shunt nfets and the plate switches stay on DVDD phases |
 | Operating conditions | AVDD and DVDD each lie anywhere in 3.135 V to 3.465 V, independently |
-| Budgets, leakage | The comparator droop budget stays 0.5 mV over 3 ms, which the T-switch meets with 18 fA. The n+ to p+ junction ratio at 85 °C is about 17 in the kit, not more than 30 |
+| Budgets, leakage | The comparator droop budget stays 0.5 mV over 3 ms, which the T-switch meets with 13 fA to 34 fA at ff and 85 °C. The n+ to p+ junction ratio at 85 °C is about 17 in the kit, not more than 30 |
+| Budgets, supply current | A new line for the level shifters, 0.5 µA to 0.9 µA at 0.8 MHz, depending on how many lines are shifted. It takes the worst corner from 8.8 µA to about 9.7 µA at most |
+| Layout check | A switch whose dummy is sized on the bench gives its dummy width in the primitive spec, and the check reads it from there instead of demanding half the width |
 | Specification of the project | A row comparator_droop holds the droop at ff_hot and ff_hot_high with DVDD at 3.135 V and 3.465 V, within 0.5 mV |
 | Crossings | AVDD high with DVDD low, and the reverse, are added to the fvi crossings |
 
-The headstage's S1 is a pfet on G whose terminals stay at least 0.45 V below its off level, and an extrapolation of the same runs gives less than 1 fA. The leakage bench measures it at ff and 85 °C.
+The T-switch is adopted only once the offset bench of the real comparator shows its mean offset well inside the 2 mV row at all four corners and both AVDD limits. The headstage's S1 is a pfet on G whose terminals stay at least 0.45 V below its off level (0.53 V at ff_hot_high with DVDD at 3.135 V), and an extrapolation of the same runs gives less than 1 fA. The leakage bench measures it at ff and 85 °C.
 
 ## Threshold trim
 
-The compare voltages are ratiometric to AVDD, while VREF is external and fixed. At AVDD 3.135 V the upper tap must sit 110.5 mV above its tt centre, not 105 mV, which leaves 10.4 mV of the ±116 mV span for tap mismatch and follower offset, against an estimated 9.5 mV at 3σ. The specification's mismatch samples run at 3.3 V only, where the trim has its widest range, so no sign-off run sees the parts that cannot be trimmed at low supply.
+The compare voltages are ratiometric to AVDD, while VREF is external and fixed. In units of the ladder at 3.3 V, the upper tap must reach 2.1 × 3.3/3.135 = 2.2105 V at AVDD 3.135 V and 2.0 V at 3.465 V, so a section centred on 2.1 V must move 110.5 mV up but only 100 mV down. With ±116.25 mV of span that leaves 5.75 mV of ladder range at the low supply, or 10.4 mV of tap and follower error before the best code misses the 5 mV row, against an estimated 9.5 mV at 3σ. The specification's mismatch samples run at 3.3 V only, where the trim has its widest range, so no sign-off run sees the parts that cannot be trimmed at low supply.
+
+The specification's threshold row speaks of a 5-bit trim, so the trim keeps 5 bits at 7.5 mV. The fine sections are centred on the middle of what the supply range asks for instead of on the nominal tap.
 
 | Section | Change |
 |---|---|
-| Threshold ladder and trim | Both trees have 6 bits at a 5 mV LSB. Each fine section has 64 taps, and the 64 codes span ±157.5 mV, which leaves at least 47 mV for tap mismatch and follower offset at either supply limit. The nearest code is within 2.5 mV of ΔV |
-| Front-end pins | TRIMP[5:0] and TRIMN[5:0] |
-| Cells, `trim_ladder` | two 6-bit tree multiplexers |
-| Budgets, calibrated gain | Trim quantisation falls from 0.75 % to 0.5 % |
-| Benches, trim | 128 operating points |
+| Threshold ladder and trim | The upper fine section is centred on 2.1053 V and the lower one on 1.1028 V at 3.3 V, the middles of the taps needed at 3.135 V and 3.465 V. Each tree then needs ±105.3 mV or ±55.1 mV of its ±116.25 mV span, which leaves at least 15.4 mV of tap and follower error at either supply limit within the 5 mV row |
 | Specification of the project | A row threshold_supply_limits holds the trim error over 40 mismatch samples at AVDD 3.135 V and 3.465 V, within 5 mV |
+
+A trim of 6 bits at 5 mV would leave at least 47 mV at either limit and lower the trim quantisation to 0.5 %, but it would depart from the 5-bit trim that the locked row describes. It is noted here for the owners of the specification and not taken.
 
 ## Reversal case of the fvi bench
 
@@ -49,4 +52,4 @@ A reversal in mid-period hides a compare voltage that a follower has left off af
 
 | Section | Change |
 |---|---|
-| Benches, fvi | The input current changes while the channel is in reset, from +30 nA to −30 nA and, after at least two full periods, back to +30 nA. Each first full period is timed from the start of the reset in which the current changed to the next pulse and is held against the calibrated period of its polarity. fvi.reversal_error_pct reports the worse of the two |
+| Benches, fvi | The input current changes at the start of a reset, at least five S2a and auto-zero time constants before φ1 falls, from +30 nA to −30 nA and, after at least two full periods, back to +30 nA. A second pair of reversals comes just before φ1 falls, where the charge of the old current stays on Cs and an ideal-element run gave 0.29 % against 0.03 % for an early reversal. Each first full period is timed from the start of the reset in which the current changed to the next pulse and is held against the calibrated period of its polarity. fvi.reversal_error_pct reports the worst of the four |
