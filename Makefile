@@ -54,13 +54,13 @@ check-layout: layout
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rP
 	$(MAKE) --no-print-directory check-layout
 	@status=0; signoff run signoff/nitlay.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rP
 
 signoff: all
 	signoff run signoff/nitlay.toml

@@ -69,7 +69,7 @@ First review of the plan
      - minor
      - g5v0d10v5 devices are not modelled below W = 0.42 µm, so a switch with half-size dummies needs a main W of 0.84 µm.
      - The primitive spec refuses a switch narrower than 0.84 µm, and the charge and diffusion budgets were doubled.
-     - ``tests/test_spec.py`` checks 0.84 µm and 0.83 µm. The layout check confirms half-width dummies on both switch cells, and its tests plant dummies of the wrong width.
+     - ``tests/test_spec.py`` checks 0.84 µm and 0.839 µm. The layout check confirms half-width dummies on both switch cells, and its tests plant dummies of the wrong width.
    * - 12
      - minor
      - At 3.135 V the top upper code reached only 2.098 V with a 7 mV LSB.

@@ -19,7 +19,7 @@ def test_native_length_inside_the_model_bins(length):
     nfet_structure(Device("m", "nfet_03v3_nvt", 1.0, length)).check()
 
 
-@pytest.mark.parametrize("length", [0.495, 0.913])
+@pytest.mark.parametrize("length", [0.499, 0.909])
 def test_native_length_just_past_the_model_bins(length):
     with pytest.raises(SpecError, match="outside the model bins 0.5 to 0.908"):
         nfet_structure(Device("m", "nfet_03v3_nvt", 1.0, length)).check()
@@ -27,14 +27,14 @@ def test_native_length_just_past_the_model_bins(length):
 
 def test_thick_oxide_width_at_and_below_the_smallest_bin():
     nfet_structure(Device("m", "nfet_g5v0d10v5", 0.42, 0.5)).check()
-    with pytest.raises(SpecError, match="W = 0.415 um is outside"):
-        nfet_structure(Device("m", "nfet_g5v0d10v5", 0.415, 0.5)).check()
+    with pytest.raises(SpecError, match="W = 0.419 um is outside"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 0.419, 0.5)).check()
 
 
 def test_switch_width_allows_half_size_dummies():
     nfet_structure(Device("s", "nfet_g5v0d10v5", 0.84, 0.5), switch=True).check()
-    with pytest.raises(SpecError, match="half-size dummies of 0.415 um"):
-        nfet_structure(Device("s", "nfet_g5v0d10v5", 0.83, 0.5), switch=True).check()
+    with pytest.raises(SpecError, match="half-size dummies of 0.4195 um"):
+        nfet_structure(Device("s", "nfet_g5v0d10v5", 0.839, 0.5), switch=True).check()
 
 
 def test_unknown_device_is_refused():
