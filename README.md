@@ -26,7 +26,7 @@ The front-end blocks built from them are `headstage`, `comparator`,
 On a fresh machine, from the repository root:
 
     make          # builds every layout, netlist and view
-    make test     # runs pytest, `signoff run signoff/nitlay.toml`, prints signoff/pending
+    make test     # runs pytest, the layout check, `signoff run signoff/nitlay.toml`, prints signoff/pending
 
 The project needs Magic, netgen, xschem, ngspice, KLayout and `signoff`
 (installed on the machine), Python 3.11 or later, and the sky130A kit under
@@ -41,11 +41,11 @@ Only `SIGNOFF PASS` on the last line of `signoff` is signed off.
 
 | Folder | Contents |
 |---|---|
-| `nitlay/` | Python package: spec, generators, Magic Tcl writer, calibration, layout check, paper figures |
+| `nitlay/` | Python package: primitive spec, floor plans, Magic Tcl writer and generators, layout check, bench post-processing, paper figures |
 | `xschem/` | cell schematics and symbols, `xschem/tb/` testbenches |
-| `model/` | Verilog-A model of the headstage |
-| `cace/` | one CACE datasheet per block |
+| `model/` | Verilog-A model of the headstage (build step 8) |
+| `cace/` | one CACE datasheet per block (build step 8) |
 | `signoff/` | `nitlay.toml`, the locked limits, `pending` |
-| `lef/` | committed LEF |
+| `lef/` | committed LEF of headstage and frontend (build step 8) |
 | `doc/` | design notes, datasheet, design review, CI budget |
 | `tests/` | pytest; `tests/cases/` our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted-fault patches |
