@@ -240,23 +240,9 @@ class CellLayout:
         # guard rings and their taps onto the rail trunk
         for structure, inner, _ in self.rings:
             diffusion, contact = RING_LAYERS[structure.ring]
-            outer = inner.grown(RING_DIFF)
             if structure.ring == "ntap":
-                script.paint("nwell", outer.grown(NWELL_MARGIN))
-            for side in frame(inner, outer):
-                script.paint(diffusion, side)
-            middle = (RING_DIFF - RING_CONTACT) // 2
-            contact_box_inner = inner.grown(middle)
-            contact_box_outer = contact_box_inner.grown(RING_CONTACT)
-            for side in frame(contact_box_inner.grown(-RING_LI_OVERLAP), contact_box_outer.grown(RING_LI_OVERLAP)):
-                script.paint("locali", side)
-            for side in frame(contact_box_inner, contact_box_outer):
-                script.paint(contact, side)
-            metal_pad = (RING_METAL - RING_CONTACT) // 2
-            for side in frame(contact_box_inner.grown(-metal_pad), contact_box_outer.grown(metal_pad)):
-                script.paint("metal1", side)
-            for side in frame(contact_box_inner, contact_box_outer):
-                script.paint("viali", side)
+                script.paint("nwell", inner.grown(RING_DIFF + NWELL_MARGIN))
+            outer = paint_ring(script, inner, diffusion, contact)
             # The tap leaves from the lower right corner, below every track.
             rail = RAILS[structure.ring]
             y = self.ring_tap_y(inner)
@@ -291,6 +277,26 @@ class CellLayout:
         self.script.paint("metal2", Box(x - VIA2_LANDING // 2, y - VIA2_LANDING // 2, x + VIA2_LANDING // 2, y + VIA2_LANDING // 2))
         self.script.paint("metal3", Box(x - VIA2_LANDING // 2, y - VIA2_LANDING // 2, x + VIA2_LANDING // 2, y + VIA2_LANDING // 2))
         self.script.paint("via2", Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
+
+
+def paint_ring(script, inner, diffusion, contact):
+    """A closed tap ring just outside inner, with its contacts, local interconnect and metal1."""
+    outer = inner.grown(RING_DIFF)
+    for side in frame(inner, outer):
+        script.paint(diffusion, side)
+    middle = (RING_DIFF - RING_CONTACT) // 2
+    contact_inner = inner.grown(middle)
+    contact_outer = contact_inner.grown(RING_CONTACT)
+    for side in frame(contact_inner.grown(-RING_LI_OVERLAP), contact_outer.grown(RING_LI_OVERLAP)):
+        script.paint("locali", side)
+    for side in frame(contact_inner, contact_outer):
+        script.paint(contact, side)
+    pad = (RING_METAL - RING_CONTACT) // 2
+    for side in frame(contact_inner.grown(-pad), contact_outer.grown(pad)):
+        script.paint("metal1", side)
+    for side in frame(contact_inner, contact_outer):
+        script.paint("viali", side)
+    return outer
 
 
 def frame(inner, outer):

@@ -137,8 +137,8 @@ def closest_ring(expected, rings, taken):
 
 # Reading the GDS
 
-def read_layout(path, cell):
-    """Gates and rings of one cell, flattened, with sizes in nm."""
+def open_cell(path, cell):
+    """The layout and the cell of that name, or its only top cell."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{cell}: no GDS at {path}, run `make layout` first")
@@ -153,7 +153,12 @@ def read_layout(path, cell):
         if len(tops) != 1:
             raise CheckError(f"{cell}: {path} has no cell {cell!r} and {len(tops)} top cells")
         top = tops[0]
+    return layout, top
 
+
+def read_layout(path, cell):
+    """Gates and rings of one cell, flattened, with sizes in nm."""
+    layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
 
     def region(layer):
@@ -325,18 +330,8 @@ def group_by_size(gates):
 # MiM arrays
 
 def read_mim(path, cell):
-    """Capm plates (W, L, x, y) in nm and the tap rings of one cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{cell}: no GDS at {path}, run `make layout` first")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{cell}: KLayout cannot read {path}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise CheckError(f"{cell}: {path} has no cell {cell!r}")
+    """Capm plates (W, L, x, y) in nm, and whether a closed tap ring holds them all."""
+    layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
 
     def region(layer):

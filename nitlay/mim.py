@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from nitlay import spec as specs
-from nitlay.layout import frame
+from nitlay.layout import RING_DIFF, RING_METAL, paint_ring
 from nitlay.magic import Box, Script, bounding, read_mag, steps
 
 PORTS = ("IN", "G", "OUT", "OUT540", "VSS")
@@ -43,10 +43,6 @@ VIA2 = steps(0.28)
 VIA1 = steps(0.26)
 STACK_PAD = steps(0.6)
 RING_MARGIN = steps(1.5)
-RING_DIFF = steps(0.5)
-RING_CONTACT = steps(0.23)
-RING_LI_OVERLAP = steps(0.08)
-RING_METAL = steps(0.4)
 
 
 def unit_cell(kind):
@@ -167,7 +163,7 @@ class MimLayout:
         # guard ring, tapped to the VSS trunk by a via stack
         outline = bounding(p[4] for p in placed)
         inner = outline.grown(RING_MARGIN)
-        self.ring(inner)
+        paint_ring(script, inner, "psubdiff", "psubdiffcont")
         tap_y = inner.y1 - RING_DIFF // 2
         tap_x = inner.x2 + RING_DIFF // 2
         script.paint("metal1", Box(tap_x, tap_y - RING_METAL // 2, trunk_x["VSS"], tap_y + RING_METAL // 2))
@@ -214,24 +210,6 @@ class MimLayout:
             self.script.paint(layer, pad)
         for layer, size in (("via1", VIA1), ("via2", VIA2), ("via3", VIA3)):
             self.script.paint(layer, Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
-
-    def ring(self, inner):
-        script = self.script
-        outer = inner.grown(RING_DIFF)
-        for side in frame(inner, outer):
-            script.paint("psubdiff", side)
-        middle = (RING_DIFF - RING_CONTACT) // 2
-        contact_inner = inner.grown(middle)
-        contact_outer = contact_inner.grown(RING_CONTACT)
-        for side in frame(contact_inner.grown(-RING_LI_OVERLAP), contact_outer.grown(RING_LI_OVERLAP)):
-            script.paint("locali", side)
-        for side in frame(contact_inner, contact_outer):
-            script.paint("psubdiffcont", side)
-        pad = (RING_METAL - RING_CONTACT) // 2
-        for side in frame(contact_inner.grown(-pad), contact_outer.grown(pad)):
-            script.paint("metal1", side)
-        for side in frame(contact_inner, contact_outer):
-            script.paint("viali", side)
 
 
 def devices_script(script):

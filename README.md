@@ -47,5 +47,5 @@ Only `SIGNOFF PASS` on the last line of `signoff` is signed off.
 | `cace/` | one CACE datasheet per block (build step 8) |
 | `signoff/` | `nitlay.toml`, the locked limits, `pending` |
 | `lef/` | committed LEF of headstage and frontend (build step 8) |
-| `doc/` | design notes, datasheet, design review, CI budget |
+| `doc/` | design notes, design review, changes to the plan, CI budget |
 | `tests/` | pytest; `tests/cases/` our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted-fault patches |
