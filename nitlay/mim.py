@@ -1,5 +1,6 @@
 """The common-centroid MiM array of the headstage: Cs, Cf60 and Cf540 in one ring of dummy units."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from nitlay import spec as specs
@@ -26,7 +27,6 @@ def plate_nets(rows, r, c):
 
 GAP = steps(3.5)
 ROW_GAP = steps(6.0)
-TAB_INSET = steps(1.6)
 BRIDGE_WIDTH = steps(1.0)
 SPINE_WIDTH = steps(1.0)
 CAPM_CLEARANCE = steps(1.8)
@@ -66,92 +66,108 @@ def pattern():
     return rows
 
 
+@dataclass(frozen=True)
+class Unit:
+    row: int
+    column: int
+    kind: str
+    contact: Box
+    plate: Box
+    strip: Box
+    capm: Box
+
+    def moved(self, row, column, dx, dy):
+        return Unit(row, column, self.kind, *(box.moved(dx, dy) for box in (self.contact, self.plate, self.strip, self.capm)))
+
+
 class MimLayout:
     def __init__(self, device_folder):
         self.device_folder = Path(device_folder)
         self.script = Script()
 
-    def geometry(self, kind):
+    def unit(self, kind):
+        """Top-plate contact, bottom plate, bottom-plate strip and capm of a unit, about its origin."""
         layers = read_mag(self.device_folder / f"{unit_cell(kind)}.mag")
-        for name in ("metal3", "metal4", "mimcapcontact"):
+        for name in ("metal3", "metal4", "mimcap", "mimcapcontact"):
             if name not in layers:
                 raise ValueError(f"{unit_cell(kind)}: no {name} in the MiM unit")
-        top = bounding(layers["mimcapcontact"])
-        bottom = bounding(layers["metal3"])
-        strip = bounding(box for box in layers["metal4"] if box.x1 > top.x2)
-        return top, bottom, strip
+        contact = bounding(layers["mimcapcontact"])
+        capm = bounding(layers["mimcap"] + layers["mimcapcontact"])
+        strip = [box for box in layers["metal4"] if box.x1 > capm.x2]
+        if not strip:
+            raise ValueError(f"{unit_cell(kind)}: no bottom-plate strip beside the MiM unit")
+        return Unit(-1, -1, kind, contact, bounding(layers["metal3"]), bounding(strip), capm)
 
     def build(self):
         script = self.script
         rows = pattern()
-        shapes = {kind: self.geometry(kind) for kind in {kind for row in rows for kind in row}}
-        pitch_x = max(bottom.width for _, bottom, _ in shapes.values()) + GAP
-        pitch_y = max(bottom.height for _, bottom, _ in shapes.values()) + ROW_GAP
+        shapes = {kind: self.unit(kind) for kind in {kind for row in rows for kind in row}}
+        pitch_x = max(unit.plate.width for unit in shapes.values()) + GAP
+        pitch_y = max(unit.plate.height for unit in shapes.values()) + ROW_GAP
 
         # units, centred on their grid points by their bottom plates
         placed = []
         for r, row in enumerate(rows):
             for c, kind in enumerate(row):
-                top, bottom, strip = shapes[kind]
-                x = c * pitch_x - bottom.center_x
-                y = -r * pitch_y - bottom.center_y
+                shape = shapes[kind]
+                x = c * pitch_x - shape.plate.center_x
+                y = -r * pitch_y - shape.plate.center_y
                 script.place(unit_cell(kind), f"{kind}_{r}_{c}", x, y)
-                placed.append((r, c, kind, top.moved(x, y), bottom.moved(x, y), strip.moved(x, y)))
+                placed.append(shape.moved(r, c, x, y))
 
         # core bottom plates joined by narrow bridges and a spine on the left
         # A solid sheet under the gaps would couple every strap and tab to IN
         # and add several percent to Cs and Cf.
-        core = [p for p in placed if 0 < p[0] < len(rows) - 1 and 0 < p[1] < len(rows[0]) - 1]
-        first_column = [p for p in core if p[1] == 1]
-        outer_column = [p for p in placed if p[1] == 0]
-        spine_right = min(p[3].x1 for p in first_column) - CAPM_CLEARANCE
-        spine = Box(spine_right - SPINE_WIDTH, min(p[4].center_y for p in first_column) - BRIDGE_WIDTH // 2,
-                    spine_right, max(p[4].center_y for p in first_column) + BRIDGE_WIDTH // 2)
-        if spine.x1 < max(p[4].x2 for p in outer_column) + METAL3_WIDE_SPACE:
+        core = [unit for unit in placed if 0 < unit.row < len(rows) - 1 and 0 < unit.column < len(rows[0]) - 1]
+        first_column = [unit for unit in core if unit.column == 1]
+        outer_column = [unit for unit in placed if unit.column == 0]
+        spine_right = min(unit.capm.x1 for unit in first_column) - CAPM_CLEARANCE
+        spine = Box(spine_right - SPINE_WIDTH, min(unit.plate.center_y for unit in first_column) - BRIDGE_WIDTH // 2,
+                    spine_right, max(unit.plate.center_y for unit in first_column) + BRIDGE_WIDTH // 2)
+        if spine.x1 < max(unit.plate.x2 for unit in outer_column) + METAL3_WIDE_SPACE:
             raise ValueError("no room for the bottom-plate spine between the dummy column and the core")
         script.paint("metal3", spine)
         # Each bottom plate is copied whole into this cell, because Magic
         # refuses metal3 that partly overlaps a MiM unit's own plate.
         for unit in core:
-            script.paint("metal3", unit[4])
-        for r in sorted({p[0] for p in core}):
-            units = sorted((p for p in core if p[0] == r), key=lambda p: p[1])
-            centre = units[0][4].center_y
-            edges = [spine.x1] + [edge for p in units for edge in (p[4].x1, p[4].x2)][:-1]
+            script.paint("metal3", unit.plate)
+        for r in sorted({unit.row for unit in core}):
+            units = sorted((unit for unit in core if unit.row == r), key=lambda unit: unit.column)
+            centre = units[0].plate.center_y
+            edges = [spine.x1] + [edge for unit in units for edge in (unit.plate.x1, unit.plate.x2)][:-1]
             for x1, x2 in zip(edges[::2], edges[1::2]):
                 script.paint("metal3", Box(x1, centre - BRIDGE_WIDTH // 2, x2, centre + BRIDGE_WIDTH // 2))
-        plate = bounding(p[4] for p in core)
 
-        # dummies have both plates on VSS
-        for r, c, kind, top, bottom, strip in placed:
-            if kind == "dummy":
-                script.paint("metal4", Box(top.x2 - steps(0.2), top.y1 + steps(1.0), strip.x2, top.y2 - steps(1.0)))
+        # a dummy's top plate joined to its bottom-plate strip
+        for unit in placed:
+            if unit.kind == "dummy":
+                script.paint("metal4", Box(unit.contact.x1, unit.capm.y1 + steps(1.0), unit.strip.x2, unit.capm.y2 - steps(1.0)))
 
         # top-plate straps on metal5 in the gaps between rows
         # Metal4 tabs carry each top plate into a gap, where a via4 lands on
         # its strap. A via4 above the plate itself would sit on the MiM contact.
-        right = max(p[4].x2 for p in placed)
+        right = max(unit.plate.x2 for unit in placed)
         nets = [net for net in PORTS if net != "IN"]
         trunk_x = {net: right + TRUNK_CLEARANCE + i * TRUNK_PITCH for i, net in enumerate(nets)}
         centre_row = len(rows) // 2
         gaps = {}
-        for r, c, kind, top, bottom, strip in placed:
-            net = plate_nets(rows, r, c)[0]
+        for unit in placed:
+            net = plate_nets(rows, unit.row, unit.column)[0]
             if net == "IN":
                 continue
-            row_nets = list(dict.fromkeys(plate_nets(rows, r, k)[0] for k in range(len(rows[r]))))
-            upward = r < centre_row or (r == centre_row and net == row_nets[0])
-            gap = r if upward else r + 1
-            gaps.setdefault(gap, {}).setdefault(net, []).append((top, upward))
+            row_nets = list(dict.fromkeys(plate_nets(rows, unit.row, k)[0] for k in range(len(rows[unit.row]))))
+            upward = unit.row < centre_row or (unit.row == centre_row and net == row_nets[0])
+            gap = unit.row if upward else unit.row + 1
+            gaps.setdefault(gap, {}).setdefault(net, []).append((unit, upward))
         spans = {}
         for gap, members in sorted(gaps.items()):
             gap_centre = self.gap_centre(placed, gap, pitch_y)
-            for index, (net, tops) in enumerate(members.items()):
+            for index, (net, units) in enumerate(members.items()):
                 y = gap_centre + int(round((index - (len(members) - 1) / 2) * STRAP_PITCH))
                 xs = []
-                for top, upward in tops:
-                    x = top.x1 + TAB_INSET if upward else top.x2 - TAB_INSET
-                    low, high = (top.y2 - steps(0.1), y + VIA4_LANDING // 2) if upward else (y - VIA4_LANDING // 2, top.y1 + steps(0.1))
+                for unit, upward in units:
+                    x = unit.contact.center_x
+                    low, high = (unit.contact.y2 - steps(0.1), y + VIA4_LANDING // 2) if upward else (y - VIA4_LANDING // 2, unit.contact.y1 + steps(0.1))
                     script.paint("metal4", Box(x - VIA4_LANDING // 2, low, x + VIA4_LANDING // 2, high))
                     self.via4(x, y)
                     xs.append(x)
@@ -161,7 +177,7 @@ class MimLayout:
                 spans[net] = (min(low, y), max(high, y))
 
         # guard ring, tapped to the VSS trunk by a via stack
-        outline = bounding(p[4] for p in placed)
+        outline = bounding(unit.plate for unit in placed)
         inner = outline.grown(RING_MARGIN)
         paint_ring(script, inner, "psubdiff", "psubdiffcont")
         tap_y = inner.y1 - RING_DIFF // 2
@@ -191,12 +207,11 @@ class MimLayout:
     @staticmethod
     def gap_centre(placed, gap, pitch_y):
         """Middle of the gap above row `gap`, or below the last row."""
-        rows = max(p[0] for p in placed) + 1
+        rows = max(unit.row for unit in placed) + 1
+        half_gap = (pitch_y - max(unit.plate.height for unit in placed)) // 2
         if gap < rows:
-            edge = max(p[4].y2 for p in placed if p[0] == gap)
-            return edge + (pitch_y - (max(p[4].height for p in placed))) // 2
-        edge = min(p[4].y1 for p in placed if p[0] == rows - 1)
-        return edge - (pitch_y - (max(p[4].height for p in placed))) // 2
+            return max(unit.plate.y2 for unit in placed if unit.row == gap) + half_gap
+        return min(unit.plate.y1 for unit in placed if unit.row == rows - 1) - half_gap
 
     def via4(self, x, y):
         self.script.paint("metal4", Box(x - VIA4_LANDING // 2, y - VIA4_LANDING // 2, x + VIA4_LANDING // 2, y + VIA4_LANDING // 2))
@@ -215,6 +230,6 @@ class MimLayout:
 def devices_script(script):
     for cell, unit in unit_cells().items():
         script.load(cell)
-        overrides = f"w {unit.w:g} l {unit.l:g}"
+        overrides = f"w {unit.w:g} l {unit.l:g} ccov {specs.MIM_CONTACT_COVERAGE}"
         script.add(f"sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {{{overrides}}}]")
         script.add(f"save {cell}")

@@ -204,6 +204,11 @@ MIM_UNITS = {
     "dummy": MimUnit(11.03, 11.03),
 }
 
+# Share of each top plate under its via3 contact, in percent. Magic extracts
+# the metal4 over the plate as wiring to the bottom plate, 11.4 fF on a
+# 250 fF unit at full cover and 2.6 fF at 10 %, although the plate shields it.
+MIM_CONTACT_COVERAGE = 10
+
 # Common-centroid core, surrounded in the layout by a ring of dummy units.
 MIM_CORE = (
     ("cs", "dummy", "cs"),

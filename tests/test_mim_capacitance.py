@@ -81,11 +81,6 @@ def test_devices_of_the_extracted_array_give_the_formula(extracted, tmp_path):
     assert cf == pytest.approx(nominal_cf, rel=0.005)
 
 
-# Magic's extraction adds the metal4-over-metal3 overlap inside every MiM unit
-# as wiring capacitance between the plates, about 4.6 % of the unit, although
-# the capm plate lies between the two. signoff simulates that netlist. The
-# case stays in and is listed in signoff/pending.
-@pytest.mark.xfail(strict=True, reason="listed miss: Magic's extraction adds about 4.6 % of plate overlap to every MiM unit")
 def test_extracted_array_within_two_percent_of_the_formula(extracted, tmp_path):
     cs, cf = measure(extracted, tmp_path / "extracted")
     nominal_cs, nominal_cf = nominal_ff()
