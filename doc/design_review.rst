@@ -148,7 +148,7 @@ The second review read the plan and the specification without simulating. Each c
    * - S2
      - serious
      - A reversal in mid-period hides a compare voltage that a follower left off after its kick, because the mixed interval is not counted. With 20 mV left off the first full period reads within 0.08 % after a mid-period reversal, against 4.17 % after a reversal during a reset. The plan also reversed in one direction only.
-     - The fvi bench changes the current during a reset, from +30 nA to −30 nA and back, and reports the worse first full period.
+     - The fvi bench changes the current during a reset, from +30 nA to −30 nA and back, and reports the worse first full period, timed from the pulse of that reset.
      - A calculation with the plan's values. The rule is part of the fvi bench of build step 6, listed as plan:case:reversal_in_reset.
    * - S3
      - serious
@@ -192,3 +192,30 @@ The changes to the plan were then read by a reviewer who had only the specificat
      - The project's row threshold_supply_limits with the trim bench of build step 4, listed until it exists.
 
 The reviewer also worked cases that did not hold. S1 keeps 0.53 V of off margin at ff_hot_high with DVDD at 3.135 V. The T-switch leaks 13 fA to 34 fA at ff and 85 °C, inside the 33 fA budget. The gain of the changed inverter stays at 75.3 dB or more at the trip point and 76.0 dB at the window edges. The single reference unit spreads every mirrored current by about 4.9 % σ, which keeps the supply row at tt. The gate node of the comparator that does not fire reaches AVDD but does not pass it. The reviewer did not examine the real comparator, the follower's recovery, the sequencer, noise, area, the sf and fs corners, the VCMD crossings or any extracted layout.
+
+Second review of the changed plan
+---------------------------------
+
+After the corrections above, a second reviewer who had only the specification, the architecture and the changes read the plan again. It found no serious fault. Its stand-in comparator stage with the ordered T-switch and a 0.52 µm dummy gave offsets between −0.21 mV and +0.42 mV over the four corners, and the same stage without the gate-side dummy gave −4.7 mV to −9.3 mV, so the dummy_removed fault keeps its meaning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R5
+     - minor
+     - The reversal rule timed the first period from the start of the reset, while the calibrated period runs from pulse to pulse. If the sequencer issues its pulse at the end of a 250 ns reset, a circuit with no reversal error reads 2.4 % at 30 nA.
+     - The first period runs from the UP or DN pulse of the reset in which the current changed to the next pulse.
+     - A calculation. The reversal case of the fvi bench, build step 6, listed as plan:case:reversal_in_reset.
+   * - R6
+     - minor
+     - The changes did not say where the rows threshold_supply_limits and comparator_droop are bound. A sample with 16 mV of tap and follower error passes the locked threshold row at 3.3 V and misses by 5.5 mV at 3.135 V, which only the new row sees.
+     - Already handled in the configuration, where both are binding rows of ``signoff/nitlay.toml`` and stand in ``signoff/pending`` until their cells exist. The changes now say so.
+     - The two rows themselves.
+
+The reviewer also asked that the comparator's first stage trip below about 2.8 V at ff_hot_high, where the T-switch leak turns over, that the dummy's edge lead the gate-side pfet's edge, and that the three opening steps not delay φ2. These went into the changes as rules for the comparator. Its shifters drew about 145 nA each at 0.8 MHz and bounced AVDD by up to 11 mV, which moved the offset by 0.035 mV.

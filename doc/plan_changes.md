@@ -28,7 +28,8 @@ Single pfet auto-zero switches leak far beyond the budget of 0.5 mV over 3 ms on
 | Budgets, leakage | The comparator droop budget stays 0.5 mV over 3 ms, which the T-switch meets with 13 fA to 34 fA at ff and 85 °C. The n+ to p+ junction ratio at 85 °C is about 17 in the kit, not more than 30 |
 | Budgets, supply current | A new line for the level shifters, 0.5 µA to 0.9 µA at 0.8 MHz, depending on how many lines are shifted. It takes the worst corner from 8.8 µA to about 9.7 µA at most |
 | Layout check | A switch whose dummy is sized on the bench gives its dummy width in the primitive spec, and the check reads it from there instead of demanding half the width |
-| Specification of the project | A row comparator_droop holds the droop at ff_hot and ff_hot_high with DVDD at 3.135 V and 3.465 V, within 0.5 mV |
+| Specification of the project | A binding row comparator_droop in `signoff/nitlay.toml` holds the droop at ff_hot and ff_hot_high with DVDD at 3.135 V and 3.465 V, within 0.5 mV. It stands in `signoff/pending` until the comparator exists |
+| Window comparator, sizing | The first stage trips below about 2.8 V at ff_hot_high, above which the T-switch's leak into the gate node turns over. The dummy's phase edge leads the gate-side pfet's edge, and the three opening steps do not delay φ2, so that φ1 to φ2 stays a few nanoseconds |
 | Crossings | AVDD high with DVDD low, and the reverse, are added to the fvi crossings |
 
 The T-switch is adopted only once the offset bench of the real comparator shows its mean offset well inside the 2 mV row at all four corners and both AVDD limits. The headstage's S1 is a pfet on G whose terminals stay at least 0.45 V below its off level (0.53 V at ff_hot_high with DVDD at 3.135 V), and an extrapolation of the same runs gives less than 1 fA. The leakage bench measures it at ff and 85 °C.
@@ -42,7 +43,7 @@ The specification's threshold row speaks of a 5-bit trim, so the trim keeps 5 bi
 | Section | Change |
 |---|---|
 | Threshold ladder and trim | The upper fine section is centred on 2.1053 V and the lower one on 1.1028 V at 3.3 V, the middles of the taps needed at 3.135 V and 3.465 V. Each tree then needs ±105.3 mV or ±55.1 mV of its ±116.25 mV span, which leaves at least 15.4 mV of tap and follower error at either supply limit within the 5 mV row |
-| Specification of the project | A row threshold_supply_limits holds the trim error over 40 mismatch samples at AVDD 3.135 V and 3.465 V, within 5 mV |
+| Specification of the project | A binding row threshold_supply_limits in `signoff/nitlay.toml` holds the trim error over 40 mismatch samples at AVDD 3.135 V and 3.465 V, within 5 mV. It stands in `signoff/pending` until the trim_ladder exists |
 
 A trim of 6 bits at 5 mV would leave at least 47 mV at either limit and lower the trim quantisation to 0.5 %, but it would depart from the 5-bit trim that the locked row describes. It is noted here for the owners of the specification and not taken.
 
@@ -52,4 +53,4 @@ A reversal in mid-period hides a compare voltage that a follower has left off af
 
 | Section | Change |
 |---|---|
-| Benches, fvi | The input current changes at the start of a reset, at least five S2a and auto-zero time constants before φ1 falls, from +30 nA to −30 nA and, after at least two full periods, back to +30 nA. A second pair of reversals comes just before φ1 falls, where the charge of the old current stays on Cs and an ideal-element run gave 0.29 % against 0.03 % for an early reversal. Each first full period is timed from the start of the reset in which the current changed to the next pulse and is held against the calibrated period of its polarity. fvi.reversal_error_pct reports the worst of the four |
+| Benches, fvi | The input current changes at the start of a reset, at least five S2a and auto-zero time constants before φ1 falls, from +30 nA to −30 nA and, after at least two full periods, back to +30 nA. A second pair of reversals comes just before φ1 falls, where the charge of the old current stays on Cs and an ideal-element run gave 0.29 % against 0.03 % for an early reversal. Each first full period is timed from the UP or DN pulse of the reset in which the current changed to the next pulse, which are the same edges that the calibrated period is measured between, and is held against the calibrated period of its polarity. fvi.reversal_error_pct reports the worst of the four |
