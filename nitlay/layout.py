@@ -1,11 +1,4 @@
-"""Row placement, guard rings and track routing of the primitives.
-
-Every finger is an nf = 1 device drawn by the kit's own generator into a
-cell of its own. Fingers stand side by side in rows. Source and drain pads
-drop on metal1 to metal2 tracks below their row, gates rise on metal1 to
-metal2 tracks above it, and nets that leave a zone run on metal3 trunks to
-the right of the rings, where the ports are labelled.
-"""
+"""Row placement, guard rings and track routing of the primitives."""
 
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,9 +1,8 @@
 """Guard rings and dummies of the built primitives, read from their GDS.
 
-R-C extraction cannot see a guard ring, so every matched structure of a cell
-is looked for here: a closed ring of tap whose hole holds exactly the gates
-that the primitive spec and the floor plan call for, row-end dummies and the
-half-size dummies of a switch included.
+R-C extraction cannot see a guard ring, so each matched structure must sit in
+a closed ring of tap whose hole holds exactly the gates, or MiM units, that
+the primitive spec calls for.
 """
 
 import argparse
