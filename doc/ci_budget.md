@@ -26,8 +26,8 @@ Measured on the same 8-core machine after `compensated_switch_p`, `compensated_s
 | What | Time (s) | Measured with |
 |---|---|---|
 | `make test` after `make` (pytest, layout check, `signoff run`) | 54 | `time make test` |
-| of which pytest, mostly the MiM extraction and its two ngspice runs | 20 | the pytest summary line |
-| of which the input_l_halved and ring_opened faults | 19 | the check time in the signoff report |
-| `bash .ci/run` on a clean clone, with apt and pip installs | 83 | `/usr/bin/time bash .ci/run` |
+| of which pytest, mostly the MiM extraction and its two ngspice runs | 14 to 20 | the pytest summary line |
+| of which the input_l_halved and ring_opened faults | 19 to 25 | the check time in the signoff report |
+| `bash .ci/run` on a clean clone, with apt and pip installs | 72 | `/usr/bin/time bash .ci/run` on the last commit of the step |
 
 On two cores the sign-off part may take about three times as long, so the whole CI run should stay near four minutes.
