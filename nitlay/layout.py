@@ -148,8 +148,10 @@ class CellLayout:
                 else:
                     fingers.append(main)
         rail = RAILS[structure.ring]
-        left = [Finger(fingers[0].device, rail, rail, rail, f"dummy_left_{names[0]}_{i}") for i in range(structure.dummies)]
-        right = [Finger(fingers[-1].device, rail, rail, rail, f"dummy_right_{names[-1]}_{i}") for i in range(structure.dummies)]
+        # Row-end dummies copy the end devices, never a switch's half-size dummy.
+        first, last = structure.device(names[0]), structure.device(names[-1])
+        left = [Finger(first, rail, rail, rail, f"dummy_left_{names[0]}_{i}") for i in range(structure.dummies)]
+        right = [Finger(last, rail, rail, rail, f"dummy_right_{names[-1]}_{i}") for i in range(structure.dummies)]
         return left + fingers + right
 
     def place_row(self, fingers, top):

@@ -155,6 +155,15 @@ def open_cell(path, cell):
     return layout, top
 
 
+def in_nwell(shape, nwell):
+    """True inside nwell, False outside it, None across its edge."""
+    if (shape - nwell).is_empty():
+        return True
+    if (shape & nwell).is_empty():
+        return False
+    return None
+
+
 def read_layout(path, cell):
     """Gates and rings of one cell, flattened, with sizes in nm."""
     layout, top = open_cell(path, cell)
@@ -193,14 +202,11 @@ def read_layout(path, cell):
             problems.append(f"{cell}: cannot classify the gate at {where(box)}, diffusion does not continue on both sides in one direction")
             continue
         length, width = (box.width(), box.height()) if across_x else (box.height(), box.width())
-        shape = db.Region(box)
-        if (shape - nwell).is_empty():
-            polarity = "p"
-        elif (shape & nwell).is_empty():
-            polarity = "n"
-        else:
+        well = in_nwell(db.Region(box), nwell)
+        if well is None:
             problems.append(f"{cell}: cannot classify the gate at {where(box)}, it is partly in nwell")
             continue
+        polarity = "p" if well else "n"
         center = box.center()
         gates[(box.left, box.bottom, box.right, box.top)] = Gate(size(width), size(length), polarity, size(center.x), size(center.y))
 
@@ -215,14 +221,11 @@ def read_layout(path, cell):
     rings = []
     for polygon in tap.each():
         box = polygon.bbox()
-        shape = db.Region(polygon)
-        if (shape - nwell).is_empty():
-            kind = "ntap"
-        elif (shape & nwell).is_empty():
-            kind = "ptap"
-        else:
+        well = in_nwell(db.Region(polygon), nwell)
+        if well is None:
             problems.append(f"{cell}: cannot classify the tap at {where(box)}, it is partly in nwell")
             continue
+        kind = "ntap" if well else "ptap"
         if polygon.holes() == 0:
             rings.append(Ring(False, kind, gates_inside(db.Region(box)), size(box.left), size(box.bottom)))
         for hole in range(polygon.holes()):

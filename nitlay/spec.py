@@ -151,29 +151,14 @@ INVERTER_N = Structure(
 # Compensated switches. Each main device has a dummy of half its width beside
 # each terminal, with source and drain shorted and its gate in antiphase. The
 # smallest main width is 0.84 um, so that the dummies stay in the model bins.
-SWITCH_P = Structure(
-    name="switch_p",
-    ring="ntap",
-    switch=True,
-    dummies=0,
-    devices=(Device("main", "pfet_g5v0d10v5", 0.84, 0.5),),
-)
+def switch(name, ring, device):
+    return Structure(name=name, ring=ring, switch=True, dummies=0, devices=(device,))
 
-SWITCH_TG_P = Structure(
-    name="switch_tg_p",
-    ring="ntap",
-    switch=True,
-    dummies=0,
-    devices=(Device("main_p", "pfet_g5v0d10v5", 0.84, 0.5),),
-)
 
-SWITCH_TG_N = Structure(
-    name="switch_tg_n",
-    ring="ptap",
-    switch=True,
-    dummies=0,
-    devices=(Device("main_n", "nfet_g5v0d10v5", 0.84, 0.5),),
-)
+SWITCH_P = switch("switch_p", "ntap", Device("main", "pfet_g5v0d10v5", 0.84, 0.5))
+SWITCH_TG_P = switch("switch_tg_p", "ntap", Device("main_p", "pfet_g5v0d10v5", 0.84, 0.5))
+SWITCH_TG_N = switch("switch_tg_n", "ptap", Device("main_n", "nfet_g5v0d10v5", 0.84, 0.5))
+
 
 @dataclass(frozen=True)
 class MimUnit:
