@@ -1,12 +1,10 @@
-# This script generated the GDS files in this folder, the inputs of
-# tests/test_layout_check.py. Run it again with KLayout's Python module after
-# changing a case, and commit the GDS files with it.
+# Draws the GDS inputs of tests/test_layout_check.py. pytest runs it into a
+# temporary folder once per session, and the GDS files are never committed.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
-
-HERE = Path(__file__).resolve().parent
 
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -24,7 +22,8 @@ GAP = 0.005
 
 
 class Drawing:
-    def __init__(self, name):
+    def __init__(self, folder, name):
+        self.folder = Path(folder)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.name = name
@@ -83,7 +82,7 @@ class Drawing:
         # without time stamps a rerun writes the same bytes
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        self.layout.write(str(HERE / f"{self.name}.gds"), options)
+        self.layout.write(str(self.folder / f"{self.name}.gds"), options)
 
 
 # Structure case_n, a ptap ring around one row: dummy a, a, a, b, dummy b.
@@ -93,8 +92,8 @@ B = (2.0, 0.6)
 C = (2.0, 0.8)
 
 
-def matched(name, gap=0.0, n_row=(A, A, A, B, B), stray=False):
-    drawing = Drawing(name)
+def matched(folder, name, gap=0.0, n_row=(A, A, A, B, B), stray=False):
+    drawing = Drawing(folder, name)
     drawing.ring(drawing.row(0.0, 0.0, n_row), gap=gap)
     drawing.ring(drawing.column(0.0, 6.0, (C, C, C)), nwell=True)
     if stray:
@@ -106,15 +105,15 @@ def matched(name, gap=0.0, n_row=(A, A, A, B, B), stray=False):
 S = (2.0, 0.5)
 
 
-def switch(name, left, right):
-    drawing = Drawing(name)
+def switch(folder, name, left, right):
+    drawing = Drawing(folder, name)
     drawing.ring(drawing.row(0.0, 0.0, ((left, S[1]), S, (right, S[1]))))
     drawing.write()
 
 
-def unclassified(name):
+def unclassified(folder, name):
     # The poly of the second finger sits on the end of its diffusion.
-    drawing = Drawing(name)
+    drawing = Drawing(folder, name)
     x = drawing.device(0.0, 0.0, *A) + DEVICE_GAP
     drawing.box(DIFF, x, 0.0, x + SOURCE_DRAIN + A[1], A[0])
     drawing.box(POLY, x + SOURCE_DRAIN, -END_CAP, x + SOURCE_DRAIN + A[1] + 0.2, A[0] + END_CAP)
@@ -128,8 +127,8 @@ MIM_SIZES = {"core": 4.0, "dummy": 3.0}
 MIM_PATTERN = (("dummy", "dummy", "dummy"), ("dummy", "core", "dummy"), ("dummy", "dummy", "dummy"))
 
 
-def mim(name, gap=0.0, leave_out=None, swap=None):
-    drawing = Drawing(name)
+def mim(folder, name, gap=0.0, leave_out=None, swap=None):
+    drawing = Drawing(folder, name)
     for r, row in enumerate(MIM_PATTERN):
         for c, kind in enumerate(row):
             if (r, c) == leave_out:
@@ -142,16 +141,23 @@ def mim(name, gap=0.0, leave_out=None, swap=None):
     drawing.write()
 
 
+def write_all(folder):
+    matched(folder, "closed")
+    matched(folder, "open", gap=GAP)
+    matched(folder, "missing_dummy", n_row=(A, A, A, B))
+    matched(folder, "stray_gate", stray=True)
+    switch(folder, "switch", 1.0, 1.0)
+    switch(folder, "switch_narrow_first", 0.9, 1.2)
+    switch(folder, "switch_wide_first", 1.2, 0.9)
+    unclassified(folder, "unclassified")
+    mim(folder, "mim_closed")
+    mim(folder, "mim_open", gap=GAP)
+    mim(folder, "mim_missing_dummy", leave_out=(0, 2))
+    mim(folder, "mim_swapped", swap=((1, 1), "dummy"))
+
+
 if __name__ == "__main__":
-    matched("closed")
-    matched("open", gap=GAP)
-    matched("missing_dummy", n_row=(A, A, A, B))
-    matched("stray_gate", stray=True)
-    switch("switch", 1.0, 1.0)
-    switch("switch_narrow_first", 0.9, 1.2)
-    switch("switch_wide_first", 1.2, 0.9)
-    unclassified("unclassified")
-    mim("mim_closed")
-    mim("mim_open", gap=GAP)
-    mim("mim_missing_dummy", leave_out=(0, 2))
-    mim("mim_swapped", swap=((1, 1), "dummy"))
+    if len(sys.argv) != 2:
+        sys.exit("usage: python make_cases.py FOLDER")
+    Path(sys.argv[1]).mkdir(parents=True, exist_ok=True)
+    write_all(sys.argv[1])
