@@ -1,4 +1,3 @@
-PYTHON ?= python3
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -6,6 +5,12 @@ CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg mim_a
 BENCHES = gain
 
 BUILD = build
+
+# The package and its test tools live in a virtual environment of the build,
+# made with the machine's python3 the first time that anything needs it.
+VENV = $(BUILD)/venv
+PYTHON = $(VENV)/bin/python
+VENV_READY = $(VENV)/installed
 MAG = $(BUILD)/mag
 GDS = $(BUILD)/gds
 NETLIST = $(BUILD)/netlist
@@ -22,12 +27,17 @@ LAYOUT_SOURCES = $(wildcard nitlay/*.py)
 
 all: layout netlist
 
+$(VENV_READY): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
 layout: $(CELLS:%=$(GDS)/%.gds)
 
 netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
 
 # device cells, drawn once by the kit's generators
-$(MAG)/devices.done: $(LAYOUT_SOURCES)
+$(MAG)/devices.done: $(LAYOUT_SOURCES) | $(VENV_READY)
 	mkdir -p $(MAG)
 	$(PYTHON) -m nitlay.build devices $(MAG)/devices.tcl
 	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) devices.tcl > devices.out 2>&1 || { cat devices.out; exit 1; }
@@ -49,7 +59,7 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/
 	cd xschem/tb && $(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
 	test -s $@
 
-check-layout: layout
+check-layout: layout | $(VENV_READY)
 	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
@@ -59,7 +69,7 @@ test: all
 	@status=0; signoff run signoff/nitlay.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: | $(VENV_READY)
 	$(PYTHON) -m pytest -q -rP
 
 signoff: all

@@ -28,10 +28,13 @@ On a fresh machine, from the repository root:
     make          # builds every layout, netlist and view
     make test     # runs pytest, the layout check, `signoff run signoff/nitlay.toml`, prints signoff/pending
 
-The project needs Magic, netgen, xschem, ngspice, KLayout and `signoff`
-(installed on the machine), Python 3.11 or later, and the sky130A kit under
-`$PDK_ROOT`. CI runs `bash .ci/run`, which does both steps in a fresh virtual
-environment.
+The first of them makes a virtual environment in `build/venv` with the
+machine's `python3` (3.11 or later) and installs the package and its test
+tools into it, so neither command needs any set-up beforehand. The project
+also needs Magic, netgen, xschem, ngspice, KLayout and the sign-off command
+`signoff`, which come with the machine, and the sky130A kit under
+`$PDK_ROOT`. CI runs `bash .ci/run`, which installs the Debian packages that
+the two commands use and then runs them with an empty HOME.
 
 Only `SIGNOFF PASS` on the last line of `signoff` is signed off.
 `SIGNOFF OPEN` means that every failure is listed, with its reason, in
