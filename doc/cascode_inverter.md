@@ -49,7 +49,18 @@ The bench `xschem/tb/gain.sch` biases the inverter from the mirror with 250 nA i
 
 ## Results
 
-The figures below come from `signoff sim signoff/nitlay.toml gain` on the extracted netlists, run on the commit that added this note, with the gain bench `xschem/tb/gain.sch`. The corner rows used `--samples 0`, and `signoff run signoff/nitlay.toml` judges the same rows.
+The inverter_gain row runs its 40 mismatch samples at each of the four corners, so `signoff run signoff/nitlay.toml` judges it on 160 extracted runs. The table gives the least and greatest gain at the trip point over the 40 samples of each corner, from the run of that command on the commit that added this paragraph (its `spec/values.csv`).
+
+| Corner | Gain at the trip point over 40 samples (dB) |
+|---|---|
+| tt | 78.25 to 78.87 |
+| ss_cold | 80.15 to 81.08 |
+| ff_hot | 75.13 to 75.48 |
+| ff_hot_high | 75.39 to 75.73 |
+
+The worst gain is 75.13 dB at ff_hot sample 31, which leaves 15.1 dB against the 60 dB row.
+
+The figures below come from `signoff sim signoff/nitlay.toml gain` on the extracted netlists with nominal matching (`--samples 0`), run on the commit that first added this note. `signoff run` does not judge these nominal runs, since the row is judged on its samples alone. They give the trip point, the gains at the window edges and the supply current at each corner.
 
 | Corner | Trip point (V) | Gain at the trip point (dB) | Gain at Y = 1.1 V (dB) | Gain at Y = 2.1 V (dB) | AVDD current (µA) |
 |---|---|---|---|---|---|
@@ -58,7 +69,7 @@ The figures below come from `signoff sim signoff/nitlay.toml gain` on the extrac
 | ff_hot | 2.279 | 75.3 | 76.0 | 76.5 | 3.01 |
 | ff_hot_high | 2.609 | 75.5 | 76.3 | 78.2 | 3.01 |
 
-Over the 40 mismatch samples at tt the gain at the trip point lies between 78.25 dB and 78.87 dB. The worst gain of 75.3 dB at ff_hot leaves 15.3 dB against the 60 dB row, and the worst window gain of 76.0 dB leaves 16.0 dB against the stretch row. The AVDD current includes IBIAS and the VCP branch. Over the tt samples it spreads from 2.70 µA to 3.38 µA, since the inverter's ten current-source units mirror a single reference unit of 1/4 µm.
+The worst window gain of 76.0 dB at ff_hot leaves 16.0 dB against the stretch row, which `signoff run` judges on these nominal runs. The AVDD current includes IBIAS and the VCP branch. Over the tt samples it spreads from 2.70 µA to 3.38 µA, since the inverter's ten current-source units mirror a single reference unit of 1/4 µm.
 
 ### Hand check
 
@@ -66,4 +77,4 @@ At tt, from the operating point of the schematic netlist with G tied to Y, the i
 
 ## The input_l_halved fault
 
-The fault halves the input L to 0.5 µm in the spec and the schematic. We applied the patch to a copy, rebuilt it and ran the gain bench on its extracted netlists. The gain then falls to 70.2 dB at tt, 73.4 dB at ss_cold, 65.8 dB at ff_hot and 65.9 dB at ff_hot_high, and to between 70.1 dB and 70.3 dB over the 40 samples at tt, which still meets the 60 dB row. Halving L raises gm about as much as it lowers the input's output resistance, and the cascodes keep the rest, which is what review finding 10 expected. The design is not weakened to catch the fault, so the fault stays in the configuration and its miss is listed in `signoff/pending`.
+The fault halves the input L to 0.5 µm in the spec and the schematic. `signoff run` applies the patch to a copy, rebuilds it and runs the gain bench on its extracted netlists over the same 160 samples. The least gain is then 65.50 dB at ff_hot sample 30, and the samples span 70.14 dB to 70.29 dB at tt, 73.24 dB to 73.63 dB at ss_cold, 65.50 dB to 66.09 dB at ff_hot and 65.54 dB to 66.14 dB at ff_hot_high (the fault's run folder under `build/signoff/nitlay/faults/`). All of them meet the 60 dB row. Halving L raises gm about as much as it lowers the input's output resistance, and the cascodes keep the rest, which is what review finding 10 expected. The design is not weakened to catch the fault, so the fault stays in the configuration and its miss is listed in `signoff/pending`.
