@@ -31,3 +31,17 @@ Measured on the same 8-core machine after `compensated_switch_p`, `compensated_s
 | `bash .ci/run` on a clean clone, with apt and pip installs | 72 | `/usr/bin/time bash .ci/run` on the last commit of the step |
 
 On two cores the sign-off part may take about three times as long, so the whole CI run should stay near four minutes.
+
+## Corner rows of the locked specification
+
+The locked specification now runs the 40 mismatch samples of inverter_gain at all four corners, so the gain bench runs 160 times in the spec check and 160 times more in the input_l_halved fault. The times below were measured on the same 8-core machine while three other sign-off runs shared it, so they are upper figures for this machine.
+
+| What | Time (s) | Measured with |
+|---|---|---|
+| `signoff run signoff/nitlay.toml` | 85 | `time` on the whole run |
+| of which the spec rows (160 gain runs) | 36 | the check time in its report |
+| of which the input_l_halved and ring_opened faults | 48 | the check time in its report |
+| `bash .ci/run` on a clean clone, with apt and pip installs, the virtual environment made by `make` | 153 | `/usr/bin/time bash .ci/run` with CI=true on the commit before this section |
+| of which pytest | 16 | the pytest summary line |
+
+The gain runs take about four times as long as before, as expected. On two cores the spec and fault checks may take about four times as long again, near six minutes together, which still leaves most of the 60 minutes to the benches of the later steps.
