@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg mim_array
+CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
 BENCHES = gain
 
 BUILD = build

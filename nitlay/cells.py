@@ -1,8 +1,16 @@
 """Floor plans of the primitives: port order, structures from top to bottom, and the nets of each device."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from nitlay import spec as specs
+
+
+@dataclass(frozen=True)
+class Wells:
+    """Nets of an isolated p-well and of the deep n-well around it."""
+
+    pwell: str
+    deep_nwell: str
 
 
 @dataclass(frozen=True)
@@ -11,6 +19,7 @@ class CellPlan:
     ports: tuple
     structures: tuple
     nets: dict
+    wells: dict = field(default_factory=dict)
 
 
 MIRROR = CellPlan(
@@ -62,7 +71,19 @@ COMPENSATED_SWITCH_TG = CellPlan(
     nets={"main_p": ("B", "PHIB", "A", "PHI"), "main_n": ("B", "PHI", "A", "PHIB")},
 )
 
-PLANS = {plan.name: plan for plan in (MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG)}
+# S2a. A is VCMD and ties the p-well, B is IN, and AVDD biases the deep n-well.
+COMPENSATED_SWITCH_PWELL = CellPlan(
+    name="compensated_switch_pwell",
+    ports=("A", "B", "PHI", "PHIB", "AVDD"),
+    structures=(("switch_pwell", (("main",),)),),
+    nets={"main": ("B", "PHI", "A", "PHIB")},
+    wells={"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")},
+)
+
+PLANS = {
+    plan.name: plan
+    for plan in (MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_PWELL)
+}
 
 
 def plan(name):

@@ -26,6 +26,12 @@ RING_LI_OVERLAP = steps(0.08)
 NWELL_MARGIN = steps(0.6)
 STRUCTURE_GAP = steps(3.0)
 
+# Isolated p-well. The n-well ring must reach 1.03 um inside the deep n-well
+# and 0.4 um outside it, and its n-tap ring straddles the deep n-well's edge.
+WELL_CLEARANCE = steps(0.6)
+DEEP_NWELL_OVERLAP = steps(1.1)
+DEEP_NWELL_MARGIN = steps(0.6)
+
 DIFFUSION_LAYERS = ("mvpdiff", "mvndiff", "mvpmos", "mvnmos", "mvnnmos", "nnmos")
 
 RING_LAYERS = {
@@ -111,16 +117,35 @@ class Zone:
 
 
 class CellLayout:
-    def __init__(self, name, ports, structures, nets, device_folder):
+    def __init__(self, name, ports, structures, nets, device_folder, wells=None):
         self.name = name
         self.ports = ports
         self.structures = structures
         self.nets = nets
+        self.wells = wells or {}
         self.device_folder = Path(device_folder)
         self.script = Script()
         self.zones = []
         self.rings = []
+        self.taps = []
         self.devices_box = None
+
+    def ring_net(self, structure):
+        """The net of a structure's tap ring: its rail, or the net of its isolated p-well."""
+        if structure.isolated != (structure.name in self.wells):
+            if structure.isolated:
+                raise specs.SpecError(f"{self.name}: {structure.name} stands in an isolated p-well, but the floor plan gives it no well nets")
+            raise specs.SpecError(f"{self.name}: the floor plan gives well nets to {structure.name}, which is not isolated")
+        if structure.isolated:
+            return self.wells[structure.name].pwell
+        return RAILS[structure.ring]
+
+    @staticmethod
+    def outline(structure, inner):
+        """The outer edge of a structure's outermost tap ring."""
+        if structure.isolated:
+            return inner.grown(RING_DIFF + WELL_CLEARANCE + DEEP_NWELL_OVERLAP + RING_DIFF // 2)
+        return inner.grown(RING_DIFF)
 
     def pads(self, device):
         return read_pads(self.device_folder / f"{device_cell(device)}.mag")
@@ -147,7 +172,7 @@ class CellLayout:
                     fingers.append(Finger(dummy, drain, dummy_gate, drain, f"{name}_{index}_dummy_drain"))
                 else:
                     fingers.append(main)
-        rail = RAILS[structure.ring]
+        rail = self.ring_net(structure)
         # Row-end dummies copy the end devices, never a switch's half-size dummy.
         first, last = structure.device(names[0]), structure.device(names[-1])
         left = [Finger(first, rail, rail, rail, f"dummy_left_{names[0]}_{i}") for i in range(structure.dummies)]
@@ -188,7 +213,7 @@ class CellLayout:
         zones = self.zones[-2 * len(rows):]
         inner = Box(self.devices_box.x1, y, self.devices_box.x2, top).grown(RING_MARGIN)
         self.rings.append((structure, inner, zones))
-        return inner.y1 - RING_DIFF
+        return self.outline(structure, inner).y1
 
     def build(self):
         top = 0
@@ -200,7 +225,7 @@ class CellLayout:
 
     def route(self):
         script = self.script
-        right_edge = max(inner.x2 + RING_DIFF for _, inner, _ in self.rings)
+        right_edge = max(self.outline(structure, inner).x2 for structure, inner, _ in self.rings)
 
         # nets that need a trunk
         zone_count = {}
@@ -232,20 +257,25 @@ class CellLayout:
                 script.paint("metal1", Box(x - VIA1_LANDING // 2, y - VIA1_LANDING // 2, x + VIA1_LANDING // 2, y + VIA1_LANDING // 2))
                 script.paint("via1", Box(x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2))
 
-        # guard rings and their taps onto the rail trunk
+        # guard rings and their taps onto the rail trunks
+        def tap(net, outer):
+            # The tap leaves from the lower right corner, below every track.
+            y = outer.y1 + RING_DIFF // 2
+            x = outer.x2 - RING_DIFF // 2
+            script.paint("metal1", Box(x - VIA1_LANDING // 2, y - VIA1_LANDING // 2, x + VIA1_LANDING // 2, y + VIA1_LANDING // 2))
+            script.paint("metal2", Box(x - VIA1_LANDING // 2, y - TRACK_WIDTH // 2, trunk_x[net] + VIA2_LANDING // 2, y + TRACK_WIDTH // 2))
+            script.paint("via1", Box(x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2))
+            self.taps.append((net, y))
+            reach(net, y)
+
         for structure, inner, _ in self.rings:
             diffusion, contact = RING_LAYERS[structure.ring]
             if structure.ring == "ntap":
                 script.paint("nwell", inner.grown(RING_DIFF + NWELL_MARGIN))
             outer = paint_ring(script, inner, diffusion, contact)
-            # The tap leaves from the lower right corner, below every track.
-            rail = RAILS[structure.ring]
-            y = self.ring_tap_y(inner)
-            x = outer.x2 - RING_DIFF // 2
-            script.paint("metal1", Box(x - VIA1_LANDING // 2, y - VIA1_LANDING // 2, x + VIA1_LANDING // 2, y + VIA1_LANDING // 2))
-            script.paint("metal2", Box(x - VIA1_LANDING // 2, y - TRACK_WIDTH // 2, trunk_x[rail] + VIA2_LANDING // 2, y + TRACK_WIDTH // 2))
-            script.paint("via1", Box(x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2))
-            reach(rail, y)
+            tap(self.ring_net(structure), outer)
+            if structure.isolated:
+                tap(self.wells[structure.name].deep_nwell, paint_isolation(script, outer))
 
         # trunks, their vias and the port labels
         for index, net in enumerate(trunk_nets):
@@ -257,16 +287,12 @@ class CellLayout:
             for zone in self.zones:
                 if net in zone.nets:
                     self.via2(x, zone.track_y(net))
-        for structure, inner, _ in self.rings:
-            self.via2(trunk_x[RAILS[structure.ring]], self.ring_tap_y(inner))
+        for net, y in self.taps:
+            self.via2(trunk_x[net], y)
         for index, net in enumerate(self.ports, 1):
             x = trunk_x[net]
             low, _ = trunk_span[net]
             script.label(net, "metal3", Box(x - TRUNK_WIDTH // 2, low - VIA2_LANDING // 2, x + TRUNK_WIDTH // 2, low + VIA2_LANDING // 2), index)
-
-    @staticmethod
-    def ring_tap_y(inner):
-        return inner.y1 - RING_DIFF // 2
 
     def via2(self, x, y):
         self.script.paint("metal2", Box(x - VIA2_LANDING // 2, y - VIA2_LANDING // 2, x + VIA2_LANDING // 2, y + VIA2_LANDING // 2))
@@ -292,6 +318,16 @@ def paint_ring(script, inner, diffusion, contact):
     for side in frame(contact_inner, contact_outer):
         script.paint("viali", side)
     return outer
+
+
+def paint_isolation(script, ring):
+    """Deep n-well under a p-tap ring, with the n-well ring and n-tap ring that close it; returns the n-tap ring's outer edge."""
+    hole = ring.grown(WELL_CLEARANCE)
+    deep = hole.grown(DEEP_NWELL_OVERLAP)
+    script.paint("dnwell", deep)
+    for side in frame(hole, deep.grown(DEEP_NWELL_MARGIN)):
+        script.paint("nwell", side)
+    return paint_ring(script, deep.grown(-(RING_DIFF // 2)), *RING_LAYERS["ntap"])
 
 
 def frame(inner, outer):

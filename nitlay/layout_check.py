@@ -2,7 +2,8 @@
 
 R-C extraction cannot see a guard ring, so each matched structure must sit in
 a closed ring of tap whose hole holds exactly the gates, or MiM units, that
-the primitive spec calls for.
+the primitive spec calls for. The p-tap ring of an isolated p-well must lie in
+a deep n-well that a closed n-tap ring encloses.
 """
 
 import argparse
@@ -18,6 +19,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 CAPM = (89, 44)
 
 # MiM units of one grid row or column lie within this distance of each other.
@@ -54,6 +56,9 @@ class Ring:
     gates: tuple
     x: int
     y: int
+    # substrate, isolated (in a deep n-well inside a closed n-tap ring),
+    # unclosed (in a deep n-well without one) or across (over its edge)
+    well: str = "substrate"
 
 
 def microns(nanometres):
@@ -117,8 +122,12 @@ def compare(expected, gates):
     return missing, unused
 
 
-def closest_ring(expected, rings, taken):
-    """Index of the free ring whose gates answer most of the expected sizes, or None if none answers any."""
+def closest_ring(expected, rings, taken, tap=None):
+    """Index of the free ring whose gates answer most of the expected sizes, or None if none answers any.
+
+    Between rings that answer alike, one of the given tap is taken first, so
+    that a structure does not take the n-tap ring around its isolated p-well.
+    """
     best = None
     best_key = None
     for index, ring in enumerate(rings):
@@ -128,7 +137,7 @@ def closest_ring(expected, rings, taken):
         answered = len(expected) - len(missing)
         if answered == 0:
             continue
-        key = (answered, -len(extra), ring.closed)
+        key = (answered, -len(extra), ring.tap == tap, ring.closed)
         if best_key is None or key > best_key:
             best, best_key = index, key
     return best
@@ -178,7 +187,7 @@ def read_layout(path, cell):
     def size(value):
         return round(value * scale)
 
-    diff, tap, poly, nwell = region(DIFF), region(TAP), region(POLY), region(NWELL)
+    diff, tap, poly, nwell, deep = region(DIFF), region(TAP), region(POLY), region(NWELL), region(DNWELL)
     gate_region = diff & poly
     source_drain = diff - poly
     problems = []
@@ -218,24 +227,46 @@ def read_layout(path, cell):
         return tuple(sorted(found, key=lambda gate: (gate.x, gate.y)))
 
     # rings
-    rings = []
+    taps = []
     for polygon in tap.each():
-        box = polygon.bbox()
         well = in_nwell(db.Region(polygon), nwell)
         if well is None:
-            problems.append(f"{cell}: cannot classify the tap at {where(box)}, it is partly in nwell")
+            problems.append(f"{cell}: cannot classify the tap at {where(polygon.bbox())}, it is partly in nwell")
             continue
-        kind = "ntap" if well else "ptap"
+        taps.append((polygon, "ntap" if well else "ptap"))
+    closures = [hull(polygon) for polygon, kind in taps if kind == "ntap" and polygon.holes()]
+
+    rings = []
+    for polygon, kind in taps:
+        box = polygon.bbox()
+        well = well_of(hull(polygon), deep, closures)
         if polygon.holes() == 0:
-            rings.append(Ring(False, kind, gates_inside(db.Region(box)), size(box.left), size(box.bottom)))
+            rings.append(Ring(False, kind, gates_inside(db.Region(box)), size(box.left), size(box.bottom), well))
         for hole in range(polygon.holes()):
             area = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
             corner = area.bbox()
-            rings.append(Ring(True, kind, gates_inside(area), size(corner.left), size(corner.bottom)))
+            rings.append(Ring(True, kind, gates_inside(area), size(corner.left), size(corner.bottom), well))
 
     if problems:
         raise CheckError("\n".join(problems))
     return sorted(gates.values(), key=lambda gate: (gate.x, gate.y)), sorted(rings, key=lambda ring: (ring.x, ring.y))
+
+
+def hull(polygon):
+    """A tap ring with its holes filled."""
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def well_of(area, deep, closures):
+    """Where a tap ring stands, given the deep n-well and the filled closed n-tap rings."""
+    if (area & deep).is_empty():
+        return "substrate"
+    if not (area - deep).is_empty():
+        return "across"
+    holder = deep.interacting(area)
+    if any((holder - closure).is_empty() for closure in closures):
+        return "isolated"
+    return "unclosed"
 
 
 # Comparison
@@ -250,7 +281,7 @@ def check_rings(cell, plan, gates, rings):
     for structure, rows in plan:
         expected = expected_gates(structure, rows)
         for index, ring in enumerate(rings):
-            if index in claimed.values() or not ring.closed or not ring.gates:
+            if index in claimed.values() or not ring.closed or not ring.gates or ring.tap != structure.ring:
                 continue
             if compare(expected, ring.gates) == ([], []):
                 claimed[structure.name] = index
@@ -259,7 +290,7 @@ def check_rings(cell, plan, gates, rings):
             pending.append((structure, expected))
 
     for structure, expected in pending:
-        index = closest_ring(expected, rings, set(claimed.values()))
+        index = closest_ring(expected, rings, set(claimed.values()), structure.ring)
         if index is None:
             problems.append(f"{cell}: no guard ring holds the devices of {structure.name}")
             continue
@@ -272,6 +303,8 @@ def check_rings(cell, plan, gates, rings):
     for structure, _ in plan:
         if structure.name in claimed and rings[claimed[structure.name]].tap != structure.ring:
             problems.append(f"{cell}: the guard ring of {structure.name} is {rings[claimed[structure.name]].tap}, the spec asks for {structure.ring}")
+        elif structure.name in claimed and structure.ring == "ptap":
+            problems += well_problems(cell, structure, rings[claimed[structure.name]].well)
 
     # gates that no structure's closed ring holds
     held = {gate for index in claimed.values() if rings[index].closed for gate in rings[index].gates}
@@ -285,6 +318,22 @@ def check_rings(cell, plan, gates, rings):
         verb = "sits" if len(stray) == 1 else "sit"
         problems.append(f"{cell}: {plural(len(stray), 'gate')} {verb} in a closed guard ring that belongs to no structure, the first at {at(stray[0])}")
     return problems
+
+
+def well_problems(cell, structure, well):
+    name = structure.name
+    if structure.isolated:
+        return {
+            "isolated": [],
+            "substrate": [f"{cell}: the p-tap ring of {name} lies in no deep n-well, the spec asks for an isolated p-well"],
+            "across": [f"{cell}: the p-tap ring of {name} crosses the edge of its deep n-well"],
+            "unclosed": [f"{cell}: no closed n-tap ring encloses the deep n-well of {name}"],
+        }[well]
+    if well == "substrate":
+        return []
+    if well == "across":
+        return [f"{cell}: the p-tap ring of {name} crosses the edge of a deep n-well, the spec asks for the substrate"]
+    return [f"{cell}: the p-tap ring of {name} lies in a deep n-well, the spec asks for the substrate"]
 
 
 def differences(cell, structure, expected, gates):

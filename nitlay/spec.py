@@ -64,6 +64,7 @@ class Structure:
     ring: str | None
     dummies: int = 1
     switch: bool = False
+    isolated: bool = False
 
     def check(self):
         if not self.devices:
@@ -72,6 +73,12 @@ class Structure:
             raise SpecError(f"{self.name}: ring type missing, give one of {', '.join(RING_TYPES)}")
         if self.ring not in RING_TYPES:
             raise SpecError(f"{self.name}: unknown ring type {self.ring!r}, give one of {', '.join(RING_TYPES)}")
+        # An isolated p-well is the hole of an n-well ring over a deep n-well,
+        # so only a p-tap ring of nfets can stand in one.
+        if not isinstance(self.isolated, bool):
+            raise SpecError(f"{self.name}: isolated must be true or false, not {self.isolated!r}")
+        if self.isolated and self.ring != "ptap":
+            raise SpecError(f"{self.name}: an isolated p-well needs a ptap ring, not {self.ring}")
         fewest = 0 if self.switch else 1
         if not isinstance(self.dummies, int) or self.dummies < fewest:
             raise SpecError(f"{self.name}: a matched structure needs at least one dummy at each row end, not {self.dummies!r}")
@@ -151,13 +158,18 @@ INVERTER_N = Structure(
 # Compensated switches. Each main device has a dummy of half its width beside
 # each terminal, with source and drain shorted and its gate in antiphase. The
 # smallest main width is 0.84 um, so that the dummies stay in the model bins.
-def switch(name, ring, device):
-    return Structure(name=name, ring=ring, switch=True, dummies=0, devices=(device,))
+def switch(name, ring, device, isolated=False):
+    return Structure(name=name, ring=ring, switch=True, dummies=0, devices=(device,), isolated=isolated)
 
 
 SWITCH_P = switch("switch_p", "ntap", Device("main", "pfet_g5v0d10v5", 0.84, 0.5))
 SWITCH_TG_P = switch("switch_tg_p", "ntap", Device("main_p", "pfet_g5v0d10v5", 0.84, 0.5))
 SWITCH_TG_N = switch("switch_tg_n", "ptap", Device("main_n", "nfet_g5v0d10v5", 0.84, 0.5))
+
+# S2a clamps IN to VCMD in a p-well of its own, tied to VCMD inside a deep
+# n-well. Its width is sized in the design note "Compensated switch", section
+# "S2a in an isolated p-well".
+SWITCH_PWELL = switch("switch_pwell", "ptap", Device("main", "nfet_g5v0d10v5", 2.0, 0.5), isolated=True)
 
 
 @dataclass(frozen=True)
@@ -209,13 +221,16 @@ def mim_unit(name):
         raise SpecError(f"no MiM unit {name!r} in the primitive spec") from None
 
 
-STRUCTURES = {s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N)}
+STRUCTURES = {
+    s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_PWELL)
+}
 
 CELLS = {
     "mirror": ("mirror_n", "mirror_p"),
     "cascode_inverter": ("inverter_p", "inverter_n"),
     "compensated_switch_p": ("switch_p",),
     "compensated_switch_tg": ("switch_tg_p", "switch_tg_n"),
+    "compensated_switch_pwell": ("switch_pwell",),
 }
 
 

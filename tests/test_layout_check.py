@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -23,6 +24,11 @@ CASE_SWITCH = Structure(
     name="case_switch", ring="ptap", switch=True, dummies=0, devices=(Device("s", "nfet_g5v0d10v5", 2.0, 0.5),)
 )
 SWITCH = [(CASE_SWITCH, (("s",),))]
+
+CASE_ISOLATED = Structure(
+    name="case_isolated", ring="ptap", switch=True, dummies=0, isolated=True, devices=(Device("s", "nfet_g5v0d10v5", 2.0, 0.5),)
+)
+ISOLATED = [(CASE_ISOLATED, (("s",),))]
 
 
 def run(case, plan):
@@ -117,6 +123,96 @@ def test_garbled_gds_fails(tmp_path):
     garbled.write_text("closed ring around case_n\n")
     [problem] = check_cell(garbled, "closed", MATCHED)
     assert problem.startswith(f"closed: KLayout cannot read {garbled}")
+
+
+# Isolated p-well, drawn by make_cases.py at run time
+
+@pytest.fixture(scope="module")
+def isolated_cases(tmp_path_factory):
+    loader = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(make_cases)
+    folder = tmp_path_factory.mktemp("isolated")
+    make_cases.isolated("isolated", folder)
+    make_cases.isolated("isolated_no_deep_nwell", folder, deep=False)
+    make_cases.isolated("isolated_ntap_open", folder, gap=make_cases.GAP)
+    make_cases.isolated("isolated_wide_dummies", folder, dummy=1.006)
+    return folder
+
+
+def run_isolated(folder, case, plan=ISOLATED):
+    return check_cell(folder / f"{case}.gds", case, plan)
+
+
+def test_isolated_p_well_inside_a_closed_ntap_ring_passes(isolated_cases):
+    assert run_isolated(isolated_cases, "isolated") == []
+    _, rings = layout_check.read_layout(isolated_cases / "isolated.gds", "isolated")
+    assert sorted((ring.tap, ring.closed, ring.well) for ring in rings) == [("ntap", True, "across"), ("ptap", True, "isolated")]
+
+
+def test_isolated_p_well_without_a_deep_nwell_fails(isolated_cases):
+    assert run_isolated(isolated_cases, "isolated_no_deep_nwell") == [
+        "isolated_no_deep_nwell: the p-tap ring of case_isolated lies in no deep n-well, the spec asks for an isolated p-well"
+    ]
+
+
+def test_isolated_p_well_in_an_open_ntap_ring_fails(isolated_cases):
+    assert run_isolated(isolated_cases, "isolated_ntap_open") == [
+        "isolated_ntap_open: no closed n-tap ring encloses the deep n-well of case_isolated"
+    ]
+
+
+def test_switch_on_the_substrate_found_in_a_deep_nwell_fails(isolated_cases):
+    plain = Structure(name="case_isolated", ring="ptap", switch=True, dummies=0, devices=CASE_ISOLATED.devices)
+    assert run_isolated(isolated_cases, "isolated", [(plain, (("s",),))]) == [
+        "isolated: the p-tap ring of case_isolated lies in a deep n-well, the spec asks for the substrate"
+    ]
+
+
+def test_isolated_switch_with_dummies_just_past_half_width_fails(isolated_cases):
+    assert run_isolated(isolated_cases, "isolated_wide_dummies") == [
+        "isolated_wide_dummies: case_isolated.s has 2 switch dummies of the wrong width, "
+        "the narrowest 1.006 um and the widest 1.006 um where W/2 = 1 um"
+    ]
+
+
+def box_region(x1, y1, x2, y2):
+    return db.Region(db.Box(x1, y1, x2, y2))
+
+
+def filled_ring(x1, y1, x2, y2, width=500):
+    ring = box_region(x1, y1, x2, y2) - box_region(x1 + width, y1 + width, x2 - width, y2 - width)
+    [polygon] = list(ring.each())
+    return layout_check.hull(polygon)
+
+
+@pytest.mark.parametrize("edge, well", [(0, "isolated"), (1, "across")])
+def test_tap_ring_one_unit_past_the_deep_nwell_edge_is_across(edge, well):
+    deep = box_region(0, 0, 10000, 10000)
+    closure = filled_ring(-250, -250, 10250, 10250)
+    assert layout_check.well_of(box_region(2000, 2000, 10000 + edge, 8000), deep, [closure]) == well
+
+
+@pytest.mark.parametrize("edge, well", [(0, "isolated"), (1, "unclosed")])
+def test_deep_nwell_one_unit_past_its_ntap_ring_is_unclosed(edge, well):
+    deep = box_region(0, 0, 10000 + edge, 10000)
+    closure = filled_ring(-250, -250, 10000, 10250)
+    assert layout_check.well_of(box_region(2000, 2000, 8000, 8000), deep, [closure]) == well
+
+
+def test_tap_ring_outside_every_deep_nwell_is_on_the_substrate():
+    assert layout_check.well_of(box_region(0, 0, 100, 100), db.Region(), []) == "substrate"
+    assert layout_check.well_of(box_region(0, 0, 100, 100), box_region(100, 0, 200, 100), []) == "substrate"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_ring_prefers_the_asked_tap_among_equals_in_either_order(order):
+    expected = [(1000, 500, "n")]
+    inner = Ring(False, "ptap", (gate(1000, x=0),), 0, 0, "isolated")
+    outer = Ring(True, "ntap", (gate(1000, x=0),), 0, 0, "across")
+    rings = [inner, outer][::order]
+    assert rings[closest_ring(expected, rings, set(), "ptap")] is inner
+    assert rings[closest_ring(expected, rings, set(), "ntap")] is outer
 
 
 # Size comparison and ring choice

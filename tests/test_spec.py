@@ -92,3 +92,27 @@ def test_inverter_current_source_is_ten_mirror_units():
     assert inverter.device("source").fingers == 10 * mirror.device("reference").fingers
     assert inverter.device("source").w == mirror.device("reference").w
     assert inverter.device("source").l == mirror.device("reference").l
+
+
+def test_isolated_p_well_in_a_ptap_ring_is_accepted():
+    nfet_structure(Device("s", "nfet_g5v0d10v5", 0.84, 0.5), switch=True, dummies=0, isolated=True).check()
+
+
+def test_isolated_p_well_in_an_ntap_ring_is_refused():
+    with pytest.raises(SpecError, match="an isolated p-well needs a ptap ring, not ntap"):
+        nfet_structure(Device("s", "pfet_g5v0d10v5", 0.84, 0.5), ring="ntap", switch=True, dummies=0, isolated=True).check()
+
+
+@pytest.mark.parametrize("isolated", [1, "yes", None])
+def test_isolated_must_be_true_or_false(isolated):
+    with pytest.raises(SpecError, match="isolated must be true or false"):
+        nfet_structure(Device("m", "nfet_g5v0d10v5", 1.0, 1.0), isolated=isolated).check()
+
+
+def test_clamp_switch_stands_in_its_own_p_well():
+    clamp = spec.structure("switch_pwell")
+    assert clamp.isolated and clamp.switch and clamp.ring == "ptap"
+    assert [(device.model, device.w, device.l) for device in clamp.drawn_devices()] == [
+        ("nfet_g5v0d10v5", 2.0, 0.5),
+        ("nfet_g5v0d10v5", 1.0, 0.5),
+    ]

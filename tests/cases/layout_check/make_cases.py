@@ -1,6 +1,7 @@
 # This script generated the GDS files in this folder, the inputs of
 # tests/test_layout_check.py. Run it again with KLayout's Python module after
-# changing a case, and commit the GDS files with it.
+# changing a case, and commit the GDS files with it. The cases of the isolated
+# p-well are not written here: the tests draw them into a folder of their own.
 
 from pathlib import Path
 
@@ -12,6 +13,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 CAPM = (89, 44)
 
 SOURCE_DRAIN = 0.5
@@ -20,6 +22,9 @@ DEVICE_GAP = 0.5
 RING_MARGIN = 0.6
 RING_WIDTH = 0.5
 NWELL_MARGIN = 0.6
+WELL_CLEARANCE = 0.6
+DEEP_NWELL_OVERLAP = 1.1
+DEEP_NWELL_MARGIN = 0.6
 GAP = 0.005
 
 
@@ -79,11 +84,39 @@ class Drawing:
             margin = w + NWELL_MARGIN
             self.box(NWELL, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
 
-    def write(self):
+    def isolate(self, devices, deep=True, gap=0.0):
+        """Deep n-well under the p-tap ring around a device box, closed by an n-well ring and an n-tap ring on its edge."""
+        hole = RING_MARGIN + RING_WIDTH + WELL_CLEARANCE
+        edge = hole + DEEP_NWELL_OVERLAP
+        if deep:
+            self.box(DNWELL, *grown(devices, edge))
+        self.frame(NWELL, grown(devices, hole), grown(devices, edge + DEEP_NWELL_MARGIN))
+        self.frame(TAP, grown(devices, edge - RING_WIDTH / 2), grown(devices, edge + RING_WIDTH / 2), gap)
+
+    def frame(self, layer, inner, outer, gap=0.0):
+        """A frame between two boxes, cut on its right side when gap is given."""
+        x1, y1, x2, y2 = inner
+        u1, v1, u2, v2 = outer
+        self.box(layer, u1, v1, u2, y1)
+        self.box(layer, u1, y2, u2, v2)
+        self.box(layer, u1, y1, x1, y2)
+        if gap:
+            middle = round((y1 + y2) / 2, 3)
+            self.box(layer, x2, y1, u2, middle)
+            self.box(layer, x2, middle + gap, u2, y2)
+        else:
+            self.box(layer, x2, y1, u2, y2)
+
+    def write(self, folder=HERE):
         # without time stamps a rerun writes the same bytes
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        self.layout.write(str(HERE / f"{self.name}.gds"), options)
+        self.layout.write(str(Path(folder) / f"{self.name}.gds"), options)
+
+
+def grown(box, margin):
+    x1, y1, x2, y2 = box
+    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
 
 
 # Structure case_n, a ptap ring around one row: dummy a, a, a, b, dummy b.
@@ -110,6 +143,16 @@ def switch(name, left, right):
     drawing = Drawing(name)
     drawing.ring(drawing.row(0.0, 0.0, ((left, S[1]), S, (right, S[1]))))
     drawing.write()
+
+
+# Structure case_isolated, the switch S in a p-tap ring over a deep n-well
+# that an n-tap ring closes.
+def isolated(name, folder=HERE, deep=True, gap=0.0, dummy=S[0] / 2):
+    drawing = Drawing(name)
+    devices = drawing.row(0.0, 0.0, ((dummy, S[1]), S, (dummy, S[1])))
+    drawing.ring(devices)
+    drawing.isolate(devices, deep=deep, gap=gap)
+    drawing.write(folder)
 
 
 def unclassified(name):

@@ -19,7 +19,7 @@ parameterised generators:
 
 The front-end blocks built from them are `headstage`, `comparator`,
 `window_comparator`, `reset_sequencer`, `trim_ladder`, `channel` and
-`frontend`. Built so far: `mirror`, `cascode_inverter`, `compensated_switch` (the pfet and transmission-gate variants) and `mim_array`.
+`frontend`. Built so far: `mirror`, `cascode_inverter`, `compensated_switch` (the pfet, transmission-gate and isolated p-well variants) and `mim_array`.
 
 ## Use
 
