@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nitlay import cells, mim, spec as specs  # noqa: E402
-from nitlay.layout import RAILS, CellLayout  # noqa: E402
+from nitlay.layout import CellLayout  # noqa: E402
 
 HEADER = """v {xschem version=3.4.7 file_version=1.2}
 G {}
@@ -85,7 +85,7 @@ def mosfet(drawing, finger, body, x, y):
 
 
 def row_cell(plan):
-    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, ROOT)
+    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, ROOT, plan.wells)
     rows = []
     for structure_name, structure_rows in plan.structures:
         structure = specs.structure(structure_name)
@@ -101,7 +101,7 @@ def row_cell(plan):
             drawing.text(-100, y - 110, structure.name)
         offset = (widest - len(fingers)) * PITCH // 2
         for position, finger in enumerate(fingers):
-            mosfet(drawing, finger, RAILS[structure.ring], offset + position * PITCH, y)
+            mosfet(drawing, finger, layout.ring_net(structure), offset + position * PITCH, y)
         y += ROW_PITCH
     directions = dict(DIRECTIONS.get(plan.name, {}))
     if any(specs.structure(name).switch for name, _ in plan.structures):

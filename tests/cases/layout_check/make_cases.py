@@ -10,6 +10,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 CAPM = (89, 44)
 
 SOURCE_DRAIN = 0.5
@@ -18,6 +19,9 @@ DEVICE_GAP = 0.5
 RING_MARGIN = 0.6
 RING_WIDTH = 0.5
 NWELL_MARGIN = 0.6
+WELL_CLEARANCE = 0.6
+DEEP_NWELL_OVERLAP = 1.1
+DEEP_NWELL_MARGIN = 0.6
 GAP = 0.005
 
 
@@ -78,11 +82,39 @@ class Drawing:
             margin = w + NWELL_MARGIN
             self.box(NWELL, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
 
+    def isolate(self, devices, deep=True, gap=0.0):
+        """Deep n-well under the p-tap ring around a device box, closed by an n-well ring and an n-tap ring on its edge."""
+        hole = RING_MARGIN + RING_WIDTH + WELL_CLEARANCE
+        edge = hole + DEEP_NWELL_OVERLAP
+        if deep:
+            self.box(DNWELL, *grown(devices, edge))
+        self.frame(NWELL, grown(devices, hole), grown(devices, edge + DEEP_NWELL_MARGIN))
+        self.frame(TAP, grown(devices, edge - RING_WIDTH / 2), grown(devices, edge + RING_WIDTH / 2), gap)
+
+    def frame(self, layer, inner, outer, gap=0.0):
+        """A frame between two boxes, cut on its right side when gap is given."""
+        x1, y1, x2, y2 = inner
+        u1, v1, u2, v2 = outer
+        self.box(layer, u1, v1, u2, y1)
+        self.box(layer, u1, y2, u2, v2)
+        self.box(layer, u1, y1, x1, y2)
+        if gap:
+            middle = round((y1 + y2) / 2, 3)
+            self.box(layer, x2, y1, u2, middle)
+            self.box(layer, x2, middle + gap, u2, y2)
+        else:
+            self.box(layer, x2, y1, u2, y2)
+
     def write(self):
         # without time stamps a rerun writes the same bytes
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
         self.layout.write(str(self.folder / f"{self.name}.gds"), options)
+
+
+def grown(box, margin):
+    x1, y1, x2, y2 = box
+    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
 
 
 # Structure case_n, a ptap ring around one row: dummy a, a, a, b, dummy b.
@@ -108,6 +140,16 @@ S = (2.0, 0.5)
 def switch(folder, name, left, right):
     drawing = Drawing(folder, name)
     drawing.ring(drawing.row(0.0, 0.0, ((left, S[1]), S, (right, S[1]))))
+    drawing.write()
+
+
+# Structure case_isolated, the switch S in a p-tap ring over a deep n-well
+# that an n-tap ring closes.
+def isolated(folder, name, deep=True, gap=0.0, dummy=S[0] / 2):
+    drawing = Drawing(folder, name)
+    devices = drawing.row(0.0, 0.0, ((dummy, S[1]), S, (dummy, S[1])))
+    drawing.ring(devices)
+    drawing.isolate(devices, deep=deep, gap=gap)
     drawing.write()
 
 
@@ -154,6 +196,10 @@ def write_all(folder):
     mim(folder, "mim_open", gap=GAP)
     mim(folder, "mim_missing_dummy", leave_out=(0, 2))
     mim(folder, "mim_swapped", swap=((1, 1), "dummy"))
+    isolated(folder, "isolated")
+    isolated(folder, "isolated_no_deep_nwell", deep=False)
+    isolated(folder, "isolated_ntap_open", gap=GAP)
+    isolated(folder, "isolated_wide_dummies", dummy=1.006)
 
 
 if __name__ == "__main__":
