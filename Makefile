@@ -3,7 +3,8 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg mim_array
-BENCHES = gain
+BLOCKS = headstage
+BENCHES = gain integrate settle leakage
 
 BUILD = build
 MAG = $(BUILD)/mag
@@ -24,7 +25,7 @@ all: layout netlist
 
 layout: $(CELLS:%=$(GDS)/%.gds)
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BLOCKS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
 
 # device cells, drawn once by the kit's generators
 $(MAG)/devices.done: $(LAYOUT_SOURCES)
@@ -44,7 +45,10 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' --tcl 'set lvs_netlist 1' -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
 	test -s $@
 
-$(NETLIST)/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/%.sch) xschem/xschemrc
+# A block's netlist holds the cells below it.
+$(BLOCKS:%=$(NETLIST)/%.spice): $(wildcard xschem/*.sch)
+
+$(NETLIST)/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
 	mkdir -p $(dir $@) $(XSCHEM_HOME)/.xschem
 	cd xschem/tb && $(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
 	test -s $@

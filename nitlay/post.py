@@ -53,7 +53,97 @@ def window_gain(text):
     return min(values["low_gain_db"], values["high_gain_db"])
 
 
-POSTS = {"gain": lambda text: {"window_gain_db": window_gain(text)}}
+# A ramp that left the window ran with the inverter's gain falling away, so
+# its slope is refused rather than judged.
+def out_inside_window(values, run):
+    low, high = values[f"out_low_{run}"], values[f"out_high_{run}"]
+    if low < WINDOW_EDGES["low"] or high > WINDOW_EDGES["high"]:
+        raise BenchError(f"run {run}: OUT spanned {low:.4f} V to {high:.4f} V, "
+                         f"outside the window {WINDOW_EDGES['low']} V to {WINDOW_EDGES['high']} V")
+
+
+def capacitance(values, name):
+    if values[name] <= 0:
+        raise BenchError(f"{name} = {values[name]:g} is not a capacitance")
+    return values[name]
+
+
+# Runs of the integrate bench: input current in amperes, named by polarity
+# and size. The 600 fF runs are judged, the 60 fF runs only characterised.
+FULL_RANGE_RUNS = {
+    "p100p": 100e-12, "n100p": -100e-12,
+    "p3n": 3e-9, "n3n": -3e-9,
+    "p100n": 100e-9, "n100n": -100e-9,
+    "p300n": 300e-9, "n300n": -300e-9,
+}
+LOW_RANGE_RUNS = {"p30n_60f": 30e-9, "n30n_60f": -30e-9}
+LOWEST_CURRENT_RUNS = ("p100p", "n100p")
+RUN_FIGURES = ("slope", "out_start_mv", "out_held_mv", "in_error_mv", "out_low", "out_high", "c_ref", "c_ref60")
+HALF_WINDOW_MV = 500
+
+
+def slope_error_pct(slope, capacitance, current):
+    """Deviation of the ramp from I/C in percent. Current into IN makes OUT fall."""
+    return abs(-slope * capacitance / current - 1) * 100
+
+
+def lag_pct(starts):
+    """The tracking lag that a line through 3 nA and 300 nA leaves unexplained at 100 nA, worse polarity.
+
+    starts maps each run to OUT's fitted line at the PHI3 edge, in mV. Its rise
+    over the 100 pA run of the same polarity is the lag, and the lag charge
+    Cf*delta over C_ref*0.5 V is taken with Cf = C_ref, so it reduces to mV.
+    """
+    worst = 0.0
+    for sign in "pn":
+        lag = {size: starts[f"{sign}{size}"] - starts[f"{sign}100p"] for size in ("3n", "100n", "300n")}
+        line = lag["3n"] + (lag["300n"] - lag["3n"]) * (100 - 3) / (300 - 3)
+        worst = max(worst, abs(lag["100n"] - line) / HALF_WINDOW_MV * 100)
+    return worst
+
+
+def integrate(text):
+    """Figures of the integrate bench.
+
+    The start offset and the S1 step are read at the lowest current, where the
+    lag is negligible. OUT is held at VREF when S1 opens, so the charge that S1
+    leaves on G shows only in the settled start. That start also holds the
+    steps of S2a and S2b and the finite-gain term, and s1_step_mv is the sum.
+    """
+    runs = {**FULL_RANGE_RUNS, **LOW_RANGE_RUNS}
+    values = figures(text, [f"{name}_{run}" for run in runs for name in RUN_FIGURES])
+    for run in runs:
+        out_inside_window(values, run)
+    starts = {run: values[f"out_start_mv_{run}"] for run in runs}
+    return {
+        "slope_error_pct": max(slope_error_pct(values[f"slope_{run}"], capacitance(values, f"c_ref_{run}"), current)
+                               for run, current in FULL_RANGE_RUNS.items()),
+        "slope_error_60_pct": max(slope_error_pct(values[f"slope_{run}"], capacitance(values, f"c_ref60_{run}"), current)
+                                  for run, current in LOW_RANGE_RUNS.items()),
+        "start_offset_mv": max(abs(starts[run]) for run in LOWEST_CURRENT_RUNS),
+        "s1_step_mv": sum(starts[run] for run in LOWEST_CURRENT_RUNS) / len(LOWEST_CURRENT_RUNS),
+        "lag_pct": lag_pct(starts),
+        "in_error_mv": max(abs(values[f"in_error_mv_{run}"]) for run in runs),
+    }
+
+
+# Drawn Cf60, one 5.33 um unit by the kit formula. A constant here, never read
+# from the primitive spec, so that a fault patched into the spec cannot move it.
+CF60_FF = 60.06
+
+
+def leakage(text):
+    """Input leakage in pA from OUT's drift on the 60 fF range, positive into IN as an input current would be."""
+    values = figures(text, ["leak_slope", "out_low_leak", "out_high_leak"])
+    out_inside_window(values, "leak")
+    return {"leak_pa": -CF60_FF * 1e-15 * values["leak_slope"] * 1e12}
+
+
+POSTS = {
+    "gain": lambda text: {"window_gain_db": window_gain(text)},
+    "integrate": integrate,
+    "leakage": leakage,
+}
 
 
 def main(argv=None):

@@ -68,3 +68,198 @@ def test_output_away_from_a_window_edge_fails(low_y, high_y):
 
 def test_output_just_inside_the_edge_tolerance_passes():
     assert post.window_gain(log(low=77.0, high=79.0, low_y=1.1049, high_y=2.0951)) == 77.0
+
+
+# Integrate bench. The default log is a clean integrator: every ramp at I/C_ref,
+# a start that moves 0.2 mV per nA (a lag that is linear in I) and OUT inside
+# the window.
+DRAWN_CF = 2 * 2.0 * (11.47 + 0.15) ** 2 * 1e-15 + 2.0 * (5.33 + 0.15) ** 2 * 1e-15
+DRAWN_CF60 = 2.0 * (5.33 + 0.15) ** 2 * 1e-15
+RUNS = {**post.FULL_RANGE_RUNS, **post.LOW_RANGE_RUNS}
+
+
+def integrate_values(**changes):
+    values = {}
+    for run, current in RUNS.items():
+        cf = DRAWN_CF60 if run in post.LOW_RANGE_RUNS else DRAWN_CF
+        values |= {
+            f"slope_{run}": -current / cf,
+            f"out_start_mv_{run}": -2.0 + 0.2 * current * 1e9,
+            f"out_held_mv_{run}": 0.03,
+            f"in_error_mv_{run}": current * 1e6,
+            f"out_low_{run}": 1.2,
+            f"out_high_{run}": 2.0,
+            f"c_ref_{run}": DRAWN_CF,
+            f"c_ref60_{run}": DRAWN_CF60,
+        }
+    return values | changes
+
+
+def integrate_log(**changes):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "out_before = 1.60003e+00",
+             "out_low              =  1.43138e+00 at=  1.00000e-03"]
+    lines += [f"{name} = {value}" for name, value in integrate_values(**changes).items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_clean_integrator_reads_without_error():
+    figures = post.integrate(integrate_log())
+    assert figures["slope_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["slope_error_60_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["lag_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["start_offset_mv"] == pytest.approx(2.02)
+    assert figures["s1_step_mv"] == pytest.approx(-2.0)
+    assert figures["in_error_mv"] == pytest.approx(0.3)
+
+
+def test_slope_against_the_drawn_cf_by_hand():
+    # 100 nA on the drawn 600.2 fF ramps at 166.6 V/ms, falling for a current into IN
+    assert DRAWN_CF == pytest.approx(600.2e-15, rel=1e-4)
+    assert post.slope_error_pct(-100e-9 / 600.2e-15, 600.2e-15, 100e-9) == pytest.approx(0, abs=1e-9)
+    assert post.slope_error_pct(-166.6e3, 600.2e-15, 100e-9) == pytest.approx(0.0068, abs=1e-3)
+    assert post.slope_error_pct(+100e-9 / 600.2e-15, 600.2e-15, 100e-9) == pytest.approx(200)
+    assert post.slope_error_pct(-2 * 100e-9 / 600.2e-15, 600.2e-15, 100e-9) == pytest.approx(100)
+    assert post.slope_error_pct(-100e-9 / 300.1e-15, 600.2e-15, 100e-9) == pytest.approx(100)
+
+
+def test_slope_error_just_past_the_row():
+    slope = -100e-9 / DRAWN_CF * 1.0131
+    assert post.integrate(integrate_log(slope_p100n=slope))["slope_error_pct"] == pytest.approx(1.31)
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 0.995), (0.995, 1.01)])
+def test_slope_error_takes_the_worst_run_in_either_order(first, second):
+    log = integrate_log(slope_p300n=-300e-9 / DRAWN_CF * first, slope_n3n=3e-9 / DRAWN_CF * second)
+    assert post.integrate(log)["slope_error_pct"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 0.9), (0.9, 1.02)])
+def test_low_range_slope_error_takes_the_worse_polarity(first, second):
+    log = integrate_log(slope_p30n_60f=-30e-9 / DRAWN_CF60 * first, slope_n30n_60f=30e-9 / DRAWN_CF60 * second)
+    assert post.integrate(log)["slope_error_60_pct"] == pytest.approx(10.0)
+
+
+def test_low_range_slope_is_held_against_its_own_reference():
+    assert post.integrate(integrate_log(c_ref60_p30n_60f=DRAWN_CF60 * 1.05))["slope_error_60_pct"] == pytest.approx(5.0)
+
+
+def test_start_offset_just_past_the_row():
+    assert post.integrate(integrate_log(out_start_mv_n100p=-8.01))["start_offset_mv"] == pytest.approx(8.01)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -5.0), (-5.0, 3.0)])
+def test_start_offset_takes_the_worse_polarity_in_either_order(first, second):
+    figures = post.integrate(integrate_log(out_start_mv_p100p=first, out_start_mv_n100p=second))
+    assert figures["start_offset_mv"] == 5.0
+    assert figures["s1_step_mv"] == pytest.approx(-1.0)
+
+
+def test_lag_by_hand():
+    # Starts at 100 pA, 3 nA, 100 nA and 300 nA of -2, -1.4, 19.0 and 58.0 mV:
+    # the line through 3 nA and 300 nA gives 18.9 mV of lag at 100 nA, 21.0 were seen.
+    starts = {"p100p": -2.0, "p3n": -1.4, "p100n": 19.0, "p300n": 58.0,
+              "n100p": -2.0, "n3n": -2.6, "n100n": -22.0, "n300n": -62.0}
+    line = 0.6 + (60.0 - 0.6) * 97 / 297
+    assert post.lag_pct(starts) == pytest.approx(abs(21.0 - line) / 500 * 100)
+
+
+def test_lag_just_past_the_row():
+    # 1.505 mV above the line at +100 nA is 0.301 % of 0.5 V
+    log = integrate_log(out_start_mv_p100n=-2.0 + 20.0 + 1.505)
+    assert post.integrate(log)["lag_pct"] == pytest.approx(0.301)
+
+
+@pytest.mark.parametrize("positive, negative", [(1.0, 1.5), (1.5, 1.0)])
+def test_lag_takes_the_worse_polarity_in_either_order(positive, negative):
+    log = integrate_log(out_start_mv_p100n=18.0 + positive, out_start_mv_n100n=-22.0 - negative)
+    assert post.integrate(log)["lag_pct"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, -0.6), (-0.6, 0.4)])
+def test_input_error_takes_the_largest_in_either_order(first, second):
+    log = integrate_log(in_error_mv_p300n=first, in_error_mv_n30n_60f=second)
+    assert post.integrate(log)["in_error_mv"] == 0.6
+
+
+@pytest.mark.parametrize("edge, value", [("low", 1.0999), ("high", 2.1001)])
+def test_a_ramp_that_left_the_window_fails(edge, value):
+    with pytest.raises(post.BenchError, match="run p300n: OUT spanned"):
+        post.integrate(integrate_log(**{f"out_{edge}_p300n": value}))
+
+
+def test_a_ramp_at_the_window_edges_passes():
+    post.integrate(integrate_log(out_low_p300n=1.1, out_high_n300n=2.1))
+
+
+@pytest.mark.parametrize("value", [0.0, -6e-13])
+def test_a_reference_that_is_no_capacitance_fails(value):
+    with pytest.raises(post.BenchError, match="is not a capacitance"):
+        post.integrate(integrate_log(c_ref_n100n=value))
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "printed no slope_p100p"),
+        (integrate_log().replace("slope_n300n =", "slope_n300 ="), "printed no slope_n300n"),
+        (integrate_log(out_start_mv_p3n="nan"), "not finite"),
+        (integrate_log(slope_p100n="-1.66e5V/s"), "not a number"),
+        (integrate_log() + "slope_p100p = -166.6\n", "printed twice"),
+        ("Error: no such vector v(out)\n", "printed no"),
+    ],
+)
+def test_missing_or_garbled_integrate_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.integrate(text)
+
+
+# Leakage bench
+def leakage_log(slope=-3.58, low=1.57, high=1.80):
+    return f"out_low = {low} at= 2.0e-03\nout_low_leak = {low}\nout_high_leak = {high}\nleak_slope = {slope}\n"
+
+
+def test_leakage_by_hand():
+    # 0.2 pA into IN lowers OUT on 60.06 fF at 3.33 V/s
+    assert post.leakage(leakage_log(slope=-0.2e-12 / 60.06e-15))["leak_pa"] == pytest.approx(0.2)
+
+
+def test_a_current_out_of_in_reads_negative():
+    assert post.leakage(leakage_log(slope=+0.5e-12 / 60.06e-15))["leak_pa"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("leak", [1.001, -1.001])
+def test_leakage_just_past_the_row(leak):
+    assert post.leakage(leakage_log(slope=-leak * 1e-12 / 60.06e-15))["leak_pa"] == pytest.approx(leak)
+
+
+def test_leakage_that_left_the_window_fails():
+    with pytest.raises(post.BenchError, match="run leak: OUT spanned"):
+        post.leakage(leakage_log(low=0.05))
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "printed no leak_slope"),
+        ("out_low_leak = 1.5\nout_high_leak = 1.8\nleak_slope = -\n", "not a number"),
+        (leakage_log(slope="inf"), "not finite"),
+        (leakage_log() + "leak_slope = 1\n", "printed twice"),
+    ],
+)
+def test_missing_or_garbled_leakage_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.leakage(text)
+
+
+@pytest.mark.parametrize("bench", ["integrate", "leakage"])
+def test_headstage_commands_fail_without_a_log(bench, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 1
+
+
+def test_integrate_command_prints_every_figure(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(integrate_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["integrate"]) == 0
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert printed == ["slope_error_pct", "slope_error_60_pct", "start_offset_mv", "s1_step_mv", "lag_pct", "in_error_mv"]
