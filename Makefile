@@ -2,7 +2,9 @@ PYTHON ?= python3
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg mim_array
+CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg mim_array headstage
+# subcells whose saved layouts the headstage reads
+HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg mim_array
 BENCHES = gain
 
 BUILD = build
@@ -48,6 +50,8 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/
 	mkdir -p $(dir $@) $(XSCHEM_HOME)/.xschem
 	cd xschem/tb && $(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
 	test -s $@
+
+$(GDS)/headstage.gds: $(HEADSTAGE_CELLS:%=$(GDS)/%.gds)
 
 check-layout: layout
 	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import cells, mim, spec as specs
+from nitlay import block, cells, mim, spec as specs
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -24,6 +24,10 @@ def devices_script():
 
 
 def cell_script(name, device_folder, gds):
+    if name == block.CELL:
+        script = block.HeadstageLayout(device_folder).build()
+        script.save(name, gds)
+        return script
     if name == "mim_array":
         script = mim.MimLayout(device_folder).build()
         script.save(name, gds)
@@ -40,10 +44,10 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="what", required=True)
     devices = sub.add_parser("devices", help="Tcl that draws every device cell of the spec")
     devices.add_argument("tcl")
-    cell = sub.add_parser("cell", help="Tcl that draws one primitive")
+    cell = sub.add_parser("cell", help="Tcl that draws one primitive or block")
     cell.add_argument("name")
     cell.add_argument("tcl")
-    cell.add_argument("--devices", required=True, help="folder of the device cells")
+    cell.add_argument("--devices", required=True, help="folder of the device cells and of the built subcells")
     cell.add_argument("--gds", required=True)
     args = parser.parse_args(argv)
 

@@ -1,8 +1,9 @@
-"""Guard rings and dummies of the built primitives, read from their GDS.
+"""Guard rings and dummies of the built primitives and blocks, read from their GDS.
 
 R-C extraction cannot see a guard ring, so each matched structure must sit in
 a closed ring of tap whose hole holds exactly the gates, or MiM units, that
-the primitive spec calls for.
+the primitive spec calls for. A block is checked instance by instance, each
+within its own outline.
 """
 
 import argparse
@@ -29,6 +30,9 @@ TOLERANCE = 5
 DEFAULT_FOLDER = "build/gds"
 MIM_CELL = "mim_array"
 
+# Magic writes each instance name into this GDS property.
+INSTANCE_NAME = 61
+
 
 class CheckError(Exception):
     pass
@@ -54,6 +58,29 @@ class Ring:
     gates: tuple
     x: int
     y: int
+
+
+@dataclass(frozen=True)
+class Claim:
+    """A structure that one ring must hold. The ring's lower left corner must lie in region, given in nm, if there is one."""
+
+    name: str
+    structure: object
+    rows: tuple
+    region: tuple | None = None
+
+    def holds(self, ring):
+        if self.region is None:
+            return True
+        x1, y1, x2, y2 = self.region
+        return x1 <= ring.x <= x2 and y1 <= ring.y <= y2
+
+
+def as_claim(item):
+    if isinstance(item, Claim):
+        return item
+    structure, rows = item
+    return Claim(structure.name, structure, rows)
 
 
 def microns(nanometres):
@@ -241,40 +268,42 @@ def read_layout(path, cell):
 # Comparison
 
 def check_rings(cell, plan, gates, rings):
-    """Problems of one cell; plan is a list of (structure, rows)."""
+    """Problems of one cell; plan is a list of claims, or of (structure, rows) named after their structure."""
+    claims = [as_claim(item) for item in plan]
     problems = []
     claimed = {}
 
     # exact matches first, so that a faulty structure cannot take a good one's ring
     pending = []
-    for structure, rows in plan:
-        expected = expected_gates(structure, rows)
-        for index, ring in enumerate(rings):
-            if index in claimed.values() or not ring.closed or not ring.gates:
+    for index, claim in enumerate(claims):
+        expected = expected_gates(claim.structure, claim.rows)
+        for number, ring in enumerate(rings):
+            if number in claimed.values() or not ring.closed or not ring.gates or not claim.holds(ring):
                 continue
             if compare(expected, ring.gates) == ([], []):
-                claimed[structure.name] = index
+                claimed[index] = number
                 break
         else:
-            pending.append((structure, expected))
+            pending.append((index, claim, expected))
 
-    for structure, expected in pending:
-        index = closest_ring(expected, rings, set(claimed.values()))
-        if index is None:
-            problems.append(f"{cell}: no guard ring holds the devices of {structure.name}")
+    for index, claim, expected in pending:
+        elsewhere = {number for number, ring in enumerate(rings) if not claim.holds(ring)}
+        number = closest_ring(expected, rings, set(claimed.values()) | elsewhere)
+        if number is None:
+            problems.append(f"{cell}: no guard ring holds the devices of {claim.name}")
             continue
-        claimed[structure.name] = index
-        ring = rings[index]
+        claimed[index] = number
+        ring = rings[number]
         if not ring.closed:
-            problems.append(f"{cell}: the guard ring of {structure.name} is open")
-        problems += differences(cell, structure, expected, ring.gates)
+            problems.append(f"{cell}: the guard ring of {claim.name} is open")
+        problems += differences(cell, claim.structure, expected, ring.gates, claim.name)
 
-    for structure, _ in plan:
-        if structure.name in claimed and rings[claimed[structure.name]].tap != structure.ring:
-            problems.append(f"{cell}: the guard ring of {structure.name} is {rings[claimed[structure.name]].tap}, the spec asks for {structure.ring}")
+    for index, claim in enumerate(claims):
+        if index in claimed and rings[claimed[index]].tap != claim.structure.ring:
+            problems.append(f"{cell}: the guard ring of {claim.name} is {rings[claimed[index]].tap}, the spec asks for {claim.structure.ring}")
 
     # gates that no structure's closed ring holds
-    held = {gate for index in claimed.values() if rings[index].closed for gate in rings[index].gates}
+    held = {gate for number in claimed.values() if rings[number].closed for gate in rings[number].gates}
     in_other_ring = {gate for ring in rings if ring.closed for gate in ring.gates}
     outside = [gate for gate in gates if gate not in held and gate not in in_other_ring]
     stray = [gate for gate in gates if gate not in held and gate in in_other_ring]
@@ -287,7 +316,8 @@ def check_rings(cell, plan, gates, rings):
     return problems
 
 
-def differences(cell, structure, expected, gates):
+def differences(cell, structure, expected, gates, name=None):
+    name = name or structure.name
     problems = []
     missing, extra = compare(expected, gates)
 
@@ -305,20 +335,20 @@ def differences(cell, structure, expected, gates):
             missing.remove(half_size(device))
             extra.remove(gate)
             wrong.setdefault(device.name, []).append(gate.w)
-        for name, widths in wrong.items():
-            half = microns(half_size(structure.device(name))[0])
+        for device, widths in wrong.items():
+            half = microns(half_size(structure.device(device))[0])
             if len(widths) == 1:
-                problems.append(f"{cell}: {structure.name}.{name} has a switch dummy of the wrong width, {microns(widths[0])} um where W/2 = {half} um")
+                problems.append(f"{cell}: {name}.{device} has a switch dummy of the wrong width, {microns(widths[0])} um where W/2 = {half} um")
             else:
                 problems.append(
-                    f"{cell}: {structure.name}.{name} has {len(widths)} switch dummies of the wrong width, "
+                    f"{cell}: {name}.{device} has {len(widths)} switch dummies of the wrong width, "
                     f"the narrowest {microns(min(widths))} um and the widest {microns(max(widths))} um where W/2 = {half} um")
 
     wanted = Counter(expected)
     for size, count in sorted(Counter(missing).items()):
-        problems.append(f"{cell}: {structure.name} lacks {count} of its {describe(size, wanted[size])}, a dummy or finger is missing")
+        problems.append(f"{cell}: {name} lacks {count} of its {describe(size, wanted[size])}, a dummy or finger is missing")
     for size, group in group_by_size(extra):
-        problems.append(f"{cell}: {structure.name} has {describe(size, len(group))} that it should not, the first at {at(group[0])}")
+        problems.append(f"{cell}: {name} has {describe(size, len(group))} that it should not, the first at {at(group[0])}")
     return problems
 
 
@@ -331,8 +361,8 @@ def group_by_size(gates):
 
 # MiM arrays
 
-def read_mim(path, cell):
-    """Capm plates (W, L, x, y) in nm, and whether a closed tap ring holds them all."""
+def read_mim(path, cell, area=None):
+    """Capm plates (W, L, x, y) in nm, and whether a closed tap ring holds them all; area, in nm, bounds the plates read."""
     layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
 
@@ -340,8 +370,11 @@ def read_mim(path, cell):
         index = layout.find_layer(*layer)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
+    plate_region = region(CAPM)
+    if area is not None:
+        plate_region = plate_region & db.Region(db.Box(*(round(value / scale) for value in area)))
     plates = []
-    for polygon in region(CAPM).each():
+    for polygon in plate_region.each():
         box = polygon.bbox()
         if not polygon.is_box():
             raise CheckError(f"{cell}: cannot classify the MiM plate at ({microns(round(box.left * scale))}, {microns(round(box.bottom * scale))}) um, it is not a rectangle")
@@ -350,7 +383,6 @@ def read_mim(path, cell):
     if not plates:
         raise CheckError(f"{cell}: no MiM plate in {path}")
     holes = [db.Polygon(list(polygon.each_point_hole(hole))) for polygon in region(TAP).each() for hole in range(polygon.holes())]
-    plate_region = region(CAPM)
     closed = any((plate_region - db.Region(hole)).is_empty() for hole in holes)
     return plates, closed
 
@@ -366,19 +398,20 @@ def grid(values):
     return {value: index for index, line in enumerate(lines) for value in line}, len(lines)
 
 
-def check_mim(path, cell, pattern, units):
-    """Problems of a MiM array against its pattern of unit kinds, top row first."""
+def check_mim(path, cell, pattern, units, area=None, name=None):
+    """Problems of a MiM array against its pattern of unit kinds, top row first; name and area pick one instance of it in a block."""
     try:
-        plates, closed = read_mim(path, cell)
+        plates, closed = read_mim(path, cell, area)
     except CheckError as error:
         return [str(error)]
+    prefix = f"{cell}: " if name is None else f"{cell}: {name}: "
     problems = []
     if not closed:
-        problems.append(f"{cell}: the guard ring of {cell} is open")
+        problems.append(f"{cell}: the guard ring of {name or cell} is open")
     rows, row_count = grid([-plate[3] for plate in plates])
     columns, column_count = grid([plate[2] for plate in plates])
     if (row_count, column_count) != (len(pattern), len(pattern[0])):
-        problems.append(f"{cell}: the MiM units stand in {row_count} rows and {column_count} columns, the spec asks for {len(pattern)} and {len(pattern[0])}")
+        problems.append(f"{prefix}the MiM units stand in {row_count} rows and {column_count} columns, the spec asks for {len(pattern)} and {len(pattern[0])}")
         return problems
     found = {}
     for w, l, x, y in plates:
@@ -389,10 +422,10 @@ def check_mim(path, cell, pattern, units):
             here = found.get((r, c), [])
             role = "dummy unit" if kind == "dummy" else f"{kind} unit"
             if not here:
-                problems.append(f"{cell}: the {role} at row {r}, column {c} is missing")
+                problems.append(f"{prefix}the {role} at row {r}, column {c} is missing")
             elif len(here) > 1 or abs(here[0][0] - want[0]) > TOLERANCE or abs(here[0][1] - want[1]) > TOLERANCE:
                 sizes = ", ".join(f"{microns(w)} x {microns(l)} um" for w, l in here)
-                problems.append(f"{cell}: row {r}, column {c} holds {sizes} where the {role} is {microns(want[0])} x {microns(want[1])} um")
+                problems.append(f"{prefix}row {r}, column {c} holds {sizes} where the {role} is {microns(want[0])} x {microns(want[1])} um")
     return problems
 
 
@@ -402,6 +435,58 @@ def check_cell(path, cell, plan):
     except CheckError as error:
         return str(error).splitlines()
     return check_rings(cell, plan, gates, rings)
+
+
+# Blocks
+
+def read_instances(path, cell):
+    """Name, cell and outline in nm of each instance in the top cell of a block."""
+    layout, top = open_cell(path, cell)
+    scale = layout.dbu * 1000
+    instances = []
+    for instance in top.each_inst():
+        box = instance.bbox()
+        outline = tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
+        name = instance.property(INSTANCE_NAME)
+        if instance.is_regular_array():
+            raise CheckError(f"{cell}: the instance array of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um cannot be checked")
+        if name is None:
+            raise CheckError(f"{cell}: the instance of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um has no name")
+        instances.append((str(name), instance.cell.name, outline))
+    return instances
+
+
+def check_block(path, cell, expected, plans, arrays):
+    """Problems of a block against its instances {name: cell}; plans and arrays give the structures and MiM patterns of each cell."""
+    try:
+        instances = read_instances(path, cell)
+        gates, rings = read_layout(path, cell)
+    except CheckError as error:
+        return str(error).splitlines()
+    problems = []
+    found = {}
+    for name, child, outline in instances:
+        if name in found:
+            problems.append(f"{cell}: two instances are named {name}")
+        found[name] = (child, outline)
+    for name, child in expected.items():
+        if name not in found:
+            problems.append(f"{cell}: the instance {name} of {child} is missing")
+        elif found[name][0] != child:
+            problems.append(f"{cell}: the instance {name} is a {found[name][0]}, the block's plan has a {child}")
+    for name in found:
+        if name not in expected:
+            problems.append(f"{cell}: the instance {name} of {found[name][0]} is not in the block's plan")
+
+    claims = []
+    for name, (child, outline) in found.items():
+        if child in plans:
+            claims += [Claim(f"{name}/{structure.name}", structure, rows, outline) for structure, rows in plans[child]]
+        elif child in arrays:
+            problems += check_mim(path, cell, *arrays[child], area=outline, name=name)
+        else:
+            problems.append(f"{cell}: the instance {name} is a {child}, which the spec does not know")
+    return problems + check_rings(cell, claims, gates, rings)
 
 
 # Spec and floor plans
@@ -448,25 +533,56 @@ def load_plans(names):
     return plans, problems
 
 
+def block_names():
+    try:
+        block = importlib.import_module("nitlay.block")
+    except Exception as error:
+        raise CheckError(f"the block plan cannot be imported: {type(error).__name__}: {error}") from None
+    return [block.CELL]
+
+
+def load_block(cell):
+    """Instances of a block, with the structure plans and MiM patterns of their cells, and the problems met on the way."""
+    try:
+        block = importlib.import_module("nitlay.block")
+        spec = importlib.import_module("nitlay.spec")
+        mim = importlib.import_module("nitlay.mim")
+        expected = {instance.name: instance.cell for instance in block.INSTANCES}
+        arrays = {MIM_CELL: (mim.pattern(), spec.MIM_UNITS)} if MIM_CELL in expected.values() else {}
+    except Exception as error:
+        raise CheckError(f"{cell}: the block plan cannot be read: {type(error).__name__}: {error}") from None
+    children = sorted(set(expected.values()) - set(arrays))
+    plans, problems = load_plans(children) if children else ({}, [])
+    return (expected, plans, arrays), [f"{cell}: {problem}" for problem in problems]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nitlay.layout_check",
-        description="Checks the guard rings and dummies of the built primitives.")
+        description="Checks the guard rings and dummies of the built primitives and blocks.")
     parser.add_argument("--gds-folder", default=DEFAULT_FOLDER, help=f"folder of the built GDS, {DEFAULT_FOLDER} if not given")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check, all cells of the spec if none")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check, all cells of the spec and all blocks if none")
     args = parser.parse_args(argv)
     folder = Path(args.gds_folder)
 
-    arrays = [name for name in args.cells if name == MIM_CELL] or ([] if args.cells else [MIM_CELL])
-    names = [name for name in args.cells if name != MIM_CELL]
     try:
+        blocks = block_names()
+        arrays = [name for name in args.cells if name == MIM_CELL] or ([] if args.cells else [MIM_CELL])
+        chosen = [name for name in args.cells if name in blocks] or ([] if args.cells else blocks)
+        names = [name for name in args.cells if name != MIM_CELL and name not in blocks]
         plans, problems = load_plans(names) if names or not args.cells else ({}, [])
+        block_plans = {}
+        for cell in chosen:
+            block_plans[cell], more = load_block(cell)
+            problems += more
     except CheckError as error:
         print(f"layout check: {error}")
         return 1
 
+    structures = 0
     for cell, plan in plans.items():
         problems += check_cell(folder / f"{cell}.gds", cell, plan)
+        structures += len(plan)
     if arrays:
         try:
             spec = importlib.import_module("nitlay.spec")
@@ -474,14 +590,18 @@ def main(argv=None):
             problems += check_mim(folder / f"{MIM_CELL}.gds", MIM_CELL, mim.pattern(), spec.MIM_UNITS)
         except Exception as error:
             problems.append(f"{MIM_CELL}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
+        structures += 1
+    for cell in chosen:
+        expected, child_plans, child_arrays = block_plans[cell]
+        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays)
+        structures += sum(len(child_plans.get(child, ())) + (child in child_arrays) for child in expected.values())
 
     if problems:
         for problem in problems:
             print(problem)
         print(f"layout check: {plural(len(problems), 'problem')}")
         return 1
-    structures = sum(len(plan) for plan in plans.values()) + len(arrays)
-    print(f"layout check: {structures} structures in {len(plans) + len(arrays)} cells, rings closed and dummies in place")
+    print(f"layout check: {structures} structures in {plural(len(plans) + len(arrays) + len(chosen), 'cell')}, rings closed and dummies in place")
     return 0
 
 

@@ -93,10 +93,11 @@ class Script:
         self.add(f"box values {box.tcl()}")
         self.add(f"paint {layer}")
 
-    def place(self, cell, instance, x, y):
-        # getcell puts the child's origin at the box's lower-left corner
+    def place(self, cell, instance, x, y, mirrored=False):
+        # getcell puts the child's origin at the box's lower-left corner; a
+        # mirrored child has x turned into -x about that origin
         self.add(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
-        self.add(f"getcell {cell} child 0 0")
+        self.add(f"getcell {cell}{' h' if mirrored else ''} child 0 0")
         self.add(f"identify {instance}")
 
     def label(self, text, layer, box, index=None):
@@ -116,37 +117,151 @@ class Script:
 
 LAYER_HEADER = re.compile(r"^<< (\S+) >>$")
 RECT = re.compile(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+LABEL = re.compile(r"^[rf]label (\S+)(?: s)? (-?\d+) (-?\d+) (-?\d+) (-?\d+) (?:.* )?(\S+)$")
+TRANSFORM = re.compile(r"^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+PORT = re.compile(r"^port (\d+)\b")
 
 
-def read_mag(path):
-    """The rectangles of each layer in a .mag file, in 5 nm steps."""
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    box: Box
+    port: int | None = None
+
+
+@dataclass(frozen=True)
+class Use:
+    cell: str
+    transform: tuple
+    box: Box
+
+    def place(self, box):
+        return transformed(self.transform, box)
+
+
+@dataclass
+class MagCell:
+    """Paint, labels and subcells of one saved cell, in 5 nm steps."""
+
+    name: str
+    layers: dict
+    labels: list
+    uses: list
+
+    @property
+    def outline(self):
+        return bounding([box for boxes in self.layers.values() for box in boxes] + [use.box for use in self.uses])
+
+    def ports(self):
+        return [label for label in self.labels if label.port is not None]
+
+
+def read_cell(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no Magic cell {path}")
     scale = None
-    layer = None
+    section = None
     layers = {}
+    labels = []
+    uses = []
+    use = None
+    transform = None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
+        where = f"{path}:{number}"
         if line.startswith("magscale"):
             words = line.split()
             if len(words) != 3:
-                raise ValueError(f"{path}:{number}: unreadable magscale line")
+                raise ValueError(f"{where}: unreadable magscale line")
             scale = int(words[2]) // int(words[1])
             continue
         header = LAYER_HEADER.match(line)
         if header:
-            layer = header.group(1)
+            section = header.group(1)
             continue
-        rect = RECT.match(line)
-        if line.startswith("rect") and not rect:
-            raise ValueError(f"{path}:{number}: unreadable rect line")
-        if rect and layer not in (None, "checkpaint", "labels", "properties", "end"):
-            x1, y1, x2, y2 = map(int, rect.groups())
-            layers.setdefault(layer, []).append((x1, y1, x2, y2))
+        if line.startswith("use "):
+            words = line.split()
+            if len(words) < 2:
+                raise ValueError(f"{where}: unreadable use line")
+            use, transform = words[1], None
+            continue
+        if line.startswith("transform"):
+            match = TRANSFORM.match(line)
+            if not match:
+                raise ValueError(f"{where}: unreadable transform line")
+            transform = tuple(map(int, match.groups()))
+            continue
+        if line.startswith("box "):
+            words = line.split()
+            if use is None or transform is None or len(words) != 5:
+                raise ValueError(f"{where}: subcell box without a readable use and transform")
+            uses.append((use, transform, tuple(map(int, words[1:]))))
+            use = transform = None
+            continue
+        if line.startswith("rect"):
+            rect = RECT.match(line)
+            if not rect:
+                raise ValueError(f"{where}: unreadable rect line")
+            if section not in (None, "checkpaint", "labels", "properties", "end"):
+                layers.setdefault(section, []).append(Box(*map(int, rect.groups())))
+            continue
+        if line.startswith(("rlabel", "flabel")):
+            label = LABEL.match(line)
+            if not label:
+                raise ValueError(f"{where}: unreadable label line")
+            layer, x1, y1, x2, y2, text = label.groups()
+            labels.append(Label(text, layer, Box(int(x1), int(y1), int(x2), int(y2))))
+            continue
+        if line.startswith("port "):
+            port = PORT.match(line)
+            if not port or not labels:
+                raise ValueError(f"{where}: port line without a label before it")
+            labels[-1] = Label(labels[-1].text, labels[-1].layer, labels[-1].box, int(port.group(1)))
     if scale is None:
         scale = 1
     factor = 2 // scale if scale in (1, 2) else None
     if factor is None:
         raise ValueError(f"{path}: magscale {scale} is not handled")
-    return {name: [Box(*(v * factor for v in r)) for r in rects] for name, rects in layers.items()}
+
+    def scaled(box):
+        return Box(box.x1 * factor, box.y1 * factor, box.x2 * factor, box.y2 * factor)
+
+    placed = []
+    for cell, (a, b, c, d, e, f), box in uses:
+        transform = (a, b, c * factor, d, e, f * factor)
+        placed.append(Use(cell, transform, transformed(transform, scaled(Box(*box)))))
+    return MagCell(
+        path.stem,
+        {name: [scaled(box) for box in boxes] for name, boxes in layers.items()},
+        [Label(label.text, label.layer, scaled(label.box), label.port) for label in labels],
+        placed,
+    )
+
+
+def flatten(path, layers, cache=None):
+    """A cell's paint on the given layers with that of all its subcells, which are read beside it."""
+    path = Path(path)
+    cache = {} if cache is None else cache
+    if path not in cache:
+        cell = read_cell(path)
+        found = {layer: list(cell.layers.get(layer, [])) for layer in layers}
+        for use in cell.uses:
+            child = flatten(path.parent / f"{use.cell}.mag", layers, cache)
+            for layer in layers:
+                found[layer] += [use.place(box) for box in child[layer]]
+        cache[path] = found
+    return cache[path]
+
+
+def transformed(transform, box):
+    a, b, c, d, e, f = transform
+    xs = [a * x + b * y + c for x, y in ((box.x1, box.y1), (box.x2, box.y2))]
+    ys = [d * x + e * y + f for x, y in ((box.x1, box.y1), (box.x2, box.y2))]
+    return Box(min(xs), min(ys), max(xs), max(ys))
+
+
+def read_mag(path):
+    """The rectangles of each layer in a .mag file, in 5 nm steps."""
+    return read_cell(path).layers

@@ -1,15 +1,25 @@
+import importlib.util
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from nitlay import layout_check, spec
-from nitlay.layout_check import Gate, Ring, check_cell, closest_ring, compare, differences, main
+from nitlay import block, layout_check, spec
+from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
-CASES = Path(__file__).parent / "cases" / "layout_check"
 ROOT = Path(__file__).parent.parent
+MAKE_CASES = Path(__file__).parent / "cases" / "layout_check" / "make_cases.py"
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    """The case GDS files, drawn afresh for each session."""
+    loader = importlib.util.spec_from_file_location("make_cases", MAKE_CASES)
+    make_cases = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(make_cases)
+    return make_cases.write_all(tmp_path_factory.mktemp("layout_check"))
 
 CASE_N = Structure(
     name="case_n",
@@ -25,8 +35,8 @@ CASE_SWITCH = Structure(
 SWITCH = [(CASE_SWITCH, (("s",),))]
 
 
-def run(case, plan):
-    return check_cell(CASES / f"{case}.gds", case, plan)
+def run(cases, case, plan):
+    return check_cell(cases / f"{case}.gds", case, plan)
 
 
 def gate(w, l=500, polarity="n", x=0):
@@ -35,56 +45,56 @@ def gate(w, l=500, polarity="n", x=0):
 
 # Cases drawn by make_cases.py
 
-def test_closed_rings_pass():
-    assert run("closed", MATCHED) == []
+def test_closed_rings_pass(cases):
+    assert run(cases, "closed", MATCHED) == []
 
 
-def test_rotated_fingers_are_read_with_their_length_along_the_diffusion():
-    gates, _ = layout_check.read_layout(CASES / "closed.gds", "closed")
+def test_rotated_fingers_are_read_with_their_length_along_the_diffusion(cases):
+    gates, _ = layout_check.read_layout(cases / "closed.gds", "closed")
     assert sorted(gate.size for gate in gates if gate.polarity == "p") == [(2000, 800, "p")] * 3
 
 
-def test_gap_of_one_grid_step_opens_the_ring():
+def test_gap_of_one_grid_step_opens_the_ring(cases):
     layout = db.Layout()
-    layout.read(str(CASES / "open.gds"))
+    layout.read(str(cases / "open.gds"))
     tap = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(65, 44)))
     assert all(polygon.holes() == 0 for polygon in tap.sized(2).merged().each() if polygon.bbox().bottom < 0)
     assert any(polygon.holes() == 1 for polygon in tap.sized(3).merged().each() if polygon.bbox().bottom < 0)
 
-    problems = run("open", MATCHED)
+    problems = run(cases, "open", MATCHED)
     assert "open: the guard ring of case_n is open" in problems
     assert any("5 gates lie outside every closed guard ring" in problem for problem in problems)
 
 
-def test_missing_dummy_fails():
-    assert run("missing_dummy", MATCHED) == [
+def test_missing_dummy_fails(cases):
+    assert run(cases, "missing_dummy", MATCHED) == [
         "missing_dummy: case_n lacks 1 of its 2 nfet gates of W = 2 um, L = 0.6 um, a dummy or finger is missing"
     ]
 
 
-def test_gate_outside_every_ring_fails():
-    assert run("stray_gate", MATCHED) == ["stray_gate: 1 gate lies outside every closed guard ring, the first at (12.75, 0.5) um"]
+def test_gate_outside_every_ring_fails(cases):
+    assert run(cases, "stray_gate", MATCHED) == ["stray_gate: 1 gate lies outside every closed guard ring, the first at (12.75, 0.5) um"]
 
 
-def test_structure_without_a_ring_fails():
+def test_structure_without_a_ring_fails(cases):
     other = Structure(name="other", ring="ptap", devices=(Device("d", "nfet_g5v0d10v5", 3.0, 1.0),))
-    problems = run("closed", [(other, (("d",),)), (CASE_P, (("c",),))])
+    problems = run(cases, "closed", [(other, (("d",),)), (CASE_P, (("c",),))])
     assert "closed: no guard ring holds the devices of other" in problems
     assert "closed: 5 gates sit in a closed guard ring that belongs to no structure, the first at (0.75, 0.5) um" in problems
 
 
-def test_ring_of_the_wrong_tap_fails():
+def test_ring_of_the_wrong_tap_fails(cases):
     wrong = Structure(name="case_p", ring="ptap", devices=CASE_P.devices)
-    assert run("closed", [(CASE_N, (("a", "b"),)), (wrong, (("c",),))]) == ["closed: the guard ring of case_p is ntap, the spec asks for ptap"]
+    assert run(cases, "closed", [(CASE_N, (("a", "b"),)), (wrong, (("c",),))]) == ["closed: the guard ring of case_p is ntap, the spec asks for ptap"]
 
 
-def test_switch_with_half_size_dummies_passes():
-    assert run("switch", SWITCH) == []
+def test_switch_with_half_size_dummies_passes(cases):
+    assert run(cases, "switch", SWITCH) == []
 
 
 @pytest.mark.parametrize("case", ["switch_narrow_first", "switch_wide_first"])
-def test_switch_dummies_of_the_wrong_width_fail_in_either_order(case):
-    assert run(case, SWITCH) == [
+def test_switch_dummies_of_the_wrong_width_fail_in_either_order(case, cases):
+    assert run(cases, case, SWITCH) == [
         f"{case}: case_switch.s has 2 switch dummies of the wrong width, "
         "the narrowest 0.9 um and the widest 1.2 um where W/2 = 1 um"
     ]
@@ -102,8 +112,8 @@ def test_wrong_switch_dummy_is_charged_to_the_nearest_half_width_in_either_order
     ]
 
 
-def test_shape_that_cannot_be_classified_fails():
-    assert run("unclassified", [(CASE_N, (("a", "b"),))]) == [
+def test_shape_that_cannot_be_classified_fails(cases):
+    assert run(cases, "unclassified", [(CASE_N, (("a", "b"),))]) == [
         "unclassified: cannot classify the gate at (2.5, 0) um, diffusion does not continue on both sides in one direction"
     ]
 
@@ -117,6 +127,90 @@ def test_garbled_gds_fails(tmp_path):
     garbled.write_text("closed ring around case_n\n")
     [problem] = check_cell(garbled, "closed", MATCHED)
     assert problem.startswith(f"closed: KLayout cannot read {garbled}")
+
+
+# The same structure twice in one cell, and blocks of instances
+
+ROW = (("a", "b"),)
+LEFT = (-2000, -2000, 14000, 3000)
+RIGHT = (14000, -2000, 32000, 3000)
+TWICE = [Claim("left/case_n", CASE_N, ROW, LEFT), Claim("right/case_n", CASE_N, ROW, RIGHT)]
+
+
+def test_same_structure_twice_in_closed_rings_passes(cases):
+    assert run(cases, "twice", TWICE) == []
+
+
+@pytest.mark.parametrize("side, first", [("left", "0.75"), ("right", "16.75")])
+def test_same_structure_twice_with_one_ring_open_names_that_ring(cases, side, first):
+    case = f"twice_{side}_open"
+    assert run(cases, case, TWICE) == [
+        f"{case}: the guard ring of {side}/case_n is open",
+        f"{case}: 5 gates lie outside every closed guard ring, the first at ({first}, 0.5) um",
+    ]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_same_structure_twice_without_regions_still_finds_the_open_ring(cases, side):
+    case = f"twice_{side}_open"
+    problems = run(cases, case, [(CASE_N, ROW), (CASE_N, ROW)])
+    assert f"{case}: the guard ring of case_n is open" in problems
+    assert not any("belongs to no structure" in problem for problem in problems)
+
+
+def run_block(cases, case, expected, plans, arrays=None):
+    return check_block(cases / f"{case}.gds", case, expected, plans, arrays or {})
+
+
+def test_block_of_two_instances_of_one_structure_passes(cases):
+    assert run_block(cases, "pair", {"first": "pair_row", "second": "pair_row"}, {"pair_row": [(CASE_N, ROW)]}) == []
+
+
+def test_block_with_one_instance_ring_open_names_that_instance(cases):
+    plans = {"pair_open_row": [(CASE_N, ROW)], "pair_open_row_open": [(CASE_N, ROW)]}
+    assert run_block(cases, "pair_open", {"first": "pair_open_row", "second": "pair_open_row_open"}, plans) == [
+        "pair_open: the guard ring of second/case_n is open",
+        "pair_open: 5 gates lie outside every closed guard ring, the first at (16.75, 0.5) um",
+    ]
+
+
+def test_block_instances_against_the_plan(cases):
+    plans = {"pair_row": [(CASE_N, ROW)]}
+    assert run_block(cases, "pair", {"first": "pair_row", "third": "pair_row"}, plans) == [
+        "pair: the instance third of pair_row is missing",
+        "pair: the instance second of pair_row is not in the block's plan",
+    ]
+    assert run_block(cases, "pair", {"first": "pair_row", "second": "other_row"}, plans) == [
+        "pair: the instance second is a pair_row, the block's plan has a other_row",
+    ]
+    assert run_block(cases, "pair", {"first": "pair_row", "second": "pair_row"}, {}) == [
+        "pair: the instance first is a pair_row, which the spec does not know",
+        "pair: the instance second is a pair_row, which the spec does not know",
+        "pair: 10 gates sit in a closed guard ring that belongs to no structure, the first at (0.75, 0.5) um",
+    ]
+
+
+def test_block_instance_without_a_name_fails(cases):
+    assert run_block(cases, "pair_unnamed", {"first": "pair_unnamed_row"}, {"pair_unnamed_row": [(CASE_N, ROW)]}) == [
+        "pair_unnamed: the instance of pair_unnamed_row at (14.9, -1.3) um has no name",
+    ]
+
+
+def test_block_mim_array_is_checked_in_its_instance(cases):
+    plans = {"mim_block_row": [(CASE_N, ROW)]}
+    assert run_block(cases, "mim_block", {"array": "mim_block_array", "row": "mim_block_row"}, plans,
+                     {"mim_block_array": (MIM_PATTERN, MIM_UNITS)}) == []
+    plans = {"mim_block_open_row": [(CASE_N, ROW)]}
+    assert run_block(cases, "mim_block_open", {"array": "mim_block_open_array", "row": "mim_block_open_row"}, plans,
+                     {"mim_block_open_array": (MIM_PATTERN, MIM_UNITS)}) == ["mim_block_open: the guard ring of array is open"]
+
+
+def test_block_missing_or_garbled_gds_fails(tmp_path):
+    assert check_block(tmp_path / "pair.gds", "pair", {}, {}, {}) == [f"pair: no GDS at {tmp_path / 'pair.gds'}, run `make layout` first"]
+    garbled = tmp_path / "pair.gds"
+    garbled.write_text("two instances\n")
+    [problem] = check_block(garbled, "pair", {}, {}, {})
+    assert problem.startswith(f"pair: KLayout cannot read {garbled}")
 
 
 # Size comparison and ring choice
@@ -182,18 +276,16 @@ def test_spec_that_cannot_be_imported_fails(monkeypatch, capsys):
 
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    absent = [cell for cell in spec.CELLS if not (folder / f"{cell}.gds").is_file()]
+    absent = [cell for cell in [*spec.CELLS, "mim_array", block.CELL] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
-
-    if not (folder / "mim_array.gds").is_file():
-        pytest.fail(f"no GDS of mim_array in {folder}, run `make layout` first")
 
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    structures = sum(map(len, spec.CELLS.values())) + 1
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 1} cells, rings closed and dummies in place\n"
+    in_block = sum(len(spec.CELLS.get(instance.cell, ("array",))) for instance in block.INSTANCES)
+    structures = sum(map(len, spec.CELLS.values())) + 1 + in_block
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2} cells, rings closed and dummies in place\n"
 
 
 # MiM arrays, drawn by make_cases.py
@@ -202,38 +294,38 @@ MIM_PATTERN = (("dummy", "dummy", "dummy"), ("dummy", "core", "dummy"), ("dummy"
 MIM_UNITS = {"core": spec.MimUnit(4.0, 4.0), "dummy": spec.MimUnit(3.0, 3.0)}
 
 
-def run_mim(case):
-    return layout_check.check_mim(CASES / f"{case}.gds", case, MIM_PATTERN, MIM_UNITS)
+def run_mim(cases, case):
+    return layout_check.check_mim(cases / f"{case}.gds", case, MIM_PATTERN, MIM_UNITS)
 
 
-def test_mim_array_in_a_closed_ring_passes():
-    assert run_mim("mim_closed") == []
+def test_mim_array_in_a_closed_ring_passes(cases):
+    assert run_mim(cases, "mim_closed") == []
 
 
-def test_mim_ring_with_a_gap_of_one_grid_step_fails():
-    assert run_mim("mim_open") == ["mim_open: the guard ring of mim_open is open"]
+def test_mim_ring_with_a_gap_of_one_grid_step_fails(cases):
+    assert run_mim(cases, "mim_open") == ["mim_open: the guard ring of mim_open is open"]
 
 
-def test_mim_array_without_a_dummy_unit_fails():
-    assert run_mim("mim_missing_dummy") == ["mim_missing_dummy: the dummy unit at row 0, column 2 is missing"]
+def test_mim_array_without_a_dummy_unit_fails(cases):
+    assert run_mim(cases, "mim_missing_dummy") == ["mim_missing_dummy: the dummy unit at row 0, column 2 is missing"]
 
 
-def test_mim_unit_of_the_wrong_size_fails():
-    assert run_mim("mim_swapped") == ["mim_swapped: row 1, column 1 holds 3 x 3 um where the core unit is 4 x 4 um"]
+def test_mim_unit_of_the_wrong_size_fails(cases):
+    assert run_mim(cases, "mim_swapped") == ["mim_swapped: row 1, column 1 holds 3 x 3 um where the core unit is 4 x 4 um"]
 
 
-def test_mim_unit_just_past_the_size_tolerance_fails():
+def test_mim_unit_just_past_the_size_tolerance_fails(cases):
     units = {"core": spec.MimUnit(4.006, 4.0), "dummy": spec.MimUnit(3.0, 3.0)}
-    assert layout_check.check_mim(CASES / "mim_closed.gds", "mim_closed", MIM_PATTERN, units) == [
+    assert layout_check.check_mim(cases / "mim_closed.gds", "mim_closed", MIM_PATTERN, units) == [
         "mim_closed: row 1, column 1 holds 4 x 4 um where the core unit is 4.006 x 4 um"
     ]
     units["core"] = spec.MimUnit(4.005, 4.0)
-    assert layout_check.check_mim(CASES / "mim_closed.gds", "mim_closed", MIM_PATTERN, units) == []
+    assert layout_check.check_mim(cases / "mim_closed.gds", "mim_closed", MIM_PATTERN, units) == []
 
 
-def test_mim_array_of_the_wrong_shape_fails():
+def test_mim_array_of_the_wrong_shape_fails(cases):
     pattern = MIM_PATTERN + (("dummy", "dummy", "dummy"),)
-    assert layout_check.check_mim(CASES / "mim_closed.gds", "mim_closed", pattern, MIM_UNITS) == [
+    assert layout_check.check_mim(cases / "mim_closed.gds", "mim_closed", pattern, MIM_UNITS) == [
         "mim_closed: the MiM units stand in 3 rows and 3 columns, the spec asks for 4 and 3"
     ]
 
@@ -245,8 +337,8 @@ def test_mim_missing_or_garbled_gds_fails(tmp_path):
     assert "KLayout cannot read" in layout_check.check_mim(garbled, "garbled", MIM_PATTERN, MIM_UNITS)[0]
 
 
-def test_gds_without_mim_plates_fails():
-    assert layout_check.check_mim(CASES / "closed.gds", "closed", MIM_PATTERN, MIM_UNITS) == ["closed: no MiM plate in " + str(CASES / "closed.gds")]
+def test_gds_without_mim_plates_fails(cases):
+    assert layout_check.check_mim(cases / "closed.gds", "closed", MIM_PATTERN, MIM_UNITS) == ["closed: no MiM plate in " + str(cases / "closed.gds")]
 
 
 @pytest.mark.parametrize("values", [[0, 6000, 12000, 200, 12300], [12300, 200, 12000, 6000, 0]])

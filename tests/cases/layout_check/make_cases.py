@@ -1,18 +1,19 @@
-# This script generated the GDS files in this folder, the inputs of
-# tests/test_layout_check.py. Run it again with KLayout's Python module after
-# changing a case, and commit the GDS files with it.
+# Draws the GDS inputs of tests/test_layout_check.py. The tests call write_all
+# with a folder of their own, so that no GDS is kept in the repository.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
-
-HERE = Path(__file__).resolve().parent
 
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
 CAPM = (89, 44)
+
+# Magic writes each instance name into this GDS property.
+INSTANCE_NAME = 61
 
 SOURCE_DRAIN = 0.5
 END_CAP = 0.2
@@ -24,8 +25,8 @@ GAP = 0.005
 
 
 class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
+    def __init__(self, name, layout=None):
+        self.layout = layout or db.Layout()
         self.layout.dbu = 0.001
         self.name = name
         self.top = self.layout.create_cell(name)
@@ -79,47 +80,79 @@ class Drawing:
             margin = w + NWELL_MARGIN
             self.box(NWELL, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
 
-    def write(self):
+    def place(self, child, name, x, y):
+        """An instance of another drawing of the same layout, named as Magic names it."""
+        properties = self.layout.properties_id({INSTANCE_NAME: name}) if name else 0
+        self.top.insert(db.CellInstArray(child.top.cell_index(), db.Trans(db.Point(round(x * 1000), round(y * 1000)))), properties)
+
+    def write(self, folder):
         # without time stamps a rerun writes the same bytes
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        self.layout.write(str(HERE / f"{self.name}.gds"), options)
+        self.layout.write(str(Path(folder) / f"{self.name}.gds"), options)
 
 
 # Structure case_n, a ptap ring around one row: dummy a, a, a, b, dummy b.
 A = (1.0, 0.5)
 B = (2.0, 0.6)
+N_ROW = (A, A, A, B, B)
 # Structure case_p, an ntap ring in nwell around a column of rotated fingers: dummy c, c, dummy c.
 C = (2.0, 0.8)
 
+# The second of two case_n rows in one cell stands this far to the right.
+TWICE_PITCH = 16.0
 
-def matched(name, gap=0.0, n_row=(A, A, A, B, B), stray=False):
+
+def matched(folder, name, gap=0.0, n_row=N_ROW, stray=False):
     drawing = Drawing(name)
     drawing.ring(drawing.row(0.0, 0.0, n_row), gap=gap)
     drawing.ring(drawing.column(0.0, 6.0, (C, C, C)), nwell=True)
     if stray:
         drawing.device(12.0, 0.0, *A)
-    drawing.write()
+    drawing.write(folder)
+
+
+def twice(folder, name, open_side=None):
+    """Two case_n rows in rings of their own, the left or the right ring cut."""
+    drawing = Drawing(name)
+    for side, x in (("left", 0.0), ("right", TWICE_PITCH)):
+        drawing.ring(drawing.row(x, 0.0, N_ROW), gap=GAP if side == open_side else 0.0)
+    drawing.write(folder)
+
+
+def pair(folder, name, second_open=False, names=("first", "second")):
+    """A block of two instances of a case_n row cell, the second one's ring cut if asked."""
+    layout = db.Layout()
+    closed = Drawing(f"{name}_row", layout)
+    closed.ring(closed.row(0.0, 0.0, N_ROW))
+    second = closed
+    if second_open:
+        second = Drawing(f"{name}_row_open", layout)
+        second.ring(second.row(0.0, 0.0, N_ROW), gap=GAP)
+    block = Drawing(name, layout)
+    block.place(closed, names[0], 0.0, 0.0)
+    block.place(second, names[1], TWICE_PITCH, 0.0)
+    block.write(folder)
 
 
 # Structure case_switch, no row-end dummies and a dummy of half W on each side of the switch.
 S = (2.0, 0.5)
 
 
-def switch(name, left, right):
+def switch(folder, name, left, right):
     drawing = Drawing(name)
     drawing.ring(drawing.row(0.0, 0.0, ((left, S[1]), S, (right, S[1]))))
-    drawing.write()
+    drawing.write(folder)
 
 
-def unclassified(name):
+def unclassified(folder, name):
     # The poly of the second finger sits on the end of its diffusion.
     drawing = Drawing(name)
     x = drawing.device(0.0, 0.0, *A) + DEVICE_GAP
     drawing.box(DIFF, x, 0.0, x + SOURCE_DRAIN + A[1], A[0])
     drawing.box(POLY, x + SOURCE_DRAIN, -END_CAP, x + SOURCE_DRAIN + A[1] + 0.2, A[0] + END_CAP)
     drawing.ring((0.0, -END_CAP, x + SOURCE_DRAIN + A[1] + 0.2, A[0] + END_CAP))
-    drawing.write()
+    drawing.write(folder)
 
 
 # MiM pattern of the tests: a core unit of 4 um in a ring of dummy units of 3 um, 6 um apart.
@@ -128,8 +161,7 @@ MIM_SIZES = {"core": 4.0, "dummy": 3.0}
 MIM_PATTERN = (("dummy", "dummy", "dummy"), ("dummy", "core", "dummy"), ("dummy", "dummy", "dummy"))
 
 
-def mim(name, gap=0.0, leave_out=None, swap=None):
-    drawing = Drawing(name)
+def draw_mim(drawing, gap=0.0, leave_out=None, swap=None):
     for r, row in enumerate(MIM_PATTERN):
         for c, kind in enumerate(row):
             if (r, c) == leave_out:
@@ -139,19 +171,58 @@ def mim(name, gap=0.0, leave_out=None, swap=None):
             drawing.box(CAPM, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     half = max(MIM_SIZES.values()) / 2
     drawing.ring((-half, -2 * MIM_PITCH - half, 2 * MIM_PITCH + half, half), gap=gap)
-    drawing.write()
+
+
+def mim(folder, name, gap=0.0, leave_out=None, swap=None):
+    drawing = Drawing(name)
+    draw_mim(drawing, gap, leave_out, swap)
+    drawing.write(folder)
+
+
+def mim_block(folder, name, gap=0.0):
+    """A block of one MiM array instance beside a case_n row instance."""
+    layout = db.Layout()
+    array = Drawing(f"{name}_array", layout)
+    draw_mim(array, gap)
+    row = Drawing(f"{name}_row", layout)
+    row.ring(row.row(0.0, 0.0, N_ROW))
+    block = Drawing(name, layout)
+    block.place(array, "array", 0.0, 0.0)
+    block.place(row, "row", 3 * MIM_PITCH, 0.0)
+    block.write(folder)
+
+
+CASES = {
+    "closed": lambda folder: matched(folder, "closed"),
+    "open": lambda folder: matched(folder, "open", gap=GAP),
+    "missing_dummy": lambda folder: matched(folder, "missing_dummy", n_row=(A, A, A, B)),
+    "stray_gate": lambda folder: matched(folder, "stray_gate", stray=True),
+    "twice": lambda folder: twice(folder, "twice"),
+    "twice_left_open": lambda folder: twice(folder, "twice_left_open", "left"),
+    "twice_right_open": lambda folder: twice(folder, "twice_right_open", "right"),
+    "pair": lambda folder: pair(folder, "pair"),
+    "pair_open": lambda folder: pair(folder, "pair_open", second_open=True),
+    "pair_unnamed": lambda folder: pair(folder, "pair_unnamed", names=("first", None)),
+    "switch": lambda folder: switch(folder, "switch", 1.0, 1.0),
+    "switch_narrow_first": lambda folder: switch(folder, "switch_narrow_first", 0.9, 1.2),
+    "switch_wide_first": lambda folder: switch(folder, "switch_wide_first", 1.2, 0.9),
+    "unclassified": lambda folder: unclassified(folder, "unclassified"),
+    "mim_closed": lambda folder: mim(folder, "mim_closed"),
+    "mim_open": lambda folder: mim(folder, "mim_open", gap=GAP),
+    "mim_missing_dummy": lambda folder: mim(folder, "mim_missing_dummy", leave_out=(0, 2)),
+    "mim_swapped": lambda folder: mim(folder, "mim_swapped", swap=((1, 1), "dummy")),
+    "mim_block": lambda folder: mim_block(folder, "mim_block"),
+    "mim_block_open": lambda folder: mim_block(folder, "mim_block_open", gap=GAP),
+}
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for write in CASES.values():
+        write(folder)
+    return folder
 
 
 if __name__ == "__main__":
-    matched("closed")
-    matched("open", gap=GAP)
-    matched("missing_dummy", n_row=(A, A, A, B))
-    matched("stray_gate", stray=True)
-    switch("switch", 1.0, 1.0)
-    switch("switch_narrow_first", 0.9, 1.2)
-    switch("switch_wide_first", 1.2, 0.9)
-    unclassified("unclassified")
-    mim("mim_closed")
-    mim("mim_open", gap=GAP)
-    mim("mim_missing_dummy", leave_out=(0, 2))
-    mim("mim_swapped", swap=((1, 1), "dummy"))
+    write_all(sys.argv[1] if len(sys.argv) > 1 else ".")
