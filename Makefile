@@ -28,15 +28,19 @@ layout: $(CELLS:%=$(GDS)/%.gds)
 
 netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
 
+# Magic's load reads a saved cell back, so every cell is drawn from nothing.
+
 # device cells, drawn once by the kit's generators
 $(MAG)/devices.done: $(LAYOUT_SOURCES)
 	mkdir -p $(MAG)
+	rm -f $(MAG)/nitlay_*.mag
 	$(PYTHON) -m nitlay.build devices $(MAG)/devices.tcl
 	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) devices.tcl > devices.out 2>&1 || { cat devices.out; exit 1; }
 	touch $@
 
 $(GDS)/%.gds: $(MAG)/devices.done $(LAYOUT_SOURCES)
 	mkdir -p $(GDS)
+	rm -f $(MAG)/$*.mag
 	$(PYTHON) -m nitlay.build cell $* $(MAG)/$*.tcl --devices $(MAG) --gds $@
 	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.out 2>&1 || { cat $*.out; exit 1; }
 	test -s $@

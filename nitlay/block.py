@@ -65,7 +65,12 @@ VIA3_LANDING = steps(0.4)
 RISER_WIDTH = steps(0.5)
 RISER_PITCH = steps(1.2)
 SPACING = {"metal3": steps(0.3), "metal4": steps(0.3)}
-ROUTING_LAYERS = tuple(SPACING)
+
+# A contact is a layer of its own in a saved cell, and carries the metals it joins.
+CARRIERS = {
+    "metal3": ("metal3", "via2", "via3"),
+    "metal4": ("metal4", "via3", "via4", "mimcapcontact"),
+}
 CELL_GAP = steps(2.0)
 CORRIDOR = steps(1.0)
 EDGE_MARGIN = steps(1.0)
@@ -147,28 +152,36 @@ def connected(boxes, seed):
 
 
 def port_column(view, layers, pin):
-    """Layer, vertical column and labelled box of a port: the run of its metal through the label."""
+    """Layer, vertical column and labelled box of a port: the run of its metal, as wide as the label, through the label."""
     labels = [label for label in view.ports() if label.text == pin]
     if len(labels) != 1:
         raise PlanError(f"{view.name}: {len(labels)} port labels {pin}, one is needed")
     label = labels[0]
     if label.layer not in layers:
         raise PlanError(f"{view.name}: port {pin} is on {label.layer}, not on a routing layer")
-    boxes = layers[label.layer]
-    covering = [box for box in boxes if box.x1 <= label.box.x1 and box.x2 >= label.box.x2]
-    column = [box for box in covering if touching(box, label.box)]
-    if not column:
+    x1, x2 = label.box.x1, label.box.x2
+    boxes = [box for box in layers[label.layer] if box.x1 < x2 and box.x2 > x1]
+    edges = sorted({y for box in boxes for y in (box.y1, box.y2)})
+    spans = [(low, high) for low, high in zip(edges, edges[1:]) if covers(boxes, x1, x2, low, high)]
+    inside = [index for index, (low, high) in enumerate(spans) if low < label.box.y2 and high > label.box.y1]
+    if not inside:
         raise PlanError(f"{view.name}: the port label {pin} sits on no {label.layer}")
-    grown = True
-    while grown:
-        grown = False
-        for box in covering:
-            if box not in column and any(touching(box, member) for member in column):
-                column.append(box)
-                grown = True
-    x1 = max(box.x1 for box in column)
-    x2 = min(box.x2 for box in column)
-    return label.layer, Box(x1, min(box.y1 for box in column), x2, max(box.y2 for box in column)), label.box
+    first = last = inside[0]
+    while first > 0 and spans[first - 1][1] == spans[first][0]:
+        first -= 1
+    while last + 1 < len(spans) and spans[last + 1][0] == spans[last][1]:
+        last += 1
+    return label.layer, Box(x1, spans[first][0], x2, spans[last][1]), label.box
+
+
+def covers(boxes, x1, x2, low, high):
+    """True if the boxes together cover x1 to x2 over the whole height from low to high."""
+    reach = x1
+    for box in sorted((box for box in boxes if box.y1 <= low and box.y2 >= high), key=lambda box: box.x1):
+        if box.x1 > reach:
+            return False
+        reach = max(reach, box.x2)
+    return reach >= x2
 
 
 @dataclass
@@ -220,7 +233,8 @@ class HeadstageLayout:
         if cell not in self.views:
             path = self.cell_folder / f"{cell}.mag"
             self.views[cell] = read_cell(path)
-            self.flat[cell] = flatten(path, ROUTING_LAYERS)
+            found = flatten(path, sorted({name for names in CARRIERS.values() for name in names}))
+            self.flat[cell] = {layer: [box for name in names for box in found[name]] for layer, names in CARRIERS.items()}
         return self.views[cell]
 
     def place(self, name, left=None, right=None, top=None, bottom=None, x=None, y=None):
@@ -283,8 +297,8 @@ class HeadstageLayout:
         half = TRACK_WIDTH // 2 + SPACING["metal3"]
         blocked = sorted(
             (box.y1 - half, box.y2 + half)
-            for box, _ in capacitors.nets("metal3")
-            if box.x2 > left and box.x1 < spine.x1)
+            for box, net in capacitors.nets("metal3")
+            if net != "IN" and box.x2 > left and box.x1 < spine.x1)
         free = []
         y = spine.y1 + half
         for low, high in blocked:
@@ -328,23 +342,29 @@ class HeadstageLayout:
         self.via3(port.net, port.column.center_x, y)
         channel.stop(port.net, port.column.center_x)
 
-    def jumper(self, name, pin, y):
-        """A metal4 port taken down to metal3 and under the trunks beside it to the jumper column."""
+    def jumper(self, name, pin, y, x):
+        """A metal4 port taken down to metal3 at height y and under the trunks beside it to x."""
         port = self.placed[name].port(pin)
         if port.layer != "metal4":
             raise PlanError(f"{name}.{pin} is on {port.layer}, a jumper starts on metal4")
         self.column_to(port.net, "metal4", port.column, y)
-        x = port.column.center_x
+        start = port.column.center_x
+        self.via3(port.net, start, y)
+        self.wire(port.net, "metal3", Box(start, y - VIA3_LANDING // 2, x, y + VIA3_LANDING // 2))
         self.via3(port.net, x, y)
-        self.wire(port.net, "metal3", Box(x, y - VIA3_LANDING // 2, self.jumper_x, y + VIA3_LANDING // 2))
-        self.via3(port.net, self.jumper_x, y)
-        return port.net
+        return port
 
-    def jump_to_channel(self, name, pin, channel):
+    def jump_to_channel(self, name, pin, channel, x):
+        """A jumper at the track's height, or at the trunk's end and then along the corridor, so that no trunk is lengthened beside G."""
         channel = self.channels[channel]
         net = self.placed[name].instance.pins[pin]
-        self.jumper(name, pin, channel.y(net))
-        channel.stop(net, self.jumper_x)
+        column = self.placed[name].port(pin).column
+        y = channel.y(net)
+        start = min(max(y, column.y1 + VIA3_LANDING // 2), column.y2 - VIA3_LANDING // 2)
+        self.jumper(name, pin, start, x)
+        if start != y:
+            self.wire(net, "metal4", Box(x - VIA3_LANDING // 2, min(start, y), x + VIA3_LANDING // 2, max(start, y)))
+        channel.stop(net, x)
 
     def link(self, upper, upper_pin, lower, lower_pin):
         """Two ports on one metal3 column joined straight."""
@@ -361,7 +381,7 @@ class HeadstageLayout:
         channels = self.channels
 
         # G: Cs top plate to the inverter input and S1, the shortest wire
-        self.jumper("capacitors", "G", self.g_y)
+        self.jumper("capacitors", "G", self.g_y, self.jumper_x)
         g_link, _ = self.link("s1", "A", "inverter", "G")
         self.via3("G", g_link.column.center_x, self.g_y)
         self.wire("G", "metal4", Box(self.jumper_x, self.g_y - TRACK_WIDTH // 2, g_link.column.center_x, self.g_y + TRACK_WIDTH // 2))
@@ -374,8 +394,8 @@ class HeadstageLayout:
         self.column_to("IN", "metal3", b_column, self.in_y)
 
         # MiM array ports on the middle channel
-        for pin in ("OUT", "OUT540", "VSS"):
-            self.jump_to_channel("capacitors", pin, "middle")
+        for index, pin in enumerate(("OUT", "OUT540", "VSS")):
+            self.jump_to_channel("capacitors", pin, "middle", self.jumper_x + index * RISER_PITCH)
 
         for pin in ("PHI", "PHIB", "AVDD"):
             self.drop("s1", pin, "top")
