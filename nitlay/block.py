@@ -295,23 +295,12 @@ class HeadstageLayout:
         spine = capacitors.port("IN").column
         left = capacitors.outline.x1
         half = TRACK_WIDTH // 2 + SPACING["metal3"]
-        blocked = sorted(
-            (box.y1 - half, box.y2 + half)
-            for box, net in capacitors.nets("metal3")
-            if net != "IN" and box.x2 > left and box.x1 < spine.x1)
-        free = []
-        y = spine.y1 + half
-        for low, high in blocked:
-            if low > y:
-                free.append((y, min(low, spine.y2 - half)))
-            y = max(y, high)
-        if y < spine.y2 - half:
-            free.append((y, spine.y2 - half))
-        free = [(low, high) for low, high in free if high > low]
-        if not free:
+        blocked = [(box.y1 - half, box.y2 + half) for box, net in capacitors.nets("metal3")
+                   if net != "IN" and box.x2 > left and box.x1 < spine.x1]
+        gap = widest_gap(spine.y1 + half, spine.y2 - half, blocked)
+        if gap is None:
             raise PlanError(f"{capacitors.view.name}: no free metal3 between the IN spine and the left edge")
-        low, high = max(free, key=lambda gap: (gap[1] - gap[0], gap[0]))
-        return (low + high) // 2
+        return (gap[0] + gap[1]) // 2
 
     # Routing
 
@@ -518,6 +507,20 @@ class HeadstageLayout:
     def outline(self):
         boxes = [placed.outline for placed in self.placed.values()] + [wire.box for wire in self.wires] + [self.s2a_slot]
         return bounding(boxes)
+
+
+def widest_gap(low, high, blocked):
+    """The widest stretch of low to high that no blocked interval touches, the upper one of equals; None if there is none."""
+    free = []
+    y = low
+    for start, end in sorted(blocked):
+        if start > y:
+            free.append((y, min(start, high)))
+        y = max(y, end)
+    if y < high:
+        free.append((y, high))
+    free = [(start, end) for start, end in free if end > start]
+    return max(free, key=lambda gap: (gap[1] - gap[0], gap[0])) if free else None
 
 
 def too_close(a, b, spacing):

@@ -169,3 +169,45 @@ def test_switch_whose_b_column_is_blocked_is_refused(built, tmp_path):
     extra = "rect 4040 -1000 4140 -900\n"
     with pytest.raises(PlanError, match="IN on metal3 .* is too near an inner net of s2a"):
         HeadstageLayout(tmp_path, with_pwell(built, tmp_path, extra)).build()
+
+
+# Plan rules
+
+@pytest.mark.parametrize("gap, close", [(30, False), (29, True)])
+def test_spacing_is_kept_at_exactly_the_rule(gap, close):
+    a = Box(0, 0, 100, 100)
+    assert block.too_close(a, Box(100 + gap, 0, 200 + gap, 100), 30) is close
+    assert block.too_close(a, Box(0, 100 + gap, 100, 200 + gap), 30) is close
+
+
+def test_corners_apart_by_the_rule_along_the_diagonal_are_not_too_close():
+    a = Box(0, 0, 100, 100)
+    assert not block.too_close(a, Box(118, 124, 200, 200), 30)
+    assert block.too_close(a, Box(117, 123, 200, 200), 30)
+
+
+@pytest.mark.parametrize("blocked, gap", [
+    ([(10, 20), (24, 40)], (40, 100)),
+    ([(60, 70), (96, 98)], (0, 60)),
+    ([(45, 55)], (55, 100)),
+])
+def test_widest_free_gap_is_taken_in_either_order(blocked, gap):
+    assert block.widest_gap(0, 100, blocked) == gap
+    assert block.widest_gap(0, 100, blocked[::-1]) == gap
+
+
+def test_no_free_gap_gives_none():
+    assert block.widest_gap(0, 100, [(-5, 50), (50, 105)]) is None
+
+
+def test_missing_subcell_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="mim_array"):
+        HeadstageLayout(tmp_path).build()
+
+
+def test_port_label_on_no_metal_fails(tmp_path):
+    path = tmp_path / "cell.mag"
+    path.write_text(CELL.replace("flabel metal3 0 0 100 100", "flabel metal3 600 0 700 100"))
+    cell = read_cell(path)
+    with pytest.raises(PlanError, match="sits on no metal3"):
+        port_column(cell, cell.layers, "A")

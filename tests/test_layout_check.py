@@ -196,6 +196,17 @@ def test_block_instance_without_a_name_fails(cases):
     ]
 
 
+def test_block_instance_array_fails(cases):
+    assert run_block(cases, "pair_arrayed", {}, {"pair_arrayed_row": [(CASE_N, ROW)]}) == [
+        "pair_arrayed: the instance array of pair_arrayed_row at (-1.1, -1.3) um cannot be checked",
+    ]
+
+
+@pytest.mark.parametrize("corner, holds", [((14000, 3000), True), ((14001, 3000), False), ((14000, 3001), False), ((-2000, -2000), True), ((-2001, -2000), False)])
+def test_ring_corner_on_the_edge_of_a_region_is_inside_it(corner, holds):
+    assert Claim("left/case_n", CASE_N, ROW, LEFT).holds(Ring(True, "ptap", (), *corner)) is holds
+
+
 def test_block_mim_array_is_checked_in_its_instance(cases):
     plans = {"mim_block_row": [(CASE_N, ROW)]}
     assert run_block(cases, "mim_block", {"array": "mim_block_array", "row": "mim_block_row"}, plans,
@@ -274,6 +285,17 @@ def test_spec_that_cannot_be_imported_fails(monkeypatch, capsys):
     assert "layout check: the primitive spec cannot be imported" in capsys.readouterr().out
 
 
+def test_block_without_its_gds_fails(tmp_path, capsys):
+    assert main(["--gds-folder", str(tmp_path), block.CELL]) == 1
+    assert f"{block.CELL}: no GDS at {tmp_path / (block.CELL + '.gds')}, run `make layout` first" in capsys.readouterr().out
+
+
+def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "nitlay.block", None)
+    assert main(["mirror"]) == 1
+    assert "layout check: the block plan cannot be imported" in capsys.readouterr().out
+
+
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
     absent = [cell for cell in [*spec.CELLS, "mim_array", block.CELL] if not (folder / f"{cell}.gds").is_file()]
@@ -283,7 +305,8 @@ def test_built_cells(capsys):
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    in_block = sum(len(spec.CELLS.get(instance.cell, ("array",))) for instance in block.INSTANCES)
+    # every structure of every instance, and the MiM array as one
+    in_block = sum(len(spec.CELLS[instance.cell]) if instance.cell in spec.CELLS else 1 for instance in block.INSTANCES)
     structures = sum(map(len, spec.CELLS.values())) + 1 + in_block
     assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2} cells, rings closed and dummies in place\n"
 

@@ -135,6 +135,17 @@ def pair(folder, name, second_open=False, names=("first", "second")):
     block.write(folder)
 
 
+def pair_arrayed(folder, name):
+    """A block whose two case_n rows are one instance array, which the check cannot name."""
+    layout = db.Layout()
+    row = Drawing(f"{name}_row", layout)
+    row.ring(row.row(0.0, 0.0, N_ROW))
+    block = Drawing(name, layout)
+    step = db.Vector(round(TWICE_PITCH * 1000), 0)
+    block.top.insert(db.CellInstArray(row.top.cell_index(), db.Trans(), step, db.Vector(0, 1000), 2, 1))
+    block.write(folder)
+
+
 # Structure case_switch, no row-end dummies and a dummy of half W on each side of the switch.
 S = (2.0, 0.5)
 
@@ -203,6 +214,7 @@ CASES = {
     "pair": lambda folder: pair(folder, "pair"),
     "pair_open": lambda folder: pair(folder, "pair_open", second_open=True),
     "pair_unnamed": lambda folder: pair(folder, "pair_unnamed", names=("first", None)),
+    "pair_arrayed": lambda folder: pair_arrayed(folder, "pair_arrayed"),
     "switch": lambda folder: switch(folder, "switch", 1.0, 1.0),
     "switch_narrow_first": lambda folder: switch(folder, "switch_narrow_first", 0.9, 1.2),
     "switch_wide_first": lambda folder: switch(folder, "switch_wide_first", 1.2, 0.9),
