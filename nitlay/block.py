@@ -453,7 +453,7 @@ class HeadstageLayout:
     # Checks
 
     def check(self):
-        """Refuse a plan in which a wire of ours comes too near metal of another net."""
+        """Refuse a plan in which a wire of ours comes too near metal of another net, or a phase wire too near G or IN."""
         problems = []
         for layer, spacing in SPACING.items():
             ours = [wire for wire in self.wires if wire.layer == layer]
