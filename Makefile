@@ -1,8 +1,10 @@
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
+CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array headstage
 BLOCKS = headstage
+# subcells whose saved layouts the headstage reads
+HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
 BENCHES = gain integrate settle leakage
 
 BUILD = build
@@ -35,17 +37,20 @@ $(VENV_READY): pyproject.toml
 
 layout: $(CELLS:%=$(GDS)/%.gds)
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BLOCKS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(BENCHES:%=$(NETLIST)/tb/%.spice)
 
-# device cells, drawn once by the kit's generators
+# Device cells, drawn once by the kit's generators. Magic's load reads a
+# saved cell back, so every cell is drawn from nothing.
 $(MAG)/devices.done: $(LAYOUT_SOURCES) | $(VENV_READY)
 	mkdir -p $(MAG)
+	rm -f $(MAG)/nitlay_*.mag
 	$(PYTHON) -m nitlay.build devices $(MAG)/devices.tcl
 	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) devices.tcl > devices.out 2>&1 || { cat devices.out; exit 1; }
 	touch $@
 
 $(GDS)/%.gds: $(MAG)/devices.done $(LAYOUT_SOURCES)
 	mkdir -p $(GDS)
+	rm -f $(MAG)/$*.mag
 	$(PYTHON) -m nitlay.build cell $* $(MAG)/$*.tcl --devices $(MAG) --gds $@
 	cd $(MAG) && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.out 2>&1 || { cat $*.out; exit 1; }
 	test -s $@
@@ -62,6 +67,8 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym) $(wildcard xsche
 	mkdir -p $(dir $@) $(XSCHEM_HOME)/.xschem
 	cd xschem/tb && $(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $*.sch
 	test -s $@
+
+$(GDS)/headstage.gds: $(HEADSTAGE_CELLS:%=$(GDS)/%.gds)
 
 check-layout: layout | $(VENV_READY)
 	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)

@@ -72,9 +72,11 @@ COMPENSATED_SWITCH_TG = CellPlan(
 )
 
 # S2a. A is VCMD and ties the p-well, B is IN, and AVDD biases the deep n-well.
+# The ports give the order of the trunks, so that the phases stand farthest
+# from B, which is IN in the headstage.
 COMPENSATED_SWITCH_PWELL = CellPlan(
     name="compensated_switch_pwell",
-    ports=("A", "B", "PHI", "PHIB", "AVDD"),
+    ports=("B", "A", "AVDD", "PHI", "PHIB"),
     structures=(("switch_pwell", (("main",),)),),
     nets={"main": ("B", "PHI", "A", "PHIB")},
     wells={"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")},

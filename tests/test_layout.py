@@ -40,6 +40,6 @@ def test_outline_of_an_isolated_structure_is_its_ntap_ring():
 
 def test_clamp_switch_plan_ties_the_p_well_to_a_and_the_deep_nwell_to_avdd():
     clamp = plan("compensated_switch_pwell")
-    assert clamp.ports == ("A", "B", "PHI", "PHIB", "AVDD")
+    assert clamp.ports == ("B", "A", "AVDD", "PHI", "PHIB")
     assert clamp.wells == {"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")}
     assert clamp.nets["main"] == ("B", "PHI", "A", "PHIB")

@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nitlay import layout_check, spec
-from nitlay.layout_check import Gate, Ring, check_cell, closest_ring, compare, differences, main
+from nitlay import block, layout_check, spec
+from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
 ROOT = Path(__file__).parent.parent
@@ -22,6 +22,7 @@ CASE_SWITCH = Structure(
     name="case_switch", ring="ptap", switch=True, dummies=0, devices=(Device("s", "nfet_g5v0d10v5", 2.0, 0.5),)
 )
 SWITCH = [(CASE_SWITCH, (("s",),))]
+
 
 CASE_ISOLATED = Structure(
     name="case_isolated", ring="ptap", switch=True, dummies=0, isolated=True, devices=(Device("s", "nfet_g5v0d10v5", 2.0, 0.5),)
@@ -87,7 +88,7 @@ def test_switch_with_half_size_dummies_passes(cases):
 
 
 @pytest.mark.parametrize("case", ["switch_narrow_first", "switch_wide_first"])
-def test_switch_dummies_of_the_wrong_width_fail_in_either_order(cases, case):
+def test_switch_dummies_of_the_wrong_width_fail_in_either_order(case, cases):
     assert run(cases, case, SWITCH) == [
         f"{case}: case_switch.s has 2 switch dummies of the wrong width, "
         "the narrowest 0.9 um and the widest 1.2 um where W/2 = 1 um"
@@ -121,6 +122,101 @@ def test_garbled_gds_fails(tmp_path):
     garbled.write_text("closed ring around case_n\n")
     [problem] = check_cell(garbled, "closed", MATCHED)
     assert problem.startswith(f"closed: KLayout cannot read {garbled}")
+
+
+# The same structure twice in one cell, and blocks of instances
+
+ROW = (("a", "b"),)
+LEFT = (-2000, -2000, 14000, 3000)
+RIGHT = (14000, -2000, 32000, 3000)
+TWICE = [Claim("left/case_n", CASE_N, ROW, LEFT), Claim("right/case_n", CASE_N, ROW, RIGHT)]
+
+
+def test_same_structure_twice_in_closed_rings_passes(cases):
+    assert run(cases, "twice", TWICE) == []
+
+
+@pytest.mark.parametrize("side, first", [("left", "0.75"), ("right", "16.75")])
+def test_same_structure_twice_with_one_ring_open_names_that_ring(cases, side, first):
+    case = f"twice_{side}_open"
+    assert run(cases, case, TWICE) == [
+        f"{case}: the guard ring of {side}/case_n is open",
+        f"{case}: 5 gates lie outside every closed guard ring, the first at ({first}, 0.5) um",
+    ]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_same_structure_twice_without_regions_still_finds_the_open_ring(cases, side):
+    case = f"twice_{side}_open"
+    problems = run(cases, case, [(CASE_N, ROW), (CASE_N, ROW)])
+    assert f"{case}: the guard ring of case_n is open" in problems
+    assert not any("belongs to no structure" in problem for problem in problems)
+
+
+def run_block(cases, case, expected, plans, arrays=None):
+    return check_block(cases / f"{case}.gds", case, expected, plans, arrays or {})
+
+
+def test_block_of_two_instances_of_one_structure_passes(cases):
+    assert run_block(cases, "pair", {"first": "pair_row", "second": "pair_row"}, {"pair_row": [(CASE_N, ROW)]}) == []
+
+
+def test_block_with_one_instance_ring_open_names_that_instance(cases):
+    plans = {"pair_open_row": [(CASE_N, ROW)], "pair_open_row_open": [(CASE_N, ROW)]}
+    assert run_block(cases, "pair_open", {"first": "pair_open_row", "second": "pair_open_row_open"}, plans) == [
+        "pair_open: the guard ring of second/case_n is open",
+        "pair_open: 5 gates lie outside every closed guard ring, the first at (16.75, 0.5) um",
+    ]
+
+
+def test_block_instances_against_the_plan(cases):
+    plans = {"pair_row": [(CASE_N, ROW)]}
+    assert run_block(cases, "pair", {"first": "pair_row", "third": "pair_row"}, plans) == [
+        "pair: the instance third of pair_row is missing",
+        "pair: the instance second of pair_row is not in the block's plan",
+    ]
+    assert run_block(cases, "pair", {"first": "pair_row", "second": "other_row"}, plans) == [
+        "pair: the instance second is a pair_row, the block's plan has a other_row",
+    ]
+    assert run_block(cases, "pair", {"first": "pair_row", "second": "pair_row"}, {}) == [
+        "pair: the instance first is a pair_row, which the spec does not know",
+        "pair: the instance second is a pair_row, which the spec does not know",
+        "pair: 10 gates sit in a closed guard ring that belongs to no structure, the first at (0.75, 0.5) um",
+    ]
+
+
+def test_block_instance_without_a_name_fails(cases):
+    assert run_block(cases, "pair_unnamed", {"first": "pair_unnamed_row"}, {"pair_unnamed_row": [(CASE_N, ROW)]}) == [
+        "pair_unnamed: the instance of pair_unnamed_row at (14.9, -1.3) um has no name",
+    ]
+
+
+def test_block_instance_array_fails(cases):
+    assert run_block(cases, "pair_arrayed", {}, {"pair_arrayed_row": [(CASE_N, ROW)]}) == [
+        "pair_arrayed: the instance array of pair_arrayed_row at (-1.1, -1.3) um cannot be checked",
+    ]
+
+
+@pytest.mark.parametrize("corner, holds", [((14000, 3000), True), ((14001, 3000), False), ((14000, 3001), False), ((-2000, -2000), True), ((-2001, -2000), False)])
+def test_ring_corner_on_the_edge_of_a_region_is_inside_it(corner, holds):
+    assert Claim("left/case_n", CASE_N, ROW, LEFT).holds(Ring(True, "ptap", (), *corner)) is holds
+
+
+def test_block_mim_array_is_checked_in_its_instance(cases):
+    plans = {"mim_block_row": [(CASE_N, ROW)]}
+    assert run_block(cases, "mim_block", {"array": "mim_block_array", "row": "mim_block_row"}, plans,
+                     {"mim_block_array": (MIM_PATTERN, MIM_UNITS)}) == []
+    plans = {"mim_block_open_row": [(CASE_N, ROW)]}
+    assert run_block(cases, "mim_block_open", {"array": "mim_block_open_array", "row": "mim_block_open_row"}, plans,
+                     {"mim_block_open_array": (MIM_PATTERN, MIM_UNITS)}) == ["mim_block_open: the guard ring of array is open"]
+
+
+def test_block_missing_or_garbled_gds_fails(tmp_path):
+    assert check_block(tmp_path / "pair.gds", "pair", {}, {}, {}) == [f"pair: no GDS at {tmp_path / 'pair.gds'}, run `make layout` first"]
+    garbled = tmp_path / "pair.gds"
+    garbled.write_text("two instances\n")
+    [problem] = check_block(garbled, "pair", {}, {}, {})
+    assert problem.startswith(f"pair: KLayout cannot read {garbled}")
 
 
 # Isolated p-well, drawn by make_cases.py
@@ -261,20 +357,30 @@ def test_spec_that_cannot_be_imported_fails(monkeypatch, capsys):
     assert "layout check: the primitive spec cannot be imported" in capsys.readouterr().out
 
 
+def test_block_without_its_gds_fails(tmp_path, capsys):
+    assert main(["--gds-folder", str(tmp_path), block.CELL]) == 1
+    assert f"{block.CELL}: no GDS at {tmp_path / (block.CELL + '.gds')}, run `make layout` first" in capsys.readouterr().out
+
+
+def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "nitlay.block", None)
+    assert main(["mirror"]) == 1
+    assert "layout check: the block plan cannot be imported" in capsys.readouterr().out
+
+
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    absent = [cell for cell in spec.CELLS if not (folder / f"{cell}.gds").is_file()]
+    absent = [cell for cell in [*spec.CELLS, "mim_array", block.CELL] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
-
-    if not (folder / "mim_array.gds").is_file():
-        pytest.fail(f"no GDS of mim_array in {folder}, run `make layout` first")
 
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    structures = sum(map(len, spec.CELLS.values())) + 1
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 1} cells, rings closed and dummies in place\n"
+    # every structure of every instance, and the MiM array as one
+    in_block = sum(len(spec.CELLS[instance.cell]) if instance.cell in spec.CELLS else 1 for instance in block.INSTANCES)
+    structures = sum(map(len, spec.CELLS.values())) + 1 + in_block
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2} cells, rings closed and dummies in place\n"
 
 
 # MiM arrays, drawn by make_cases.py

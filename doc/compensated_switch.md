@@ -23,7 +23,7 @@ The pfet T-switch of the comparators, from the changes to the plan, comes with t
 | AVDD | n-well of the pfets, and the deep n-well of `compensated_switch_pwell` |
 | VSS | substrate of the nfets (`compensated_switch_tg` only) |
 
-Each cell has its ports in the order of this table. `compensated_switch_pwell` has no VSS port, since none of its devices has a terminal on the substrate.
+`compensated_switch_p` and `compensated_switch_tg` have their ports in the order of this table. `compensated_switch_pwell` has them in the order B, A, AVDD, PHI, PHIB, which is also the order of its metal3 trunks from the ring outwards, so that in the headstage the phase trunks stand farthest from IN. It has no VSS port, since none of its devices has a terminal on the substrate.
 
 ## Channel charge
 
