@@ -40,9 +40,12 @@ MIRROR = CellPlan(
     },
 )
 
+# The ports give the order of the metal3 trunks. VSS stands between G and Y,
+# because any capacitance from Y to G acts as feedback capacitance, multiplied
+# by the capacitance at IN over Cs.
 CASCODE_INVERTER = CellPlan(
     name="cascode_inverter",
-    ports=("AVDD", "VSS", "G", "Y", "VBN", "VCP"),
+    ports=("AVDD", "G", "VSS", "Y", "VBN", "VCP"),
     structures=(
         ("inverter_p", (("cascode", "input", "cascode"),)),
         ("inverter_n", (("source_cascode",), ("source",))),
@@ -56,10 +59,11 @@ CASCODE_INVERTER = CellPlan(
 )
 
 # A switch device's nets are drain, gate, source and the gate of its dummies.
-# The pfet conducts while PHIB is low, the nfet while PHI is high.
+# The pfet conducts while PHIB is low, the nfet while PHI is high. AVDD
+# stands between the trunks of S1, which are G and Y in the headstage.
 COMPENSATED_SWITCH_P = CellPlan(
     name="compensated_switch_p",
-    ports=("A", "B", "PHI", "PHIB", "AVDD"),
+    ports=("A", "AVDD", "B", "PHI", "PHIB"),
     structures=(("switch_p", (("main",),)),),
     nets={"main": ("B", "PHIB", "A", "PHI")},
 )

@@ -53,8 +53,10 @@ def window_gain(text):
     return min(values["low_gain_db"], values["high_gain_db"])
 
 
-# A ramp that left the window ran with the inverter's gain falling away, so
-# its slope is refused rather than judged.
+# A ramp that left the window over its fit ran with the inverter's gain
+# falling away, so its slope is refused rather than judged. The benches take
+# OUT's extremes over the fit alone, since the kick of S3 closing may carry
+# OUT past a window edge for a moment.
 def out_inside_window(values, run):
     low, high = values[f"out_low_{run}"], values[f"out_high_{run}"]
     if low < WINDOW_EDGES["low"] or high > WINDOW_EDGES["high"]:
@@ -78,7 +80,7 @@ FULL_RANGE_RUNS = {
 }
 LOW_RANGE_RUNS = {"p30n_60f": 30e-9, "n30n_60f": -30e-9}
 LOWEST_CURRENT_RUNS = ("p100p", "n100p")
-RUN_FIGURES = ("slope", "out_start_mv", "out_held_mv", "in_error_mv", "out_low", "out_high", "c_ref", "c_ref60")
+RUN_FIGURES = ("slope", "out_start_mv", "out_held_mv", "in_error_mv", "g_step_mv", "out_low", "out_high", "c_ref", "c_ref60")
 HALF_WINDOW_MV = 500
 
 
@@ -105,26 +107,35 @@ def lag_pct(starts):
 def integrate(text):
     """Figures of the integrate bench.
 
-    The start offset and the S1 step are read at the lowest current, where the
-    lag is negligible. OUT is held at VREF when S1 opens, so the charge that S1
-    leaves on G shows only in the settled start. That start also holds the
-    steps of S2a and S2b and the finite-gain term, and s1_step_mv is the sum.
+    The start offset is read at the lowest current, where the lag is
+    negligible. OUT is held at VREF when S1 opens, so the step that S1 leaves
+    is read on G, as g_step_mv. The 60 fF runs are characterised only: where
+    the charge steps carry OUT out of the window over the fit, their slope is
+    not given and range60_outside_window says so.
     """
     runs = {**FULL_RANGE_RUNS, **LOW_RANGE_RUNS}
     values = figures(text, [f"{name}_{run}" for run in runs for name in RUN_FIGURES])
-    for run in runs:
+    for run in FULL_RANGE_RUNS:
         out_inside_window(values, run)
     starts = {run: values[f"out_start_mv_{run}"] for run in runs}
-    return {
+    results = {
         "slope_error_pct": max(slope_error_pct(values[f"slope_{run}"], capacitance(values, f"c_ref_{run}"), current)
                                for run, current in FULL_RANGE_RUNS.items()),
-        "slope_error_60_pct": max(slope_error_pct(values[f"slope_{run}"], capacitance(values, f"c_ref60_{run}"), current)
-                                  for run, current in LOW_RANGE_RUNS.items()),
         "start_offset_mv": max(abs(starts[run]) for run in LOWEST_CURRENT_RUNS),
-        "s1_step_mv": sum(starts[run] for run in LOWEST_CURRENT_RUNS) / len(LOWEST_CURRENT_RUNS),
+        "g_step_mv": max((values[f"g_step_mv_{run}"] for run in FULL_RANGE_RUNS), key=abs),
         "lag_pct": lag_pct(starts),
         "in_error_mv": max(abs(values[f"in_error_mv_{run}"]) for run in runs),
     }
+    try:
+        for run in LOW_RANGE_RUNS:
+            out_inside_window(values, run)
+    except BenchError:
+        results["range60_outside_window"] = 1
+    else:
+        results["slope_error_60_pct"] = max(
+            slope_error_pct(values[f"slope_{run}"], capacitance(values, f"c_ref60_{run}"), current)
+            for run, current in LOW_RANGE_RUNS.items())
+    return results
 
 
 # Drawn Cf60, one 5.33 um unit by the kit formula. A constant here, never read

@@ -87,6 +87,7 @@ def integrate_values(**changes):
             f"out_start_mv_{run}": -2.0 + 0.2 * current * 1e9,
             f"out_held_mv_{run}": 0.03,
             f"in_error_mv_{run}": current * 1e6,
+            f"g_step_mv_{run}": -0.4,
             f"out_low_{run}": 1.2,
             f"out_high_{run}": 2.0,
             f"c_ref_{run}": DRAWN_CF,
@@ -108,7 +109,7 @@ def test_a_clean_integrator_reads_without_error():
     assert figures["slope_error_60_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["lag_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["start_offset_mv"] == pytest.approx(2.02)
-    assert figures["s1_step_mv"] == pytest.approx(-2.0)
+    assert figures["g_step_mv"] == pytest.approx(-0.4)
     assert figures["in_error_mv"] == pytest.approx(0.3)
 
 
@@ -151,7 +152,24 @@ def test_start_offset_just_past_the_row():
 def test_start_offset_takes_the_worse_polarity_in_either_order(first, second):
     figures = post.integrate(integrate_log(out_start_mv_p100p=first, out_start_mv_n100p=second))
     assert figures["start_offset_mv"] == 5.0
-    assert figures["s1_step_mv"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, 0.5), (0.5, -0.3)])
+def test_g_step_takes_the_larger_step_with_its_sign_in_either_order(first, second):
+    figures = post.integrate(integrate_log(g_step_mv_p3n=first, g_step_mv_n300n=second))
+    assert figures["g_step_mv"] == pytest.approx(0.5)
+
+
+def test_low_range_run_outside_the_window_is_characterised_without_a_slope():
+    figures = post.integrate(integrate_log(out_high_n30n_60f=2.1321))
+    assert figures["range60_outside_window"] == 1
+    assert "slope_error_60_pct" not in figures
+    assert figures["slope_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_full_range_run_outside_the_window_fails():
+    with pytest.raises(post.BenchError, match="run n300n: OUT spanned"):
+        post.integrate(integrate_log(out_high_n300n=2.1001))
 
 
 def test_lag_by_hand():
@@ -262,4 +280,4 @@ def test_integrate_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["integrate"]) == 0
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert printed == ["slope_error_pct", "slope_error_60_pct", "start_offset_mv", "s1_step_mv", "lag_pct", "in_error_mv"]
+    assert printed == ["slope_error_pct", "start_offset_mv", "g_step_mv", "lag_pct", "in_error_mv", "slope_error_60_pct"]

@@ -18,8 +18,8 @@ L 4 100 0 120 0 {}
 L 4 -120 -40 -100 -40 {}
 L 4 -120 40 -100 40 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=AVDD dir=inout}
-B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=G dir=in}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 B 5 117.5 -2.5 122.5 2.5 {name=Y dir=out}
 B 5 -122.5 37.5 -117.5 42.5 {name=VBN dir=in}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=VCP dir=in}

@@ -17,10 +17,10 @@ L 4 100 0 120 0 {}
 L 4 -120 -40 -100 -40 {}
 L 4 -120 40 -100 40 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=A dir=inout}
+B 5 -2.5 -102.5 2.5 -97.5 {name=AVDD dir=inout}
 B 5 117.5 -2.5 122.5 2.5 {name=B dir=inout}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=PHI dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=PHIB dir=in}
-B 5 -2.5 -102.5 2.5 -97.5 {name=AVDD dir=inout}
 T {A} -95 -7 0 0 0.2 0.2 {}
 T {B} 95 -7 0 1 0.2 0.2 {}
 T {PHI} -95 -47 0 0 0.2 0.2 {}

@@ -171,8 +171,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10
 
   meas tran vref_held find v(VREF) at=270n
   meas tran out_before find v(OUT) at=270n
-  meas tran out_low min v(OUT) from=272n to=$stops[$n]
-  meas tran out_high max v(OUT) from=272n to=$stops[$n]
+  meas tran out_low min v(OUT) from=$fit_starts[$n] to=$stops[$n]
+  meas tran out_high max v(OUT) from=$fit_starts[$n] to=$stops[$n]
   let out_held = 1000*(out_before-vref_held)
   echo \\"out_held_mv_$tag = $&out_held\\"
   echo \\"out_low_$tag = $&out_low\\"

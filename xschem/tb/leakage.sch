@@ -83,8 +83,8 @@ C {devices/code_shown.sym} -400 600 0 0 {name=settings only_toplevel=false value
 .option gmin=1e-15 abstol=1e-15"}
 C {devices/code_shown.sym} 400 600 0 0 {name=control only_toplevel=false value=".control
 tran 1u 2.00027m
-meas tran out_low min v(OUT) from=272n to=2.00027m
-meas tran out_high max v(OUT) from=272n to=2.00027m
+meas tran out_low min v(OUT) from=0.50027m to=2.00027m
+meas tran out_high max v(OUT) from=0.50027m to=2.00027m
 echo \\"out_low_leak = $&out_low\\"
 echo \\"out_high_leak = $&out_high\\"
 linearize v(OUT)
