@@ -24,17 +24,17 @@ First review of the plan
      - serious
      - OUT starts 5 mV to 8 mV from VREF, and with trim steps and comparator offset ΔV+ and ΔV− differ by up to 12.6 mV, which is 2.5 % on a polarity that shares the other's calibration.
      - Each polarity is calibrated on its own at ±1 nA and ±300 nA, and the calibrated-gain row takes the worse one. A level-shift capacitor in place of S3 is allowed.
-     - fvi bench at both polarities over the tt mismatch samples, build step 6. Not built yet. With the inverter gain of at least 75 dB measured in this step and β of about 0.1, the start offset works out at 1 mV to 2 mV for trip points 0.35 V to 1.0 V from VREF, by hand from the plan's formula.
+     - The integrate bench of the headstage (``signoff sim signoff/nitlay.toml integrate``, extracted) reads OUT's start at 8.2 mV to 23.8 mV from VREF over the corners, against the project's row headstage_start_offset of 8 mV, which is listed as unmet. The finite-gain term is about 1 mV. Most of the rest is capacitance from G to Y times about 6.6 as Y moves from the trip point to VREF, and S1's charge on G (the headstage design note). The fvi bench at both polarities over the tt mismatch samples is build step 6 and not built yet.
    * - 3
      - serious
      - The loop's tracking lag charges all 5.65 pF at IN and is not linear in I. At 1.5 µA the part the calibration cannot absorb is 0.4 % to 1 % at 85 °C.
      - The headstage inverter runs at about 2.5 µA, OUT is not a pin, and the lag is budgeted and modelled.
-     - The inverter runs at 2.50 µA at every corner, shown by the supply figure of the gain bench (3.0 µA with IBIAS and the VCP branch). The fvi bench at ff_hot near 100 nA is build step 6 and not built yet.
+     - The inverter runs at 2.50 µA at every corner, shown by the supply figure of the gain bench (3.0 µA with IBIAS and the VCP branch). The integrate bench of the headstage (``signoff sim signoff/nitlay.toml integrate``, extracted) gives the part of the lag that a line through 3 nA and 300 nA leaves at 100 nA as 0.37 % to 1.86 % of Cf·ΔV over the corners, 1.44 % at ff_hot, against the project's row headstage_lag of 0.3 %, which is listed as unmet. The fvi bench at ff_hot near 100 nA is build step 6 and not built yet.
    * - 4
      - serious
      - The loop holds G still, so a leak at G appears at the input multiplied by about 6.6. An n+ S1 on G would put about 2 pA at the input at 85 °C.
      - A pfet input, so that S1 on G is a pfet, S2a in a deep-n-well p-well at VCMD, a leakage budget with the factor 6.6, and no n+ on floating nodes.
-     - The input is a pfet_g5v0d10v5 with its trip point at AVDD − 1.0 V (gain bench, all corners), and S1 has a cell of its own, ``compensated_switch_p``, clean in DRC and LVS. The leakage bench is build step 3 and the fvi runs at ±100 pA are build step 6. Neither is built yet.
+     - The input is a pfet_g5v0d10v5 with its trip point at AVDD − 1.0 V (gain bench, all corners), S1 is ``compensated_switch_p`` and S2a is ``compensated_switch_pwell`` in a p-well on VCMD. The leakage bench on the extracted headstage (``signoff sim signoff/nitlay.toml leakage``) reads 0.016 pA at tt and ss_cold and 0.16 pA and 0.15 pA at ff_hot and ff_hot_high, against the stretch row of ±1 pA. A second simulation of S1's junctions on G gives 0.23 pA at the input at ff_hot, which agrees within 30 % (headstage design note). The fvi runs at ±100 pA are build step 6 and not built yet.
    * - 5
      - serious
      - The noise estimate left out the sampled kT/C of about 63 µV rms on G, which is 4 pA rms per period at 3 nA. A transient has no device noise, so a bench fed only from .noise would print a false pass of about 0.5 pA.
@@ -54,7 +54,7 @@ First review of the plan
      - serious
      - A 0.42/0.5 S2a has 38 kΩ at ss, −40 °C, 3.135 V and VCMD 1.8 V, which is 251 ns with 6.6 pF against a 250 ns reset.
      - S2a is sized for a time constant of 30 ns or less at that crossing and sits in a p-well at VCMD.
-     - The crossings study at VCMD 1.4 V and 1.8 V, build step 9, after the headstage of build step 3. Not built yet.
+     - S2a is 2/0.5 µm, 3.91 kΩ at the crossing by its sizing deck. The settle bench on the extracted headstage (``signoff sim signoff/nitlay.toml settle``) gives 21.1 ns at ss_cold with VCMD at 1.8 V and at most 21.1 ns at every corner and both ends of the VCMD range, held by the project's row s2a_settling. The integrate bench at ss_cold with VCMD at 1.4 V and 1.8 V leaves IN 0.58 mV and 1.07 mV from VCMD as PHI2 falls. The crossings study of the other blocks is build step 9.
    * - 9
      - serious
      - Shorting one ladder unit keeps the grid, so the trim finds a neighbour within 3.5 mV and the ladder_tap_short fault could never fail the threshold row.
@@ -114,7 +114,7 @@ First review of the plan
      - minor
      - Charge on G reaches OUT multiplied by about 5.6, which is 40 mV on 60 fF.
      - It is calibrated away, and the 60 fF range is characterised only.
-     - The headstage and its datasheet, build steps 3 and 8. Not built yet.
+     - The integrate bench of the headstage reads the G step when S1 opens as −0.46 mV to −0.52 mV over the corners, about 0.5 fC on G. The multiplying factor is (Cs + 5 pF + Cf)/Cs, about 6.6, not 5.6 as the plan gives, so this is about 6 mV at OUT on 600 fF. The 60 fF range reads its slope 30 % to 56 % off over the fit, and at ff_hot_high the charge steps carry OUT out of the window. The datasheet is build step 8 and not written yet.
    * - 21
      - minor
      - After calibration 1 mV of AVDD moves the reading by about 0.13 %.
@@ -219,3 +219,33 @@ After the corrections above, a second reviewer who had only the specification, t
      - The two rows themselves.
 
 The reviewer also asked that the comparator's first stage trip below about 2.8 V at ff_hot_high, where the T-switch leak turns over, that the dummy's edge lead the gate-side pfet's edge, and that the three opening steps not delay φ2. These went into the changes as rules for the comparator. Its shifters drew about 145 nA each at 0.8 MHz and bounced AVDD by up to 11 mV, which moved the offset by 0.035 mV.
+
+Findings of the headstage step
+------------------------------
+
+These were found while the headstage of build step 3 was built and measured. They are recorded with the run that showed each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - serious
+     - Capacitance from G to Y, OUT or OUT540 acts as feedback capacitance multiplied by (Cs + 5 pF + Cf)/Cs, about 6.6, and it turns Y's move from the trip point to VREF into a start offset. The first layout held 1.50 fF from G to Y, and the extracted headstage read its slope 4.8 % high and its start 17.2 mV off at tt.
+     - The trunks of the inverter and of S1 put a supply between G and Y, which brought G to Y to 1.14 fF, 0.73 fF of which lies between the source and drain of S1 itself. The slope and the start offset stay outside the project's rows and are listed. Both are calibrated away in build step 6, and they take 4 % to 9 % of the 10 % calibrated-gain row.
+     - The integrate bench on the extracted headstage, before and after the change (headstage design note).
+   * - H2
+     - minor
+     - The schematic netlists that LVS reads carry no junction areas, so each diffusion of S1 on G leaked 33 fA in a schematic run at every temperature, and the leakage bench read 0.17 pA to 0.27 pA on schematics.
+     - The leakage row is read on the extracted netlist only, whose devices carry their drawn areas.
+     - The leakage bench on the extracted headstage.
+   * - H3
+     - minor
+     - The plan multiplies charge on G by about 5.6 at OUT, which leaves out Cs itself.
+     - The factor is (Cs + 5 pF + Cf)/Cs, about 6.6 at tt and 7.3 at the cap-low corner.
+     - The start offset of the integrate bench, explained within 0.1 mV at tt by this factor (headstage design note).

@@ -45,3 +45,29 @@ The locked specification now runs the 40 mismatch samples of inverter_gain at al
 | of which pytest | 16 | the pytest summary line |
 
 The gain runs take about four times as long as before, as expected. On two cores the spec and fault checks may take about four times as long again, near six minutes together, which still leaves most of the 60 minutes to the benches of the later steps.
+
+## Build step 3
+
+The headstage adds its layout and three benches. The times are single ngspice runs of the decks that `signoff sim` wrote for the extracted netlists at tt, rerun with `/usr/bin/time ngspice -b` on the same 8-core machine while one other study ran on it.
+
+| What | Time (s) |
+|---|---|
+| one reset of the extracted headstage (a 300 ns transient, deck set-up included) | 0.71 |
+| a reset and 1 ms of ramp at 100 pA | 1.32 |
+| the whole integrate deck (ten transients) | 7.9 |
+| the leakage deck (2 ms at 60 fF) | 1.14 |
+| `signoff run signoff/nitlay.toml` with the headstage benches | 95 |
+
+The reset and ramp cost about 0.7 s of set-up and 0.6 s for each millisecond at 100 pA, so a period at 100 pA on 600 fF (3 ms) costs about 2.5 s on the headstage alone.
+
+### The fvi bench of build step 6
+
+One fvi run of one sample covers a period at ±100 pA, ±1 nA, ±100 nA and ±300 nA after a first reset, and the reversals from +30 nA to −30 nA and back, after the trim search. On the headstage alone this would be about 2 × 2.5 s for the ±100 pA periods, 2 × 0.9 s for ±1 nA, about 0.8 s for each of the four fast periods, about 4 s for the reversals (some ten resets) and about 2 s for the 64 operating points of the trim search, about 16 s in all. The front end adds two comparators of two stages, the sequencer, the ladder and its followers, and the sequencer's edges keep the time step short through every reset, so we take three to five times that, 50 s to 80 s a run.
+
+| Item | Runs | Single-core time (min) |
+|---|---|---|
+| fvi rows, 40 samples at tt and the four corners of the twin rows | 44 | 37 to 59 |
+| cf_small fault on the calibrated_gain row, 40 samples | 40 | 33 to 53 |
+| everything measured so far (step 3) | | about 6 |
+
+On two cores the full form thus takes 38 min to 59 min, which does not fit beside the rest within 60 minutes at the upper estimate. The short form that fits holds the cf_small fault on the corners twin calibrated_gain_corners (4 runs instead of 40), which the plan's fault table would have to allow, since the fault is meant to miss at every corner. This saves 30 min to 48 min. If the front end costs more than five times the headstage, the ±100 pA periods, which are half of each run, are the next place to look. The figures are projections from the headstage and must be measured again when the front end exists.
