@@ -249,3 +249,8 @@ These were found while the headstage of build step 3 was built and measured. The
      - The plan multiplies charge on G by about 5.6 at OUT, which leaves out Cs itself.
      - The factor is (Cs + 5 pF + Cf)/Cs, about 6.6 at tt and 7.3 at the cap-low corner.
      - The start offset of the integrate bench, explained within 0.1 mV at tt by this factor (headstage design note).
+   * - H4
+     - serious
+     - The tracking-lag budget of 0.3 % at 2.5 µA does not hold for the built loop. Its settled subthreshold lag is 0.44 % at ff_hot and 0.33 % at tt, because the 99 fF on G counts 6.6 times (6.3 pF in effect at IN), the inverter delivers 1.33 times the input current for the load at Y and OUT, and I/gm is 63 mV at 85 °C. After S3 closes, Y's step disturbs VBN and VCP, and the loop settles with about 200 ns, which takes the bench's figure to 1.44 % at ff_hot and 1.86 % at ff_hot_high.
+     - Not settled in this step. The native cascode gates on a filtered net of their own halve the figure at no current (0.66 % at ff_hot). Meeting 0.3 % takes about 5 µA in the inverter, which the supply row of 10 µA cannot carry beside the plan's 9.7 µA worst case, so either budget must change at plan level. The project's row headstage_lag stays unmet and listed.
+     - A study on edited copies of the extracted integrate decks (headstage design note, section on the lag).

@@ -130,12 +130,31 @@ The same capacitance from G to Y sets most of the start offset. Y moves from the
 | tau at ss_cold, VCMD 1.8 V | S2a's 3.91 kΩ from its sizing deck (the design note on the compensated switch) times 5.7 pF, which is 5 pF, Cf and the wiring at IN at the cap-high corner, is 22.3 ns. Cs does not count, because G follows IN through the auto-zeroed inverter during the step | 21.1 ns |
 | leak_pa at ff_hot | a second simulation of S1's two devices on G, with their extracted junction areas, at ff, 85 °C, G at the trip point of 2.279 V and Y at 1.85 V, gives 30.8 fA into G, and 225 fA at the input with the factor 7.3 of the cap-low corner. The junctions of S2a on IN sit within a millivolt of their p-well | 0.16 pA, which is 0.18 pA with the effective Cf60 of the extracted layout instead of the drawn 60.06 fF |
 
+## Lag
+
+The lag study ran edited copies of the extracted integrate decks with ngspice, one thread each, removing single coupling capacitors, holding bias nets stiff or changing the inverter, and read each copy with `nitlay/post.py`. Its scripts were not kept in the repository, and the figures below are its results.
+
+When S3 closes, Y moves from the trip point to OUT, and OUT steps by about 100 mV at either polarity. The same step of Y pulls VBN down by 23 mV and VCP by 55 mV through the current source and the cascode, and both recover over about 300 ns. The loop's slow mode has a time constant of about 200 ns at ff_hot and 165 ns at tt, from fits to G and OUT and from a small charge packet, which agrees with C_L/(gm·β) by hand (664 fF, 40 µS and 0.084 at ff_hot give 197 ns). At −300 nA the fit window starts 3.4 time constants after PHI3, the common transient and the ramp's own lag add, and the line extrapolated back to PHI3 magnifies what is left of them. That is most of the 1.44 % at ff_hot.
+
+| Change at ff_hot | lag_pct | Cost |
+|---|---|---|
+| none | 1.44 % | |
+| the native cascodes on a gate net of their own, filtered from VBN (ideal 100 MΩ and 2 pF in the study) | 0.66 % | a pseudo-resistor and about 2 pF, no current |
+| the load at Y and OUT halved | 0.97 % | layout |
+| Cs of 2 pF | 1.31 % | about 1,400 µm² more MiM |
+| the inverter at 5 µA, schematic | 0.26 % | 2.5 µA more |
+| the filtered cascode gates and the inverter at 5 µA | 0.24 % (0.38 % at ff_hot_high) | 2.5 µA more |
+
+Even with the transient gone, the settled lag of the subthreshold law is 0.44 % at ff_hot and 0.33 % at tt, above the 0.3 % of the plan's budget. The budget took 5.65 pF at IN and the plain input current. The built loop has 6.3 pF in effect, since the 99 fF on G counts 6.6 times, the inverter delivers 1.33 times the input current because of the load at Y and OUT, and its I/gm is 63 mV at 85 °C. Meeting 0.3 % takes about 5 µA in the inverter, which the 10 µA supply row cannot carry beside the plan's 9.7 µA worst case. This conflict between two budgets of the plan is recorded in the design review (finding H4) and is not settled in this step.
+
+The same study split the start offset at +100 pA and tt into 8.1 mV from G to Y, 5.5 mV from the wiring of PHI1 and PHI1B to G (0.217 fF and 0.044 fF, which do not cancel), −1.0 mV from S1's devices and dummies, 1.1 mV of finite gain and 0.9 mV of the rest. So the step that S1 leaves on G comes almost wholly from the phase wiring, not from the channel charge.
+
 ## Not met
 
 | Row | Worst | Reason |
 |---|---|---|
 | headstage_slope | 9.37 % at ff_hot_high | feedback capacitance of the MiM wiring and of G's coupling times 6.6, and the unsettled −300 nA ramp |
-| headstage_start_offset | 23.8 mV at ff_hot_high | G to Y coupling over Y's move from the trip point to VREF, and S1's charge, both times 6.6 |
-| headstage_lag | 1.86 % at ff_hot_high | see the lag study below |
+| headstage_start_offset | 23.8 mV at ff_hot_high | G to Y coupling over Y's move from the trip point to VREF, and the phase wiring at G, both times 6.6 |
+| headstage_lag | 1.86 % at ff_hot_high | the bias disturbance and the slow mode of the loop after S3 closes, and a static lag above the budget at 2.5 µA |
 
-All three stand in `signoff/pending`.
+All three stand in `signoff/pending`. The integrate bench stops its ±300 nA runs at 1.25 µs. At the cap-low corners a headstage with less lag would carry OUT past the window edge before then, and the bench would refuse the run, so the stop has to move with such a change.
