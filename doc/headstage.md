@@ -57,7 +57,7 @@ The layout is drawn by `nitlay/block.py`, which reads the size, ports and metal 
 | S1 | above the inverter, with its A and B trunks on the columns of the inverter's G and Y trunks |
 | S2b, S3, range switches | in a row below the middle channel |
 
-G runs from the Cs trunk of the array in 6.3 µm of metal4 to one straight metal3 column between the inverter's G trunk and S1's A trunk. IN leaves the array's spine through a free row gap and runs down S2a's B trunk. G is the shortest routed net at 28.2 µm and IN the next at 37.9 µm, and no phase wire comes within 3 µm of either (`python -m nitlay.block --cells build/mag` prints the lengths, and the generator refuses a plan that breaks either rule). The trunks of the inverter and of S1 have a supply trunk between G and Y, and the trunks of S2a put the phases farthest from IN.
+G runs from the Cs trunk of the array in 6.3 µm of metal4 to one straight metal3 column between the inverter's G trunk and S1's A trunk. IN leaves the array's spine through a free row gap and runs down S2a's B trunk. G is the shortest routed net at 28.2 µm and IN the next at 37.9 µm, and no phase wire comes within 3 µm of either. `python -m nitlay.block --cells build/mag` prints the lengths, the generator refuses a plan that brings a phase wire closer, and `tests/test_block.py` holds G and IN as the two shortest nets. The trunks of the inverter and of S1 have a supply trunk between G and Y, and the trunks of S2a put the phases farthest from IN.
 
 The area is well above the plan's estimate of 4,500 µm² for the headstage (2,000 µm² of MiM and 2,500 µm² of devices, switches and rings). The MiM array alone is 8,774 µm², since its dummy ring uses full units, and the inverter and the six switch cells take 4,434 µm². The channels, the space kept around the deep n-well of S2a and the empty space take the remaining 7,778 µm². A dummy border 2 µm wide instead of full units would save about 3,000 µm² of the array, by arithmetic on the drawn plates, and it has not been drawn. The channel row of the specification allows 50,000 µm² for the headstage, both comparators and the sequencer.
 
