@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import block, cells, mim, spec as specs
+from nitlay import block, cells, mim, resistor, spec as specs
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -20,12 +20,17 @@ def devices_script():
                 seen.add(cell)
                 script.draw_device(cell, device.model, device_params(device))
     mim.devices_script(script)
+    resistor.devices_script(script)
     return script
 
 
 def cell_script(name, device_folder, gds):
     if name == block.CELL:
         script = block.HeadstageLayout(device_folder).build()
+        script.save(name, gds)
+        return script
+    if name == resistor.CELL:
+        script = resistor.LadderLayout(device_folder).build()
         script.save(name, gds)
         return script
     if name == "mim_array":

@@ -1,8 +1,8 @@
 """Guard rings and dummies of the built primitives and blocks, read from their GDS.
 
 R-C extraction cannot see a guard ring, so each matched structure must sit in
-a closed ring of tap whose hole holds exactly the gates, or MiM units, that
-the primitive spec calls for. The p-tap ring of an isolated p-well must lie in
+a closed ring of tap whose hole holds exactly the gates, MiM units or
+resistor strips that the primitive spec calls for. The p-tap ring of an isolated p-well must lie in
 a deep n-well that a closed n-tap ring encloses. A block is checked instance
 by instance, each within its own outline.
 """
@@ -23,6 +23,18 @@ NWELL = (64, 20)
 DNWELL = (64, 18)
 CAPM = (89, 44)
 
+# A res_xhigh_po body is poly under the poly resistor marker and the 2 kOhm
+# implant, and its heads are the poly beyond the marker.
+POLYRES = (66, 13)
+URPM = (79, 20)
+
+# Conductors and the contacts between them, from the tap and the poly up to metal3
+CONTACTS = (((66, 44), ("tap", "head"), "li"), ((67, 44), ("li",), "metal1"), ((68, 44), ("metal1",), "metal2"), ((69, 44), ("metal2",), "metal3"))
+CONDUCTORS = {"li": (67, 20), "metal1": (68, 20), "metal2": (69, 20), "metal3": (70, 20)}
+
+# Strips of one row stand at most this far apart, in nm.
+ROW_GAP = 1000
+
 # MiM units of one grid row or column lie within this distance of each other.
 GRID_SNAP = 5000
 
@@ -31,6 +43,7 @@ TOLERANCE = 5
 
 DEFAULT_FOLDER = "build/gds"
 MIM_CELL = "mim_array"
+LADDER_CELL = "res_ladder"
 
 # Magic writes each instance name into this GDS property.
 INSTANCE_NAME = 61
@@ -486,6 +499,149 @@ def check_cell(path, cell, plan):
     return check_rings(cell, plan, gates, rings)
 
 
+# Resistor strings
+
+@dataclass(frozen=True)
+class Strip:
+    w: int
+    l: int
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+    tied: bool
+
+    @property
+    def size(self):
+        return (self.w, self.l)
+
+
+def read_strips(path, cell):
+    """res_xhigh_po strips in nm, whether both heads of each are on the net of a p-tap, and whether a closed p-tap ring holds them all."""
+    layout, top = open_cell(path, cell)
+    scale = layout.dbu * 1000
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    def size(value):
+        return round(value * scale)
+
+    poly, marker = region(POLY), region(POLYRES)
+    bodies = poly & marker & region(URPM)
+    heads = poly - marker
+    conductors = {name: region(layer) for name, layer in CONDUCTORS.items()}
+    conductors["head"] = heads
+    conductors["tap"] = region(TAP) - region(NWELL)
+    net = flood(conductors, {layer: region(layer) for layer, _, _ in CONTACTS}, conductors["tap"])
+
+    strips = []
+    problems = []
+    for polygon in bodies.each():
+        box = polygon.bbox()
+        ends = heads.interacting(db.Region(polygon))
+        where = f"({microns(size(box.left))}, {microns(size(box.bottom))}) um"
+        if not polygon.is_box() or ends.count() != 2:
+            problems.append(f"{cell}: cannot classify the resistor at {where}, it is not a straight strip with a head at each end")
+            continue
+        upright = all(head.bbox().bottom >= box.top or head.bbox().top <= box.bottom for head in ends.each())
+        w, l = (box.width(), box.height()) if upright else (box.height(), box.width())
+        tied = all(not net.interacting(db.Region(head)).is_empty() for head in ends.each())
+        strips.append(Strip(size(w), size(l), size(box.left), size(box.bottom), size(box.right), size(box.top), tied))
+    if problems:
+        raise CheckError("\n".join(problems))
+    if not strips:
+        raise CheckError(f"{cell}: no res_xhigh_po strip in {path}")
+    outline = bodies + heads
+    holes = [db.Polygon(list(polygon.each_point_hole(hole))) for polygon in conductors["tap"].each() for hole in range(polygon.holes())]
+    closed = any((outline - db.Region(hole)).is_empty() for hole in holes)
+    return sorted(strips, key=lambda strip: (strip.y1, strip.x1)), closed
+
+
+def flood(conductors, contacts, seed):
+    """The conductors that a seed reaches through the contacts, by layer."""
+    net = {name: db.Region() for name in conductors}
+    net["tap"] = seed.dup()
+    while True:
+        before = sum(region.count() for region in net.values())
+        for layer, lower, upper in CONTACTS:
+            cuts = contacts[layer].interacting(net[upper])
+            for name in lower:
+                cuts += contacts[layer].interacting(net[name])
+            for name in (*lower, upper):
+                net[name] = conductors[name].interacting(cuts) + net[name]
+                net[name].merge()
+        if sum(region.count() for region in net.values()) == before:
+            return net["head"]
+
+
+def rows_of(strips):
+    """Runs of equal strips side by side, each from left to right."""
+    rows = []
+    for strip in sorted(strips, key=lambda strip: (strip.y1, strip.y2, strip.x1)):
+        last = rows[-1][-1] if rows else None
+        if last and (last.y1, last.y2) == (strip.y1, strip.y2) and same_strip(last.size, strip.size) and strip.x1 - last.x2 <= ROW_GAP:
+            rows[-1].append(strip)
+        else:
+            rows.append([strip])
+    return rows
+
+
+def same_strip(a, b):
+    return abs(a[0] - b[0]) <= TOLERANCE and abs(a[1] - b[1]) <= TOLERANCE
+
+
+def check_ladder(path, cell, string):
+    """Problems of a resistor string: each section a row of equal strips with dummies at both ends, all in one closed ring."""
+    try:
+        strips, closed = read_strips(path, cell)
+    except CheckError as error:
+        return str(error).splitlines()
+    return ladder_problems(cell, string, strips, closed)
+
+
+def ladder_problems(cell, string, strips, closed):
+    """Each section takes the unclaimed row of its strip size whose length is nearest its own, the lowest and leftmost among equals."""
+    problems = []
+    if not closed:
+        problems.append(f"{cell}: the guard ring of {string.name} is open or does not hold all of its strips")
+    rows = rows_of(strips)
+    taken = set()
+    for section in string.sections:
+        want = (nanometres(string.w), nanometres(section.length))
+        count = section.strips + 2 * section.dummies
+        candidates = [index for index, row in enumerate(rows) if index not in taken and same_strip(row[0].size, want)]
+        if not candidates:
+            problems.append(f"{cell}: no row of {describe_strip(want)} holds {section.name}")
+            continue
+        index = min(candidates, key=lambda index: (abs(len(rows[index]) - count), rows[index][0].y1, rows[index][0].x1))
+        taken.add(index)
+        row = rows[index]
+        ends = {"left": row[:section.dummies], "right": row[len(row) - section.dummies:]}
+        for side, strips_at_end in ends.items():
+            if not all(strip.tied for strip in strips_at_end):
+                problems.append(f"{cell}: {section.name} has no dummy strip tied to the ring at its {side} end")
+        if len(row) != count:
+            problems.append(f"{cell}: {section.name} has {len(row)} {describe_strip(want)} in its row, the spec asks for {section.strips} and {plural(section.dummies, 'dummy')} at each end")
+        inner = [strip for strip in row[section.dummies:len(row) - section.dummies] if strip.tied]
+        if inner:
+            problems.append(f"{cell}: {section.name} has {plural(len(inner), 'strip')} tied to the ring inside its row, the first at {at_strip(inner[0])}")
+    for index, row in enumerate(rows):
+        if index not in taken:
+            verb = "belongs" if len(row) == 1 else "belong"
+            problems.append(f"{cell}: {plural(len(row), 'strip')} of W = {microns(row[0].w)} um, L = {microns(row[0].l)} um {verb} to no section, the first at {at_strip(row[0])}")
+    return problems
+
+
+def describe_strip(size):
+    return f"strips of W = {microns(size[0])} um, L = {microns(size[1])} um"
+
+
+def at_strip(strip):
+    return f"({microns(strip.x1)}, {microns(strip.y1)}) um"
+
+
 # Blocks
 
 def read_instances(path, cell):
@@ -617,8 +773,9 @@ def main(argv=None):
     try:
         blocks = block_names()
         arrays = [name for name in args.cells if name == MIM_CELL] or ([] if args.cells else [MIM_CELL])
+        ladders = [name for name in args.cells if name == LADDER_CELL] or ([] if args.cells else [LADDER_CELL])
         chosen = [name for name in args.cells if name in blocks] or ([] if args.cells else blocks)
-        names = [name for name in args.cells if name != MIM_CELL and name not in blocks]
+        names = [name for name in args.cells if name not in (MIM_CELL, LADDER_CELL) and name not in blocks]
         plans, problems = load_plans(names) if names or not args.cells else ({}, [])
         block_plans = {}
         for cell in chosen:
@@ -640,6 +797,15 @@ def main(argv=None):
         except Exception as error:
             problems.append(f"{MIM_CELL}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
         structures += 1
+    for cell in ladders:
+        try:
+            spec = importlib.import_module("nitlay.spec")
+            string = spec.resistor_string(spec.LADDER.name)
+        except Exception as error:
+            problems.append(f"{LADDER_CELL}: the resistor string cannot be read from the spec: {type(error).__name__}: {error}")
+            continue
+        problems += check_ladder(folder / f"{cell}.gds", cell, string)
+        structures += len(string.sections)
     for cell in chosen:
         expected, child_plans, child_arrays = block_plans[cell]
         problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays)
@@ -650,7 +816,7 @@ def main(argv=None):
             print(problem)
         print(f"layout check: {plural(len(problems), 'problem')}")
         return 1
-    print(f"layout check: {structures} structures in {plural(len(plans) + len(arrays) + len(chosen), 'cell')}, rings closed and dummies in place")
+    print(f"layout check: {structures} structures in {plural(len(plans) + len(arrays) + len(ladders) + len(chosen), 'cell')}, rings closed and dummies in place")
     return 0
 
 

@@ -221,6 +221,102 @@ def mim_unit(name):
         raise SpecError(f"no MiM unit {name!r} in the primitive spec") from None
 
 
+# Resistor strings. Each section is a row of equal straight strips of one kit
+# width, with dummy strips of its own length at both ends of the row.
+RESISTOR_WIDTHS = {
+    "res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),
+}
+RESISTOR_LENGTH_MIN = 0.5
+
+
+@dataclass(frozen=True)
+class ResistorSection:
+    name: str
+    length: float
+    strips: int
+    dummies: int = 1
+    taps: str = ""
+
+    def tap_names(self):
+        """Names of the nodes from the bottom of its first strip to the top of its last, for a tapped section."""
+        return [f"{self.taps}{index}" for index in range(self.strips + 1)] if self.taps else []
+
+
+@dataclass(frozen=True)
+class ResistorString:
+    """Sections in series from VSS upwards, all of one width, in one guard ring."""
+
+    name: str
+    model: str
+    w: float
+    sections: tuple
+    ring: str = "ptap"
+
+    def check(self):
+        if self.model not in RESISTOR_WIDTHS:
+            raise SpecError(f"{self.name}: unknown resistor {self.model!r}, the kit offers {', '.join(sorted(RESISTOR_WIDTHS))}")
+        widths = RESISTOR_WIDTHS[self.model]
+        if not any(abs(self.w - width) < 1e-9 for width in widths):
+            raise SpecError(f"{self.name}: {self.model} W = {self.w:g} um is not one of the kit's widths {', '.join(f'{width:g}' for width in widths)} um")
+        if self.ring != "ptap":
+            raise SpecError(f"{self.name}: a resistor string on the substrate needs a ptap ring, not {self.ring!r}")
+        if not self.sections:
+            raise SpecError(f"{self.name}: a resistor string needs at least one section")
+        for section in self.sections:
+            where = f"{self.name}.{section.name}"
+            if not isinstance(section.strips, int) or section.strips < 1:
+                raise SpecError(f"{where}: strips must be a whole number of at least 1, not {section.strips!r}")
+            if not isinstance(section.dummies, int) or section.dummies < 1:
+                raise SpecError(f"{where}: a matched section needs at least one dummy strip at each end, not {section.dummies!r}")
+            if section.length < RESISTOR_LENGTH_MIN:
+                raise SpecError(f"{where}: {self.model} L = {section.length:g} um is below the kit's {RESISTOR_LENGTH_MIN:g} um")
+        names = [section.name for section in self.sections]
+        if len(set(names)) != len(names):
+            raise SpecError(f"{self.name}: section names repeat")
+        taps = [tap for section in self.sections for tap in section.tap_names()]
+        if len(set(taps)) != len(taps):
+            raise SpecError(f"{self.name}: tap names repeat")
+        return self
+
+    @property
+    def device(self):
+        """The kit's cell of this width, as its symbol and its generator name it."""
+        return f"{self.model}_{self.w:.2f}".replace(".", "p")
+
+    def section(self, name):
+        for section in self.sections:
+            if section.name == name:
+                return section
+        raise SpecError(f"{self.name}: no section {name!r}")
+
+
+# Threshold ladder, about 1 uA from AVDD at 3.3 V. The fine sections give the
+# compare voltages in 7.5 mV steps, centred on 1.1028 V and 2.1053 V at 3.3 V
+# (changes to the plan, section "Threshold trim"). Every section is 2.85 um
+# wide, so that each coarse section has 3000 um2 or more of body.
+LADDER = ResistorString(
+    name="ladder",
+    model="res_xhigh_po",
+    w=2.85,
+    sections=(
+        ResistorSection("coarse_low", 65.9, 21),
+        ResistorSection("fine_low", 10.47, 31, taps="LO"),
+        ResistorSection("coarse_middle", 67.55, 16),
+        ResistorSection("fine_high", 10.47, 31, taps="UP"),
+        ResistorSection("coarse_high", 65.86, 23),
+    ),
+)
+
+RESISTOR_STRINGS = {LADDER.name: LADDER}
+
+
+def resistor_string(name):
+    try:
+        return RESISTOR_STRINGS[name].check()
+    except KeyError:
+        raise SpecError(f"no resistor string {name!r} in the primitive spec") from None
+
+
 STRUCTURES = {
     s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_PWELL)
 }

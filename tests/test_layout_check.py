@@ -370,17 +370,17 @@ def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
 
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    absent = [cell for cell in [*spec.CELLS, "mim_array", block.CELL] if not (folder / f"{cell}.gds").is_file()]
+    absent = [cell for cell in [*spec.CELLS, "mim_array", "res_ladder", block.CELL] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
 
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    # every structure of every instance, and the MiM array as one
+    # every structure of every instance, the MiM array as one and each section of the ladder
     in_block = sum(len(spec.CELLS[instance.cell]) if instance.cell in spec.CELLS else 1 for instance in block.INSTANCES)
-    structures = sum(map(len, spec.CELLS.values())) + 1 + in_block
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2} cells, rings closed and dummies in place\n"
+    structures = sum(map(len, spec.CELLS.values())) + 1 + len(spec.LADDER.sections) + in_block
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 3} cells, rings closed and dummies in place\n"
 
 
 # MiM arrays, drawn by make_cases.py
@@ -441,3 +441,111 @@ def test_grid_lines_in_either_order(values):
     index, count = layout_check.grid(values)
     assert count == 3
     assert [index[value] for value in (0, 200, 6000, 12000, 12300)] == [0, 0, 1, 2, 2]
+
+
+# Resistor strings, drawn by make_cases.py
+
+CASE_LADDER = spec.ResistorString(
+    "case_ladder", "res_xhigh_po", 1.41,
+    (spec.ResistorSection("coarse", 6.0, 3), spec.ResistorSection("fine", 2.0, 4, taps="T")),
+)
+
+
+def run_ladder(cases, case, string=CASE_LADDER):
+    return layout_check.check_ladder(cases / f"{case}.gds", case, string)
+
+
+def test_ladder_with_its_dummies_in_a_closed_ring_passes(cases):
+    assert run_ladder(cases, "ladder") == []
+
+
+def test_ladder_section_without_its_right_dummy_fails(cases):
+    assert run_ladder(cases, "ladder_missing_dummy") == [
+        "ladder_missing_dummy: fine has no dummy strip tied to the ring at its right end",
+        "ladder_missing_dummy: fine has 5 strips of W = 1.41 um, L = 2 um in its row, the spec asks for 4 and 1 dummy at each end",
+    ]
+
+
+def test_ladder_dummy_that_floats_fails(cases):
+    assert run_ladder(cases, "ladder_floating_dummy") == ["ladder_floating_dummy: coarse has no dummy strip tied to the ring at its left end"]
+
+
+def test_ladder_dummy_of_another_width_fails(cases):
+    assert run_ladder(cases, "ladder_narrow_dummy") == [
+        "ladder_narrow_dummy: fine has no dummy strip tied to the ring at its left end",
+        "ladder_narrow_dummy: fine has 5 strips of W = 1.41 um, L = 2 um in its row, the spec asks for 4 and 1 dummy at each end",
+        "ladder_narrow_dummy: 1 strip of W = 0.69 um, L = 2 um belongs to no section, the first at (12.05, 0) um",
+    ]
+
+
+def test_ladder_ring_with_a_gap_of_one_grid_step_fails(cases):
+    assert run_ladder(cases, "ladder_open") == ["ladder_open: the guard ring of case_ladder is open or does not hold all of its strips"]
+
+
+def test_ladder_ring_that_leaves_a_section_outside_fails(cases):
+    problems = run_ladder(cases, "ladder_outside")
+    assert problems[0] == "ladder_outside: the guard ring of case_ladder is open or does not hold all of its strips"
+
+
+def test_bent_resistor_cannot_be_classified(cases):
+    assert run_ladder(cases, "ladder_bent") == [
+        "ladder_bent: cannot classify the resistor at (25.01, 0) um, it is not a straight strip with a head at each end"
+    ]
+
+
+def test_ladder_with_more_dummies_than_drawn_fails(cases):
+    string = spec.ResistorString(
+        "case_ladder", "res_xhigh_po", 1.41,
+        (spec.ResistorSection("coarse", 6.0, 1, dummies=2), spec.ResistorSection("fine", 2.0, 4, taps="T")),
+    )
+    assert run_ladder(cases, "ladder", string) == [
+        "ladder: coarse has no dummy strip tied to the ring at its left end",
+        "ladder: coarse has no dummy strip tied to the ring at its right end",
+    ]
+
+
+def test_ladder_missing_or_garbled_gds_or_no_strips_fails(cases, tmp_path):
+    assert run_ladder(tmp_path, "nokit") == [f"nokit: no GDS at {tmp_path / 'nokit.gds'}, run `make layout` first"]
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("a ladder\n")
+    assert "KLayout cannot read" in run_ladder(tmp_path, "garbled")[0]
+    assert run_ladder(cases, "closed") == [f"closed: no res_xhigh_po strip in {cases / 'closed.gds'}"]
+
+
+def strip_row(x, count, length=2000, tied_ends=True):
+    return [layout_check.Strip(1410, length, x + i * 1910, 0, x + i * 1910 + 1410, length, tied_ends and i in (0, count - 1)) for i in range(count)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_section_takes_the_row_of_its_count_with_the_short_row_on_either_side(order):
+    string = spec.ResistorString("case_ladder", "res_xhigh_po", 1.41, (spec.ResistorSection("fine", 2.0, 4, taps="T"),))
+    counts = (5, 6)[::order]
+    strips = strip_row(0, counts[0]) + strip_row(20000, counts[1])
+    short_row = 0 if order == 1 else 20
+    assert layout_check.ladder_problems("pair", string, strips, True) == [
+        f"pair: 5 strips of W = 1.41 um, L = 2 um belong to no section, the first at ({short_row}, 0) um"
+    ]
+
+
+def test_strip_tied_inside_its_row_fails():
+    string = spec.ResistorString("case_ladder", "res_xhigh_po", 1.41, (spec.ResistorSection("fine", 2.0, 4, taps="T"),))
+    strips = strip_row(0, 6)
+    strips[2] = layout_check.Strip(1410, 2000, 3820, 0, 5230, 2000, True)
+    assert layout_check.ladder_problems("inner", string, strips, True) == [
+        "inner: fine has 1 strip tied to the ring inside its row, the first at (3.82, 0) um"
+    ]
+
+
+@pytest.mark.parametrize("gap, rows", [(1000, 1), (1001, 2)])
+def test_strips_just_past_the_row_gap_stand_in_two_rows(gap, rows):
+    first = layout_check.Strip(1410, 2000, 0, 0, 1410, 2000, True)
+    second = layout_check.Strip(1410, 2000, 1410 + gap, 0, 2820 + gap, 2000, True)
+    assert len(layout_check.rows_of([second, first])) == rows
+
+
+def test_ladder_spec_that_cannot_be_read_fails(tmp_path, monkeypatch, capsys):
+    broken = spec.ResistorString("ladder", "res_xhigh_po", 2.0, spec.LADDER.sections)
+    monkeypatch.setattr(spec, "LADDER", broken)
+    monkeypatch.setitem(spec.RESISTOR_STRINGS, "ladder", broken)
+    assert main(["--gds-folder", str(tmp_path), "res_ladder"]) == 1
+    assert "res_ladder: the resistor string cannot be read from the spec: SpecError" in capsys.readouterr().out

@@ -116,3 +116,63 @@ def test_clamp_switch_stands_in_its_own_p_well():
         ("nfet_g5v0d10v5", 2.0, 0.5),
         ("nfet_g5v0d10v5", 1.0, 0.5),
     ]
+
+
+def ladder(w=2.85, **section):
+    options = {"name": "fine", "length": 10.0, "strips": 4, "taps": "T"} | section
+    return spec.ResistorString("trial", "res_xhigh_po", w, (spec.ResistorSection(**options),))
+
+
+@pytest.mark.parametrize("w", [0.35, 0.69, 1.41, 2.85, 5.73])
+def test_resistor_widths_of_the_kit_are_accepted(w):
+    ladder(w).check()
+
+
+@pytest.mark.parametrize("w", [0.36, 1.0, 2.84, 2.86, 6.0])
+def test_resistor_width_outside_the_kit_is_refused(w):
+    with pytest.raises(SpecError, match="is not one of the kit's widths"):
+        ladder(w).check()
+
+
+def test_resistor_section_without_dummies_is_refused():
+    with pytest.raises(SpecError, match="trial.fine: a matched section needs at least one dummy strip"):
+        ladder(dummies=0).check()
+
+
+@pytest.mark.parametrize("length, accepted", [(0.5, True), (0.49, False)])
+def test_resistor_strip_at_and_below_the_kit_length(length, accepted):
+    if accepted:
+        ladder(length=length).check()
+    else:
+        with pytest.raises(SpecError, match="L = 0.49 um is below the kit's 0.5 um"):
+            ladder(length=length).check()
+
+
+@pytest.mark.parametrize("strips", [0, 2.0])
+def test_resistor_strip_count_must_be_whole(strips):
+    with pytest.raises(SpecError, match="strips must be a whole number"):
+        ladder(strips=strips).check()
+
+
+def test_unknown_resistor_and_tap_names_that_repeat_are_refused():
+    with pytest.raises(SpecError, match="unknown resistor 'res_high_po'"):
+        spec.ResistorString("trial", "res_high_po", 2.85, ladder().sections).check()
+    twice = ladder().sections * 2
+    with pytest.raises(SpecError, match="section names repeat"):
+        spec.ResistorString("trial", "res_xhigh_po", 2.85, twice).check()
+    other = (ladder().sections[0], spec.ResistorSection("again", 10.0, 2, taps="T"))
+    with pytest.raises(SpecError, match="tap names repeat"):
+        spec.ResistorString("trial", "res_xhigh_po", 2.85, other).check()
+
+
+def test_ladder_has_thirty_two_taps_per_fine_section():
+    ladder_spec = spec.resistor_string("ladder")
+    assert [section.tap_names()[::31] for section in ladder_spec.sections if section.taps] == [["LO0", "LO31"], ["UP0", "UP31"]]
+    assert ladder_spec.device == "res_xhigh_po_2p85"
+
+
+def test_each_coarse_section_has_a_thousand_square_micrometres():
+    ladder_spec = spec.resistor_string("ladder")
+    for section in ladder_spec.sections:
+        if not section.taps:
+            assert section.strips * section.length * ladder_spec.w >= 1000

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nitlay import cells, mim, spec as specs  # noqa: E402
+from nitlay import cells, mim, resistor as ladder_layout, spec as specs  # noqa: E402
 from nitlay.layout import CellLayout  # noqa: E402
 
 HEADER = """v {xschem version=3.4.7 file_version=1.2}
@@ -131,10 +131,75 @@ def mim_cell():
     return drawing.text_of_file()
 
 
+def strip(drawing, string, name, length, x, y):
+    """One strip standing upright with its lower terminal at y + 30 and its body on VSS."""
+    drawing.symbol(f"sky130_fd_pr/{string.device}.sym", x, y, [
+        f"name={name}", f"L={length:g}", f"model={string.device}", "spiceprefix=X", "mult=1",
+    ])
+    drawing.label(x - 20, y, "VSS")
+
+
+def stub(drawing, x, y, step, net):
+    """A labelled branch to the right, from the terminal at (x, y) one step further along the column."""
+    drawing.wire(x, y, x, y + step, net)
+    drawing.wire(x, y + step, x + 60, y + step, net)
+    drawing.label(x + 60, y + step, net, flip=1)
+
+
+STRIP_PITCH = 80
+DUMMY_PITCH = 120
+COLUMN_PITCH = 360
+
+
+def ladder_cell():
+    """The string as columns of strips, a column for each section, from VSS on the left to AVDD on the right."""
+    string = specs.LADDER.check()
+    nodes = ladder_layout.LadderLayout(ROOT, string).nodes()
+    drawing = Drawing()
+    drawing.text(-400, -400, NOTE, size=0.3)
+    for column, section in enumerate(string.sections):
+        x = column * COLUMN_PITCH
+        drawing.text(x - 60, 60, section.name, size=0.3)
+        drawing.text(x - 60, 90, f"{section.strips} strips of {string.w:g} x {section.length:g} um", size=0.3)
+        taps = section.tap_names()
+        entry, exit_net = nodes[section.name]
+        y = 0
+
+        # dummies below, the strips upwards, dummies above
+        for position in range(section.dummies):
+            dummy(drawing, string, f"{section.name}_dummy_{position}", section.length, x, y)
+            y -= DUMMY_PITCH
+        for index in range(section.strips):
+            strip(drawing, string, f"{section.name}_{index}", section.length, x, y)
+            if index == 0:
+                stub(drawing, x, y + 30, 10, entry)
+            elif taps:
+                stub(drawing, x, y + 30, 10, taps[index])
+                drawing.wire(x, y + 40, x, y + 50, taps[index])
+            else:
+                drawing.wire(x, y + 30, x, y + 50, f"{section.name}_{index}")
+            if index == section.strips - 1:
+                stub(drawing, x, y - 30, -10, exit_net)
+            y -= STRIP_PITCH if index < section.strips - 1 else DUMMY_PITCH
+        for position in range(section.dummies):
+            dummy(drawing, string, f"{section.name}_dummy_{section.dummies + section.strips + position}", section.length, x, y)
+            y -= DUMMY_PITCH
+    outputs = {net: "opin" for net in ladder_layout.ports(string) if net not in ("AVDD", "VSS")}
+    drawing.pins(ladder_layout.ports(string), outputs, -400, -360 - len(outputs) * PIN_PITCH)
+    return drawing.text_of_file()
+
+
+def dummy(drawing, string, name, length, x, y):
+    strip(drawing, string, name, length, x, y)
+    stub(drawing, x, y + 30, 10, "VSS")
+    stub(drawing, x, y - 30, -10, "VSS")
+
+
 def schematics():
     """Text of each generated schematic, by cell name."""
     result = {name: row_cell(plan) for name, plan in cells.PLANS.items()}
     result["mim_array"] = mim_cell()
+    result[ladder_layout.CELL] = ladder_cell()
     return result
 
 

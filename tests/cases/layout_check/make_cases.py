@@ -12,6 +12,10 @@ POLY = (66, 20)
 NWELL = (64, 20)
 DNWELL = (64, 18)
 CAPM = (89, 44)
+POLYRES = (66, 13)
+URPM = (79, 20)
+LICON = (66, 44)
+LI = (67, 20)
 
 # Magic writes each instance name into this GDS property.
 INSTANCE_NAME = 61
@@ -245,6 +249,65 @@ def mim_block(folder, name, gap=0.0):
     block.write(folder)
 
 
+# Resistor string case_ladder: a coarse section of three strips of 1.41 x 6 um
+# and a fine section of four strips of 1.41 x 2 um, side by side on one base,
+# each with a dummy strip at both ends whose heads are tied to the ring by li.
+STRIP_W = 1.41
+COARSE = 6.0
+FINE = 2.0
+HEAD = 2.0
+STRIP_GAP = 0.5
+SECTION_GAP = 3.0
+LADDER_RING_MARGIN = 1.0
+
+
+def strip(drawing, x, w, l, tied):
+    """A strip with its body from y = 0 to l; tied puts li from both heads down to the ring."""
+    drawing.box(POLY, x, -HEAD, x + w, l + HEAD)
+    drawing.box(POLYRES, x, 0.0, x + w, l)
+    for y in (-HEAD, l):
+        drawing.box(LICON, x + 0.2, y + 0.5, x + w - 0.2, y + HEAD - 0.5)
+        drawing.box(LI, x + 0.1, y + 0.3, x + w - 0.1, y + HEAD - 0.3)
+    if tied:
+        drawing.box(LI, x + 0.1, -HEAD - LADDER_RING_MARGIN - 0.25, x + w - 0.1, l + HEAD - 0.3)
+    return x + w + STRIP_GAP
+
+
+def ladder_row(drawing, x, length, count, widths=None, untied=(), leave_out=()):
+    widths = widths or {}
+    for position in range(count):
+        if position in leave_out:
+            x += STRIP_W + STRIP_GAP
+            continue
+        dummy = position in (0, count - 1) and position not in untied
+        x = strip(drawing, x, widths.get(position, STRIP_W), length, dummy)
+    return x - STRIP_GAP + SECTION_GAP
+
+
+def ladder_ring(drawing, box, gap=0.0):
+    """A tap ring with li and contacts along it, cut on its right side when gap is given."""
+    inner = grown(box, LADDER_RING_MARGIN)
+    outer = grown(inner, RING_WIDTH)
+    for layer in (TAP, LI):
+        drawing.frame(layer, inner, outer, gap)
+    drawing.frame(LICON, grown(inner, 0.15), grown(inner, 0.35), gap)
+
+
+def ladder(folder, name, fine=None, coarse=None, gap=0.0, ring_around=None, bent=False):
+    drawing = Drawing(name)
+    x = ladder_row(drawing, 0.0, COARSE, 5, **(coarse or {}))
+    end = ladder_row(drawing, x, FINE, 6, **(fine or {})) - SECTION_GAP
+    if bent:
+        drawing.box(POLY, end + 2.0, 0.0, end + 2.0 + STRIP_W + 2.0, STRIP_W)
+        drawing.box(POLYRES, end + 2.0, 0.0, end + 2.0 + STRIP_W + 2.0, STRIP_W)
+        drawing.box(POLYRES, end + 2.0, 0.0, end + 2.0 + STRIP_W, 4.0)
+        drawing.box(POLY, end + 2.0, 0.0, end + 2.0 + STRIP_W, 4.0)
+        end += 8.0
+    drawing.box(URPM, -0.5, -HEAD - 0.5, end + 0.5, COARSE + HEAD + 0.5)
+    ladder_ring(drawing, ring_around or (0.0, -HEAD, end, COARSE + HEAD), gap)
+    drawing.write(folder)
+
+
 CASES = {
     "closed": lambda folder: matched(folder, "closed"),
     "open": lambda folder: matched(folder, "open", gap=GAP),
@@ -271,6 +334,13 @@ CASES = {
     "isolated_no_deep_nwell": lambda folder: isolated(folder, "isolated_no_deep_nwell", deep=False),
     "isolated_ntap_open": lambda folder: isolated(folder, "isolated_ntap_open", gap=GAP),
     "isolated_wide_dummies": lambda folder: isolated(folder, "isolated_wide_dummies", dummy=1.006),
+    "ladder": lambda folder: ladder(folder, "ladder"),
+    "ladder_missing_dummy": lambda folder: ladder(folder, "ladder_missing_dummy", fine={"leave_out": (5,)}),
+    "ladder_floating_dummy": lambda folder: ladder(folder, "ladder_floating_dummy", coarse={"untied": (0,)}),
+    "ladder_narrow_dummy": lambda folder: ladder(folder, "ladder_narrow_dummy", fine={"widths": {0: 0.69}}),
+    "ladder_open": lambda folder: ladder(folder, "ladder_open", gap=GAP),
+    "ladder_outside": lambda folder: ladder(folder, "ladder_outside", ring_around=(0.0, -HEAD, 12.0, COARSE + HEAD)),
+    "ladder_bent": lambda folder: ladder(folder, "ladder_bent", bent=True),
 }
 
 
