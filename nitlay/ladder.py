@@ -9,6 +9,8 @@ from nitlay import spec as specs
 SHEET_OHMS = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
 LENGTH_LOSS = 0.0592
 WIDTH_LOSS = 0.056
+# Strips narrower than 0.69 um lose a further 0.0672 um per um below it.
+CROWDING = (0.69, 0.0672)
 HEAD_OHM_UM = 188.2
 HEAD_WIDTH = 1.41
 HEAD_FACTOR = {"low": 0.875, "typical": 1.0, "high": 1.125}
@@ -20,7 +22,7 @@ TNOM = 25.0
 MISMATCH = 4.64e-2
 
 # The body falls by about 0.05 %/V as its upper terminal rises above the
-# substrate, which moves a tap at 1.1 V by 0.8 mV.
+# substrate, which moves the taps by 0.6 mV to 0.7 mV at 3.3 V.
 SUBSTRATE = (1.2, 41.26e-3, 8.697e-3, 24.0, 39.86)
 
 
@@ -36,7 +38,7 @@ def substrate_factor(upper):
 def strip_ohms(length, width, upper=0.0, res="typical", temp=TNOM, body_tc=True):
     """One strip at its upper terminal's voltage; body_tc=False leaves the body as ngspice runs it, without its tc."""
     sheet = SHEET_OHMS[res]
-    effective = width - WIDTH_LOSS
+    effective = width - WIDTH_LOSS - CROWDING[1] * max(CROWDING[0] - width, 0.0)
     dt = temp - TNOM
     body = sheet * (length - LENGTH_LOSS) / effective * substrate_factor(upper)
     if body_tc:
@@ -65,8 +67,8 @@ def node_voltages(avdd, string=None, **conditions):
             below += value
             tops.append(current * below)
         if max(abs(a - b) for a, b in zip(tops, previous)) < 1e-9:
-            break
-    return tops, current
+            return tops, current
+    raise ArithmeticError(f"{string.name}: the node voltages did not settle at AVDD = {avdd:g} V")
 
 
 def tap_voltages(avdd, string=None, **conditions):

@@ -87,8 +87,6 @@ def read_shape(path):
 
 @dataclass
 class Strip:
-    section: str
-    index: int
     dummy: bool
     outline: Box
     top: Box
@@ -154,10 +152,9 @@ class LadderLayout:
                 dx = x + position * pitch - shape.outline.x1
                 dy = base - shape.outline.y1
                 dummy = position < section.dummies or position >= count - section.dummies
-                index = position - section.dummies
-                instance = f"{name}_dummy_{position}" if dummy else f"{name}_{index}"
+                instance = f"{name}_dummy_{position}" if dummy else f"{name}_{position - section.dummies}"
                 self.script.place(strip_cell(self.string, section.length), instance, dx, dy)
-                strips.append(Strip(name, index, dummy, shape.outline.moved(dx, dy), shape.top.moved(dx, dy), shape.bottom.moved(dx, dy)))
+                strips.append(Strip(dummy, shape.outline.moved(dx, dy), shape.top.moved(dx, dy), shape.bottom.moved(dx, dy)))
             self.strips[name] = strips
             x += count * pitch - STRIP_SPACING + SECTION_SPACING
 
@@ -196,7 +193,10 @@ class LadderLayout:
     def nodes(self):
         """Net of the entry and of the exit of every section."""
         sections = self.string.sections
-        names = {section.name: [section.tap_names()[0] if section.taps else None, section.tap_names()[-1] if section.taps else None] for section in sections}
+        names = {}
+        for section in sections:
+            taps = section.tap_names()
+            names[section.name] = [taps[0], taps[-1]] if taps else [None, None]
         for position, section in enumerate(sections):
             if names[section.name][0] is None:
                 names[section.name][0] = "VSS" if position == 0 else names[sections[position - 1].name][1]

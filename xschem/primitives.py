@@ -156,7 +156,8 @@ def ladder_cell():
     string = specs.LADDER.check()
     nodes = ladder_layout.LadderLayout(ROOT, string).nodes()
     drawing = Drawing()
-    drawing.text(-400, -400, NOTE, size=0.3)
+    tallest = max(section.strips * STRIP_PITCH + 2 * section.dummies * DUMMY_PITCH for section in string.sections)
+    drawing.text(-400, -tallest - 200, NOTE, size=0.3)
     for column, section in enumerate(string.sections):
         x = column * COLUMN_PITCH
         drawing.text(x - 60, 60, section.name, size=0.3)
