@@ -254,3 +254,21 @@ These were found while the headstage of build step 3 was built and measured. The
      - The tracking-lag budget of 0.3 % at 2.5 µA does not hold for the built loop. Its settled subthreshold lag is 0.44 % at ff_hot and 0.33 % at tt, because the 99 fF on G counts 6.6 times (6.3 pF in effect at IN), the inverter delivers 1.33 times the input current for the load at Y and OUT, and I/gm is 63 mV at 85 °C. After S3 closes, Y's step disturbs VBN and VCP, and the loop settles with about 200 ns, which takes the bench's figure to 1.44 % at ff_hot and 1.86 % at ff_hot_high.
      - Not settled in this step. The native cascode gates on a filtered net of their own halve the figure at no current (0.66 % at ff_hot). Meeting 0.3 % takes about 5 µA in the inverter, which the supply row of 10 µA cannot carry beside the plan's 9.7 µA worst case, so either budget must change at plan level. The project's row headstage_lag stays unmet and listed.
      - A study on edited copies of the extracted integrate decks (headstage design note, section on the lag).
+
+Findings of the trim ladder step
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - minor
+     - This ngspice does not apply the temperature coefficient of the res_xhigh_po body, which the kit writes as a voltage-dependent resistor. A 1,000 µm strip reads the same at 25 °C and 85 °C, so the ladder draws 1.17 µA at res low and 85 °C in simulation against 1.34 µA by the kit model (1.41 µA at 3.465 V). No sign-off run would show the higher current.
+     - The tap voltages are ratios and do not change. The supply budget takes the model's figure, which ``nitlay/ladder.py`` (``string_current``) computes from the drawn string.
+     - Single-strip ngspice runs at 25 °C and 85 °C, and the trim ladder design note.
