@@ -20,6 +20,10 @@ class CellPlan:
     structures: tuple
     nets: dict
     wells: dict = field(default_factory=dict)
+    # net of each n-well that is not tied to AVDD, by structure
+    bodies: dict = field(default_factory=dict)
+    # ports that join no device, labelled on a stub of their trunk
+    open_ports: tuple = ()
 
 
 MIRROR = CellPlan(
@@ -86,9 +90,77 @@ COMPENSATED_SWITCH_PWELL = CellPlan(
     wells={"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")},
 )
 
+# Compare-voltage followers. The replica fingers stand in the middle of the
+# output's row, and each sense pair is split about its centre. The upper
+# follower needs no pfet bias, so its VCP port joins nothing inside the cell.
+FOLLOWER_UPPER = CellPlan(
+    name="follower_upper",
+    ports=("AVDD", "VSS", "IN", "OUT", "VBN", "VCP"),
+    structures=(
+        ("upper_load", (("load_diode", "load"),)),
+        ("upper_native", (("output", "replica", "output"),)),
+        ("upper_sense", (("sense", "sense_replica", "sense"),)),
+        ("upper_sink", (("output_sink",), ("replica_sink", "tail"))),
+        ("upper_hold", (("hold",),)),
+    ),
+    nets={
+        "load_diode": ("SENSE", "SENSE", "AVDD"),
+        "load": ("G", "SENSE", "AVDD"),
+        "output": ("AVDD", "G", "OUT"),
+        "replica": ("AVDD", "G", "R"),
+        "sense": ("SENSE", "IN", "TAIL"),
+        "sense_replica": ("G", "R", "TAIL"),
+        "output_sink": ("OUT", "VBN", "VSS"),
+        "replica_sink": ("R", "VBN", "VSS"),
+        "tail": ("TAIL", "VBN", "VSS"),
+        "hold": ("VSS", "G", "VSS"),
+    },
+    open_ports=("VCP",),
+)
+
+FOLLOWER_LOWER = CellPlan(
+    name="follower_lower",
+    ports=("AVDD", "VSS", "IN", "OUT", "VBN", "VCP"),
+    structures=(
+        ("lower_sense", (("sense", "sense_replica", "sense"),)),
+        ("lower_tail", (("tail_top", "tail_middle"), ("tail_bottom",))),
+        ("lower_hold_boost", (("hold_boost",),)),
+        ("lower_boost", (("boost",),)),
+        ("lower_boost_replica", (("boost_replica", "boost_bias"),)),
+        ("lower_native", (("output", "replica", "output", "bias_replica"),)),
+        ("lower_load", (("load_diode", "load"),)),
+        ("lower_sink", (("output_sink",), ("replica_sink", "boost_sink"))),
+        ("lower_hold", (("hold",),)),
+    ),
+    nets={
+        "sense": ("SENSE", "IN", "TAIL"),
+        "sense_replica": ("G", "R", "TAIL"),
+        "tail_top": ("TAIL_1", "VCP", "AVDD"),
+        "tail_middle": ("TAIL_2", "VCP", "TAIL_1"),
+        "tail_bottom": ("TAIL", "VCP", "TAIL_2"),
+        "hold_boost": ("AVDD", "GB", "AVDD"),
+        "boost": ("VSS", "GB", "OUT"),
+        "boost_replica": ("VSS", "GB", "R"),
+        "boost_bias": ("GB", "GB", "RB"),
+        "output": ("AVDD", "G", "OUT"),
+        "replica": ("AVDD", "G", "R"),
+        "bias_replica": ("AVDD", "G", "RB"),
+        "load_diode": ("SENSE", "SENSE", "VSS"),
+        "load": ("G", "SENSE", "VSS"),
+        "output_sink": ("OUT", "VBN", "VSS"),
+        "replica_sink": ("R", "VBN", "VSS"),
+        "boost_sink": ("GB", "VBN", "VSS"),
+        "hold": ("VSS", "G", "VSS"),
+    },
+    bodies={"lower_boost": "OUT", "lower_boost_replica": "R"},
+)
+
 PLANS = {
     plan.name: plan
-    for plan in (MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_PWELL)
+    for plan in (
+        MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_PWELL,
+        FOLLOWER_UPPER, FOLLOWER_LOWER,
+    )
 }
 
 

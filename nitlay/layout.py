@@ -25,6 +25,9 @@ RING_METAL = steps(0.4)
 RING_LI_OVERLAP = steps(0.08)
 NWELL_MARGIN = steps(0.6)
 STRUCTURE_GAP = steps(3.0)
+# Two n-wells, which may sit on different nets, keep 2 um apart (nwell.8).
+NWELL_GAP = steps(1.5)
+STUB_LENGTH = steps(2.0)
 
 # Isolated p-well. The n-well ring must reach 1.03 um inside the deep n-well
 # and 0.4 um outside it, and its n-tap ring straddles the deep n-well's edge.
@@ -117,12 +120,14 @@ class Zone:
 
 
 class CellLayout:
-    def __init__(self, name, ports, structures, nets, device_folder, wells=None):
+    def __init__(self, name, ports, structures, nets, device_folder, wells=None, bodies=None, open_ports=()):
         self.name = name
         self.ports = ports
         self.structures = structures
         self.nets = nets
         self.wells = wells or {}
+        self.bodies = bodies or {}
+        self.open_ports = tuple(open_ports)
         self.device_folder = Path(device_folder)
         self.script = Script()
         self.zones = []
@@ -138,6 +143,11 @@ class CellLayout:
             raise specs.SpecError(f"{self.name}: the floor plan gives well nets to {structure.name}, which is not isolated")
         if structure.isolated:
             return self.wells[structure.name].pwell
+        if structure.name in self.bodies:
+            if structure.ring != "ntap":
+                raise specs.SpecError(f"{self.name}: the floor plan ties the well of {structure.name} to "
+                                      f"{self.bodies[structure.name]}, but only an n-well stands apart from its rail")
+            return self.bodies[structure.name]
         return RAILS[structure.ring]
 
     @staticmethod
@@ -217,9 +227,13 @@ class CellLayout:
 
     def build(self):
         top = 0
+        above = None
         for structure_name, rows in self.structures:
             structure = specs.structure(structure_name)
+            if above == "ntap" and structure.ring == "ntap":
+                top -= NWELL_GAP
             top = self.place_structure(structure, rows, top) - STRUCTURE_GAP
+            above = structure.ring
         self.route()
         return self.script
 
@@ -277,6 +291,8 @@ class CellLayout:
             if structure.isolated:
                 tap(self.wells[structure.name].deep_nwell, paint_isolation(script, outer))
 
+        trunk_span.update(open_port_stubs(self.name, self.ports, self.open_ports, trunk_span))
+
         # trunks, their vias and the port labels
         for index, net in enumerate(trunk_nets):
             x = trunk_x[net]
@@ -298,6 +314,21 @@ class CellLayout:
         self.script.paint("metal2", Box(x - VIA2_LANDING // 2, y - VIA2_LANDING // 2, x + VIA2_LANDING // 2, y + VIA2_LANDING // 2))
         self.script.paint("metal3", Box(x - VIA2_LANDING // 2, y - VIA2_LANDING // 2, x + VIA2_LANDING // 2, y + VIA2_LANDING // 2))
         self.script.paint("via2", Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
+
+
+def open_port_stubs(cell, ports, open_ports, spans):
+    """Trunk spans of the ports that join no device, a stub each at the foot of the other trunks."""
+    for net in open_ports:
+        if net not in ports:
+            raise ValueError(f"{cell}: the open port {net} is not a port of the cell")
+        if net in spans:
+            raise ValueError(f"{cell}: the open port {net} is on a device")
+    if not open_ports:
+        return {}
+    if not spans:
+        raise ValueError(f"{cell}: no trunk to stand the open ports beside")
+    foot = min(low for low, _ in spans.values())
+    return {net: (foot, foot + STUB_LENGTH) for net in open_ports}
 
 
 def paint_ring(script, inner, diffusion, contact):

@@ -150,10 +150,38 @@ def leakage(text):
     return {"leak_pa": -CF60_FF * 1e-15 * values["leak_slope"] * 1e12}
 
 
+# The kick bench keeps the plates off both outputs for half a microsecond
+# before the reset. An output that moved by more than a tenth of the kick row
+# over that time had not settled, or rang without its load, and its run is
+# refused rather than judged.
+KICK_SIDES = ("upper", "lower")
+SETTLED_MV = 0.05
+
+
+def kick(text):
+    """The worse kick error of the two followers, and their quiescent current together."""
+    names = [f"{kind}_{side}_{unit}" for side in KICK_SIDES
+             for kind, unit in (("kick", "mv"), ("offset", "mv"), ("drift", "mv"), ("follower", "ua"))]
+    values = figures(text, names)
+    for side in KICK_SIDES:
+        drift = values[f"drift_{side}_mv"]
+        if abs(drift) > SETTLED_MV:
+            raise BenchError(f"the {side} output moved {drift:.4f} mV in the 0.5 us before the kick, "
+                             f"more than {SETTLED_MV} mV, so it had not settled")
+        current = values[f"follower_{side}_ua"]
+        if current <= 0:
+            raise BenchError(f"the {side} follower draws {current:g} uA from AVDD, which is no quiescent current")
+    return {
+        "kick_mv": max(abs(values[f"kick_{side}_mv"]) for side in KICK_SIDES),
+        "follower_ua": sum(values[f"follower_{side}_ua"] for side in KICK_SIDES),
+    }
+
+
 POSTS = {
     "gain": lambda text: {"window_gain_db": window_gain(text)},
     "integrate": integrate,
     "leakage": leakage,
+    "kick": kick,
 }
 
 

@@ -172,6 +172,93 @@ SWITCH_TG_N = switch("switch_tg_n", "ptap", Device("main_n", "nfet_g5v0d10v5", 0
 SWITCH_PWELL = switch("switch_pwell", "ptap", Device("main", "nfet_g5v0d10v5", 2.0, 0.5), isolated=True)
 
 
+# Compare-voltage followers. Each output is a native source follower whose
+# gate G comes from a slow loop around a smaller replica, so that the kick of
+# a comparator plate never reaches the loop. The hold capacitors on G are MOS
+# gates, and the amplifiers are large and slow, since their offset is the
+# follower's. The units of every ratio are repeated fingers of one size,
+# because the kit's models do not scale with width from one bin to the next.
+# Every structure holds one or two short rows, which keeps each diffusion
+# within 15 um of its ring.
+def matched(name, ring, *devices):
+    return Structure(name=name, ring=ring, devices=devices)
+
+
+UPPER_LOAD = matched(
+    "upper_load", "ntap",
+    Device("load_diode", "pfet_g5v0d10v5", 4.0, 20.0),
+    Device("load", "pfet_g5v0d10v5", 4.0, 20.0),
+)
+UPPER_NATIVE = matched(
+    "upper_native", "ptap",
+    Device("output", "nfet_03v3_nvt", 7.0, 0.9, fingers=6),
+    Device("replica", "nfet_03v3_nvt", 7.0, 0.9, fingers=2),
+)
+UPPER_SENSE = matched(
+    "upper_sense", "ptap",
+    Device("sense", "nfet_g5v0d10v5", 5.0, 8.0, fingers=2),
+    Device("sense_replica", "nfet_g5v0d10v5", 5.0, 8.0, fingers=2),
+)
+UPPER_SINK = matched(
+    "upper_sink", "ptap",
+    Device("output_sink", "nfet_g5v0d10v5", 1.0, 16.0, fingers=3),
+    Device("replica_sink", "nfet_g5v0d10v5", 1.0, 16.0),
+    Device("tail", "nfet_g5v0d10v5", 0.42, 20.0),
+)
+UPPER_HOLD = matched("upper_hold", "ptap", Device("hold", "nfet_g5v0d10v5", 10.0, 5.0, fingers=4))
+
+# The lower follower's amplifier has a pfet pair, whose tail is three long
+# pfets in series on VCP.
+LOWER_SENSE = matched(
+    "lower_sense", "ntap",
+    Device("sense", "pfet_g5v0d10v5", 5.0, 10.0, fingers=2),
+    Device("sense_replica", "pfet_g5v0d10v5", 5.0, 10.0, fingers=2),
+)
+LOWER_TAIL = matched(
+    "lower_tail", "ntap",
+    Device("tail_top", "pfet_g5v0d10v5", 0.42, 20.0),
+    Device("tail_middle", "pfet_g5v0d10v5", 0.42, 20.0),
+    Device("tail_bottom", "pfet_g5v0d10v5", 0.42, 20.0),
+)
+LOWER_HOLD_BOOST = matched("lower_hold_boost", "ntap", Device("hold_boost", "pfet_g5v0d10v5", 10.0, 5.0, fingers=8))
+
+# The lower follower sinks its kick through a pfet boost beside the native
+# output. A boost of a quarter of its size, with its drain on VSS as well,
+# sits on the replica, and a diode-connected one beside it, on a small second
+# replica, sets the boosts' gate. The boosts stand in n-wells on the output
+# and on the replica, which keeps their gate above VSS at ss and -40 C.
+LOWER_BOOST = matched("lower_boost", "ntap", Device("boost", "pfet_g5v0d10v5", 8.0, 0.6, fingers=4))
+LOWER_BOOST_REPLICA = matched(
+    "lower_boost_replica", "ntap",
+    Device("boost_replica", "pfet_g5v0d10v5", 8.0, 0.6),
+    Device("boost_bias", "pfet_g5v0d10v5", 8.0, 0.6),
+)
+LOWER_NATIVE = matched(
+    "lower_native", "ptap",
+    Device("output", "nfet_03v3_nvt", 7.0, 0.9, fingers=8),
+    Device("replica", "nfet_03v3_nvt", 7.0, 0.9, fingers=2),
+    Device("bias_replica", "nfet_03v3_nvt", 7.0, 0.9),
+)
+LOWER_LOAD = matched(
+    "lower_load", "ptap",
+    Device("load_diode", "nfet_g5v0d10v5", 4.0, 20.0),
+    Device("load", "nfet_g5v0d10v5", 4.0, 20.0),
+)
+LOWER_SINK = matched(
+    "lower_sink", "ptap",
+    Device("output_sink", "nfet_g5v0d10v5", 0.5, 16.0, fingers=4),
+    Device("replica_sink", "nfet_g5v0d10v5", 0.5, 16.0),
+    Device("boost_sink", "nfet_g5v0d10v5", 0.5, 14.0),
+)
+LOWER_HOLD = matched("lower_hold", "ptap", Device("hold", "nfet_g5v0d10v5", 10.0, 5.0, fingers=4))
+
+FOLLOWER_STRUCTURES = (
+    UPPER_LOAD, UPPER_NATIVE, UPPER_SENSE, UPPER_SINK, UPPER_HOLD,
+    LOWER_SENSE, LOWER_TAIL, LOWER_HOLD_BOOST, LOWER_BOOST, LOWER_BOOST_REPLICA,
+    LOWER_NATIVE, LOWER_LOAD, LOWER_SINK, LOWER_HOLD,
+)
+
+
 @dataclass(frozen=True)
 class MimUnit:
     w: float
@@ -222,7 +309,9 @@ def mim_unit(name):
 
 
 STRUCTURES = {
-    s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_PWELL)
+    s.name: s for s in (
+        MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_PWELL,
+    ) + FOLLOWER_STRUCTURES
 }
 
 CELLS = {
@@ -231,6 +320,11 @@ CELLS = {
     "compensated_switch_p": ("switch_p",),
     "compensated_switch_tg": ("switch_tg_p", "switch_tg_n"),
     "compensated_switch_pwell": ("switch_pwell",),
+    "follower_upper": ("upper_load", "upper_native", "upper_sense", "upper_sink", "upper_hold"),
+    "follower_lower": (
+        "lower_sense", "lower_tail", "lower_hold_boost", "lower_boost", "lower_boost_replica",
+        "lower_native", "lower_load", "lower_sink", "lower_hold",
+    ),
 }
 
 

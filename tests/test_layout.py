@@ -2,7 +2,7 @@ import pytest
 
 from nitlay import spec
 from nitlay.cells import Wells, plan
-from nitlay.layout import CellLayout, paint_isolation, paint_ring
+from nitlay.layout import STUB_LENGTH, CellLayout, open_port_stubs, paint_isolation, paint_ring
 from nitlay.magic import Box, Script
 from nitlay.spec import SpecError
 
@@ -43,3 +43,40 @@ def test_clamp_switch_plan_ties_the_p_well_to_a_and_the_deep_nwell_to_avdd():
     assert clamp.ports == ("B", "A", "AVDD", "PHI", "PHIB")
     assert clamp.wells == {"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")}
     assert clamp.nets["main"] == ("B", "PHI", "A", "PHIB")
+
+
+def test_structure_on_a_well_of_its_own_is_tied_to_that_net():
+    trial = CellLayout("trial", ("OUT", "AVDD"), (), {}, "no_devices", {}, {"lower_boost": "OUT"})
+    assert trial.ring_net(spec.LOWER_BOOST) == "OUT"
+    assert trial.ring_net(spec.LOWER_SENSE) == "AVDD"
+
+
+def test_well_net_for_a_ptap_structure_is_refused():
+    trial = CellLayout("trial", ("OUT", "VSS"), (), {}, "no_devices", {}, {"lower_sink": "OUT"})
+    with pytest.raises(SpecError, match="ties the well of lower_sink to OUT, but only an n-well stands apart"):
+        trial.ring_net(spec.LOWER_SINK)
+
+
+def test_open_port_stands_on_a_stub_at_the_foot_of_the_trunks():
+    spans = {"AVDD": (-400, 0), "OUT": (-900, -200)}
+    assert open_port_stubs("trial", ("AVDD", "OUT", "VCP"), ("VCP",), spans) == {"VCP": (-900, -900 + STUB_LENGTH)}
+
+
+def test_cell_without_open_ports_adds_no_stub():
+    assert open_port_stubs("trial", ("AVDD",), (), {"AVDD": (0, 10)}) == {}
+
+
+def test_open_port_on_a_device_is_refused():
+    with pytest.raises(ValueError, match="the open port VCP is on a device"):
+        open_port_stubs("trial", ("AVDD", "VCP"), ("VCP",), {"AVDD": (0, 10), "VCP": (0, 5)})
+
+
+def test_open_port_that_is_not_a_port_is_refused():
+    with pytest.raises(ValueError, match="the open port VCX is not a port of the cell"):
+        open_port_stubs("trial", ("AVDD", "VCP"), ("VCX",), {"AVDD": (0, 10)})
+
+
+def test_upper_follower_leaves_vcp_open_and_the_lower_ties_its_boost_wells():
+    assert plan("follower_upper").open_ports == ("VCP",)
+    assert plan("follower_lower").open_ports == ()
+    assert plan("follower_lower").bodies == {"lower_boost": "OUT", "lower_boost_replica": "R"}

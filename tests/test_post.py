@@ -281,3 +281,80 @@ def test_integrate_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert post.main(["integrate"]) == 0
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == ["slope_error_pct", "start_offset_mv", "g_step_mv", "lag_pct", "in_error_mv", "slope_error_60_pct"]
+
+
+# Kick bench. The default log is the follower pair at tt on the extracted
+# layout, rounded.
+KICK = {
+    "kick_upper_mv": -0.025, "kick_lower_mv": 0.012,
+    "offset_upper_mv": 0.311, "offset_lower_mv": -1.417,
+    "drift_upper_mv": 0.0, "drift_lower_mv": 0.0,
+    "follower_upper_ua": 0.27028, "follower_lower_ua": 0.47324,
+}
+
+
+def kick_log(**changes):
+    values = {**KICK, **changes}
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_kick_of_the_pair_by_hand():
+    results = post.kick(kick_log())
+    assert results["kick_mv"] == pytest.approx(0.025)
+    assert results["follower_ua"] == pytest.approx(0.74352)
+
+
+@pytest.mark.parametrize("upper, lower", [(-0.3, 0.2), (0.2, -0.3), (0.3, -0.2), (-0.2, 0.3)])
+def test_kick_takes_the_worse_follower_in_either_order(upper, lower):
+    assert post.kick(kick_log(kick_upper_mv=upper, kick_lower_mv=lower))["kick_mv"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_kick_just_past_the_row_is_reported_as_it_is(side):
+    assert post.kick(kick_log(**{f"kick_{side}_mv": -0.5001}))["kick_mv"] == pytest.approx(0.5001)
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+@pytest.mark.parametrize("drift", [0.0501, -0.0501])
+def test_output_that_moved_before_the_kick_fails(side, drift):
+    with pytest.raises(post.BenchError, match=f"the {side} output moved .* so it had not settled"):
+        post.kick(kick_log(**{f"drift_{side}_mv": drift}))
+
+
+@pytest.mark.parametrize("drift", [0.0499, -0.0499])
+def test_output_that_settled_within_the_limit_passes(drift):
+    assert post.kick(kick_log(drift_upper_mv=drift, drift_lower_mv=drift))["kick_mv"] == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+@pytest.mark.parametrize("current", [0.0, -0.3])
+def test_follower_without_quiescent_current_fails(side, current):
+    with pytest.raises(post.BenchError, match=f"the {side} follower draws"):
+        post.kick(kick_log(**{f"follower_{side}_ua": current}))
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "printed no kick_upper_mv"),
+        (kick_log().replace("offset_lower_mv = -1.417\n", ""), "printed no offset_lower_mv"),
+        (kick_log(kick_lower_mv="nan"), "not finite"),
+        (kick_log(kick_upper_mv="0.02mV"), "not a number"),
+        (kick_log() + "kick_lower_mv = 0.1\n", "printed twice"),
+    ],
+)
+def test_missing_or_garbled_kick_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.kick(text)
+
+
+def test_kick_command_prints_its_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(kick_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["kick"]) == 0
+    assert capsys.readouterr().out == "kick_mv = 0.025\nfollower_ua = 0.74352\n"
+
+
+def test_kick_command_fails_without_a_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["kick"]) == 1

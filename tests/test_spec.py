@@ -116,3 +116,33 @@ def test_clamp_switch_stands_in_its_own_p_well():
         ("nfet_g5v0d10v5", 2.0, 0.5),
         ("nfet_g5v0d10v5", 1.0, 0.5),
     ]
+
+
+def fingers(structure, name):
+    return spec.structure(structure).device(name).fingers
+
+
+def size(structure, name):
+    device = spec.structure(structure).device(name)
+    return (device.model, device.w, device.l)
+
+
+@pytest.mark.parametrize("side, natives, sinks", [("upper", "upper_native", "upper_sink"), ("lower", "lower_native", "lower_sink")])
+def test_follower_output_and_replica_scale_alike(side, natives, sinks):
+    ratio = fingers(natives, "output") / fingers(natives, "replica")
+    assert fingers(sinks, "output_sink") / fingers(sinks, "replica_sink") == ratio
+    assert size(natives, "output") == size(natives, "replica")
+    assert size(sinks, "output_sink") == size(sinks, "replica_sink")
+
+
+def test_lower_boost_and_its_replica_scale_as_the_output():
+    ratio = fingers("lower_native", "output") / fingers("lower_native", "replica")
+    assert fingers("lower_boost", "boost") / fingers("lower_boost_replica", "boost_replica") == ratio
+    assert size("lower_boost", "boost") == size("lower_boost_replica", "boost_replica") == size("lower_boost_replica", "boost_bias")
+    assert size("lower_native", "bias_replica") == size("lower_native", "replica")
+
+
+@pytest.mark.parametrize("structure", ["upper_sense", "lower_sense"])
+def test_follower_sense_pairs_match(structure):
+    assert size(structure, "sense") == size(structure, "sense_replica")
+    assert fingers(structure, "sense") == fingers(structure, "sense_replica")

@@ -35,6 +35,8 @@ PIN_PITCH = 30
 DIRECTIONS = {
     "cascode_inverter": {"G": "ipin", "Y": "opin", "VBN": "ipin", "VCP": "ipin"},
     "mirror": {"IBIAS": "ipin", "VCP": "opin"},
+    "follower_upper": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
+    "follower_lower": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
 }
 SWITCH_INPUTS = {"PHI": "ipin", "PHIB": "ipin"}
 
@@ -85,7 +87,7 @@ def mosfet(drawing, finger, body, x, y):
 
 
 def row_cell(plan):
-    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, ROOT, plan.wells)
+    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, ROOT, plan.wells, plan.bodies, plan.open_ports)
     rows = []
     for structure_name, structure_rows in plan.structures:
         structure = specs.structure(structure_name)
