@@ -1,7 +1,7 @@
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array headstage
+CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_n compensated_switch_pwell trim_inverter mim_array headstage
 BLOCKS = headstage
 # subcells whose saved layouts the headstage reads
 HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array

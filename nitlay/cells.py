@@ -20,6 +20,7 @@ class CellPlan:
     structures: tuple
     nets: dict
     wells: dict = field(default_factory=dict)
+    rails: dict = field(default_factory=dict)
 
 
 MIRROR = CellPlan(
@@ -75,6 +76,14 @@ COMPENSATED_SWITCH_TG = CellPlan(
     nets={"main_p": ("B", "PHIB", "A", "PHI"), "main_n": ("B", "PHI", "A", "PHIB")},
 )
 
+# The switch of the lower trim tree. VSS stands between the trunks of A and B.
+COMPENSATED_SWITCH_N = CellPlan(
+    name="compensated_switch_n",
+    ports=("A", "VSS", "B", "PHI", "PHIB"),
+    structures=(("switch_n", (("main",),)),),
+    nets={"main": ("B", "PHI", "A", "PHIB")},
+)
+
 # S2a. A is VCMD and ties the p-well, B is IN, and AVDD biases the deep n-well.
 # The ports give the order of the trunks, so that the phases stand farthest
 # from B, which is IN in the headstage.
@@ -86,9 +95,20 @@ COMPENSATED_SWITCH_PWELL = CellPlan(
     wells={"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")},
 )
 
+# Complement of one static trim bit. The pfet's n-well is on DVDD, its own
+# supply, rather than on AVDD.
+TRIM_INVERTER = CellPlan(
+    name="trim_inverter",
+    ports=("A", "Y", "DVDD", "VSS"),
+    structures=(("trim_inverter_p", (("pull_up",),)), ("trim_inverter_n", (("pull_down",),))),
+    nets={"pull_up": ("Y", "A", "DVDD"), "pull_down": ("Y", "A", "VSS")},
+    rails={"trim_inverter_p": "DVDD"},
+)
+
 PLANS = {
     plan.name: plan
-    for plan in (MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_PWELL)
+    for plan in (MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_N,
+                 COMPENSATED_SWITCH_PWELL, TRIM_INVERTER)
 }
 
 

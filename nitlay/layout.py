@@ -117,12 +117,13 @@ class Zone:
 
 
 class CellLayout:
-    def __init__(self, name, ports, structures, nets, device_folder, wells=None):
+    def __init__(self, name, ports, structures, nets, device_folder, wells=None, rails=None):
         self.name = name
         self.ports = ports
         self.structures = structures
         self.nets = nets
         self.wells = wells or {}
+        self.rails = rails or {}
         self.device_folder = Path(device_folder)
         self.script = Script()
         self.zones = []
@@ -131,14 +132,14 @@ class CellLayout:
         self.devices_box = None
 
     def ring_net(self, structure):
-        """The net of a structure's tap ring: its rail, or the net of its isolated p-well."""
+        """The net of a structure's tap ring: its rail, the floor plan's own rail for it, or the net of its isolated p-well."""
         if structure.isolated != (structure.name in self.wells):
             if structure.isolated:
                 raise specs.SpecError(f"{self.name}: {structure.name} stands in an isolated p-well, but the floor plan gives it no well nets")
             raise specs.SpecError(f"{self.name}: the floor plan gives well nets to {structure.name}, which is not isolated")
         if structure.isolated:
             return self.wells[structure.name].pwell
-        return RAILS[structure.ring]
+        return self.rails.get(structure.name, RAILS[structure.ring])
 
     @staticmethod
     def outline(structure, inner):

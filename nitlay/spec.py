@@ -166,10 +166,17 @@ SWITCH_P = switch("switch_p", "ntap", Device("main", "pfet_g5v0d10v5", 0.84, 0.5
 SWITCH_TG_P = switch("switch_tg_p", "ntap", Device("main_p", "pfet_g5v0d10v5", 0.84, 0.5))
 SWITCH_TG_N = switch("switch_tg_n", "ptap", Device("main_n", "nfet_g5v0d10v5", 0.84, 0.5))
 
+# The lower trim tree passes taps near 1.1 V, where an nfet alone conducts well.
+SWITCH_N = switch("switch_n", "ptap", Device("main", "nfet_g5v0d10v5", 0.84, 0.5))
+
 # S2a clamps IN to VCMD in a p-well of its own, tied to VCMD inside a deep
 # n-well. Its width is sized in the design note "Compensated switch", section
 # "S2a in an isolated p-well".
 SWITCH_PWELL = switch("switch_pwell", "ptap", Device("main", "nfet_g5v0d10v5", 2.0, 0.5), isolated=True)
+
+# Inverters of the static trim bits, on DVDD.
+TRIM_INVERTER_P = Structure(name="trim_inverter_p", ring="ntap", devices=(Device("pull_up", "pfet_g5v0d10v5", 0.84, 0.5),))
+TRIM_INVERTER_N = Structure(name="trim_inverter_n", ring="ptap", devices=(Device("pull_down", "nfet_g5v0d10v5", 0.42, 0.5),))
 
 
 @dataclass(frozen=True)
@@ -222,7 +229,8 @@ def mim_unit(name):
 
 
 STRUCTURES = {
-    s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_PWELL)
+    s.name: s for s in (MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_N,
+                        SWITCH_PWELL, TRIM_INVERTER_P, TRIM_INVERTER_N)
 }
 
 CELLS = {
@@ -230,7 +238,9 @@ CELLS = {
     "cascode_inverter": ("inverter_p", "inverter_n"),
     "compensated_switch_p": ("switch_p",),
     "compensated_switch_tg": ("switch_tg_p", "switch_tg_n"),
+    "compensated_switch_n": ("switch_n",),
     "compensated_switch_pwell": ("switch_pwell",),
+    "trim_inverter": ("trim_inverter_p", "trim_inverter_n"),
 }
 
 

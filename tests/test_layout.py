@@ -43,3 +43,16 @@ def test_clamp_switch_plan_ties_the_p_well_to_a_and_the_deep_nwell_to_avdd():
     assert clamp.ports == ("B", "A", "AVDD", "PHI", "PHIB")
     assert clamp.wells == {"switch_pwell": Wells(pwell="A", deep_nwell="AVDD")}
     assert clamp.nets["main"] == ("B", "PHI", "A", "PHIB")
+
+
+def test_floor_plan_may_give_a_structure_a_rail_of_its_own():
+    inverter = plan("trim_inverter")
+    layout = CellLayout(inverter.name, inverter.ports, inverter.structures, inverter.nets, "no_devices", inverter.wells, inverter.rails)
+    assert layout.ring_net(spec.TRIM_INVERTER_P) == "DVDD"
+    assert layout.ring_net(spec.TRIM_INVERTER_N) == "VSS"
+
+
+def test_lower_tree_switch_has_vss_between_a_and_b():
+    switch = plan("compensated_switch_n")
+    assert switch.ports == ("A", "VSS", "B", "PHI", "PHIB")
+    assert switch.nets["main"] == ("B", "PHI", "A", "PHIB")

@@ -35,6 +35,7 @@ PIN_PITCH = 30
 DIRECTIONS = {
     "cascode_inverter": {"G": "ipin", "Y": "opin", "VBN": "ipin", "VCP": "ipin"},
     "mirror": {"IBIAS": "ipin", "VCP": "opin"},
+    "trim_inverter": {"A": "ipin", "Y": "opin"},
 }
 SWITCH_INPUTS = {"PHI": "ipin", "PHIB": "ipin"}
 
@@ -85,7 +86,7 @@ def mosfet(drawing, finger, body, x, y):
 
 
 def row_cell(plan):
-    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, ROOT, plan.wells)
+    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, ROOT, plan.wells, plan.rails)
     rows = []
     for structure_name, structure_rows in plan.structures:
         structure = specs.structure(structure_name)
