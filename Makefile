@@ -5,7 +5,7 @@ CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compe
 BLOCKS = headstage
 # subcells whose saved layouts the headstage reads
 HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
-BENCHES = gain integrate settle leakage
+BENCHES = gain integrate settle leakage trim
 
 BUILD = build
 

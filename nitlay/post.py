@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from nitlay import calibrate
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -150,10 +152,72 @@ def leakage(text):
     return {"leak_pa": -CF60_FF * 1e-15 * values["leak_slope"] * 1e12}
 
 
+# Trim bench. Each compare voltage is printed once per code, as vthp_CODE for
+# the upper tree and vthn_CODE for the lower.
+SWEEPS = {"upper": "vthp", "lower": "vthn"}
+SWEEP_LINE = re.compile(r"^\s*(vthp|vthn)_(\S*?)\s*=\s*(\S+)\s*$")
+TRIM_RECORDS = Path("build/calibration/trim")
+
+
+def sweeps(text):
+    """(code, volts) pairs of each tree as printed, for the calibration to judge."""
+    found = {tree: [] for tree in SWEEPS}
+    trees = {prefix: tree for tree, prefix in SWEEPS.items()}
+    for line in text.splitlines():
+        match = SWEEP_LINE.match(line)
+        if not match:
+            continue
+        prefix, code, value = match.groups()
+        if not code.isdigit():
+            raise BenchError(f"{prefix}_{code} names no code")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"{prefix}_{code} = {value} is not a number") from None
+        found[trees[prefix]].append((int(code), volts))
+    return found
+
+
+# Files of a command bench, which a record need not name
+NOT_CONDITIONS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def conditions(environment):
+    return {key[len("SIGNOFF_"):].lower(): value for key, value in sorted(environment.items())
+            if key.startswith("SIGNOFF_") and key not in NOT_CONDITIONS}
+
+
+def run_name(environment):
+    """One record per run, named by its corner, supply and seed; a run with nominal matching has no seed."""
+    corner = environment.get("SIGNOFF_CORNER") or "nocorner"
+    vdd = environment.get("SIGNOFF_VDD") or "unset"
+    seed = environment.get("SIGNOFF_SEED") or "nominal"
+    return f"{corner}_vdd{vdd}_seed{seed}.json"
+
+
+def trim(text, records=None, environment=None):
+    """The code of each tree and the worse |dV - 0.5 V| after the pick, in mV."""
+    environment = os.environ if environment is None else environment
+    vref = figures(text, ["vref_v"])["vref_v"]
+    try:
+        picks = calibrate.trim(sweeps(text), vref)
+    except calibrate.CalibrationError as error:
+        raise BenchError(str(error)) from None
+    calibrate.write((records or TRIM_RECORDS) / run_name(environment), picks, vref, conditions(environment))
+    return {
+        "dv_error_mv": calibrate.worst_error_mv(picks),
+        "upper_error_mv": picks["upper"].error_mv,
+        "lower_error_mv": picks["lower"].error_mv,
+        "code_upper": picks["upper"].code,
+        "code_lower": picks["lower"].code,
+    }
+
+
 POSTS = {
     "gain": lambda text: {"window_gain_db": window_gain(text)},
     "integrate": integrate,
     "leakage": leakage,
+    "trim": trim,
 }
 
 

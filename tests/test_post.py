@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from nitlay import post
@@ -281,3 +283,83 @@ def test_integrate_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert post.main(["integrate"]) == 0
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == ["slope_error_pct", "start_offset_mv", "g_step_mv", "lag_pct", "in_error_mv", "slope_error_60_pct"]
+
+
+# Trim bench. The default log is an even ladder of 7.5 mV steps on both trees,
+# with VREF at 1.6 V, printed as the bench prints it.
+def trim_log(upper_at_16=2.1003, lower_at_16=1.0991, changes=None, vref=1.6):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    changes = changes or {}
+    for code in range(32):
+        for prefix, centre in (("vthp", upper_at_16), ("vthn", lower_at_16)):
+            value = changes.get(f"{prefix}_{code}", centre + (code - 16) * 0.0075)
+            lines.append(f"{prefix}_{code} = {value}")
+    lines.append(f"vref_v = {vref}")
+    return "\n".join(lines) + "\n"
+
+
+def run_trim(text, tmp_path, **environment):
+    return post.trim(text, records=tmp_path, environment={"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", **environment})
+
+
+def test_trim_picks_each_tree_and_judges_the_worse(tmp_path):
+    figures = run_trim(trim_log(), tmp_path)
+    assert (figures["code_upper"], figures["code_lower"]) == (16, 16)
+    assert figures["upper_error_mv"] == pytest.approx(0.3)
+    assert figures["lower_error_mv"] == pytest.approx(0.9)
+    assert figures["dv_error_mv"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("upper, lower", [(2.1031, 1.0978), (2.0978, 1.0969)])
+def test_trim_takes_the_worse_tree_in_either_order(upper, lower, tmp_path):
+    assert run_trim(trim_log(upper, lower), tmp_path)["dv_error_mv"] == pytest.approx(3.1)
+
+
+def test_trim_just_past_the_row(tmp_path):
+    # every upper tap 5.01 mV from the nearest half-window, so no code meets it
+    log = trim_log(upper_at_16=2.10501, changes={f"vthp_{code}": 2.3 for code in range(32) if code != 16})
+    figures = run_trim(log, tmp_path)
+    assert figures["code_upper"] == 16
+    assert figures["dv_error_mv"] == pytest.approx(5.01)
+
+
+def test_trim_record_is_written_for_the_datasheet(tmp_path):
+    run_trim(trim_log(), tmp_path, SIGNOFF_SEED="7", SIGNOFF_DIR="/elsewhere")
+    record = json.loads((tmp_path / "tt_vdd3.3_seed7.json").read_text())
+    assert record["trees"]["upper"]["code"] == 16
+    assert record["conditions"] == {"corner": "tt", "seed": "7", "vdd": "3.3"}
+
+
+def test_trim_record_of_nominal_matching_is_named_so(tmp_path):
+    run_trim(trim_log(), tmp_path, SIGNOFF_SEED="")
+    assert (tmp_path / "tt_vdd3.3_seednominal.json").is_file()
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "printed no vref_v"),
+        (trim_log().replace("vthp_7 = ", "vthp_seven = "), "vthp_seven names no code"),
+        (trim_log().replace("vthn_3 = ", "vthn_3 = x"), "vthn_3 = x.* is not a number"),
+        (trim_log(changes={"vthp_9": "nan"}), "code 9 = nan is not finite"),
+        ("\n".join(line for line in trim_log().splitlines() if not line.startswith("vthn_12 ")), "lower tree: the sweep holds 31 of 32 codes, missing 12"),
+        ("\n".join(line for line in trim_log().splitlines() if not line.startswith("vthp_")) + "\n", "upper tree: the sweep holds 0 of 32"),
+        (trim_log() + "vthp_4 = 2.0\n", "upper tree: code 4 appears twice"),
+        (trim_log() + "vthn_32 = 1.3\n", "lower tree: the sweep holds codes outside 0 to 31: 32"),
+        (trim_log(vref="1.6V"), "vref_v = 1.6V is not a number"),
+    ],
+)
+def test_missing_or_garbled_trim_log_fails(text, message, tmp_path):
+    with pytest.raises(post.BenchError, match=message):
+        run_trim(text, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_trim_command_prints_the_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(trim_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    assert post.main(["trim"]) == 0
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert printed == ["dv_error_mv", "upper_error_mv", "lower_error_mv", "code_upper", "code_lower"]
+    assert len(list((tmp_path / "build" / "calibration" / "trim").iterdir())) == 1
