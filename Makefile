@@ -1,10 +1,11 @@
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_n compensated_switch_pwell trim_inverter mim_array headstage
-BLOCKS = headstage
-# subcells whose saved layouts the headstage reads
+CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_n compensated_switch_pwell trim_inverter mim_array headstage trim_ladder
+BLOCKS = headstage trim_ladder
+# subcells whose saved layouts the blocks read
 HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
+TRIM_LADDER_CELLS = res_ladder compensated_switch_p compensated_switch_n trim_inverter follower_upper follower_lower
 BENCHES = gain integrate settle leakage trim
 
 BUILD = build
@@ -69,6 +70,7 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym) $(wildcard xsche
 	test -s $@
 
 $(GDS)/headstage.gds: $(HEADSTAGE_CELLS:%=$(GDS)/%.gds)
+$(GDS)/trim_ladder.gds: $(TRIM_LADDER_CELLS:%=$(GDS)/%.gds)
 
 check-layout: layout | $(VENV_READY)
 	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)

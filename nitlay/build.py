@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import block, cells, mim, spec as specs
+from nitlay import block, cells, mim, spec as specs, trim_ladder
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -26,6 +26,10 @@ def devices_script():
 def cell_script(name, device_folder, gds):
     if name == block.CELL:
         script = block.HeadstageLayout(device_folder).build()
+        script.save(name, gds)
+        return script
+    if name == trim_ladder.CELL:
+        script = trim_ladder.TrimLadderLayout(device_folder).build()
         script.save(name, gds)
         return script
     if name == "mim_array":

@@ -582,18 +582,25 @@ def load_plans(names):
     return plans, problems
 
 
-def block_names():
+# Modules that hold the floor plan of each block
+BLOCK_MODULES = ("nitlay.block", "nitlay.trim_ladder")
+
+
+def block_module(name):
     try:
-        block = importlib.import_module("nitlay.block")
+        return importlib.import_module(name)
     except Exception as error:
         raise CheckError(f"the block plan cannot be imported: {type(error).__name__}: {error}") from None
-    return [block.CELL]
+
+
+def block_names():
+    return [block_module(name).CELL for name in BLOCK_MODULES]
 
 
 def load_block(cell):
     """Instances of a block, with the structure plans and MiM patterns of their cells, and the problems met on the way."""
+    block = next(module for module in map(block_module, BLOCK_MODULES) if module.CELL == cell)
     try:
-        block = importlib.import_module("nitlay.block")
         spec = importlib.import_module("nitlay.spec")
         mim = importlib.import_module("nitlay.mim")
         expected = {instance.name: instance.cell for instance in block.INSTANCES}

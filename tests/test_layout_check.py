@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nitlay import block, layout_check, spec
+from nitlay import block, layout_check, spec, trim_ladder
 from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
@@ -370,7 +370,8 @@ def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
 
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    absent = [cell for cell in [*spec.CELLS, "mim_array", block.CELL] if not (folder / f"{cell}.gds").is_file()]
+    blocks = (block, trim_ladder)
+    absent = [cell for cell in [*spec.CELLS, "mim_array", *(module.CELL for module in blocks)] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
 
@@ -378,9 +379,22 @@ def test_built_cells(capsys):
     out = capsys.readouterr().out
     assert status == 0, out
     # every structure of every instance, and the MiM array as one
-    in_block = sum(len(spec.CELLS[instance.cell]) if instance.cell in spec.CELLS else 1 for instance in block.INSTANCES)
-    structures = sum(map(len, spec.CELLS.values())) + 1 + in_block
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2} cells, rings closed and dummies in place\n"
+    in_blocks = sum(len(spec.CELLS[instance.cell]) if instance.cell in spec.CELLS else 1
+                    for module in blocks for instance in module.INSTANCES)
+    structures = sum(map(len, spec.CELLS.values())) + 1 + in_blocks
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 1 + len(blocks)} cells, rings closed and dummies in place\n"
+
+
+def test_trim_ladder_is_checked_switch_by_switch():
+    (expected, plans, _), _ = layout_check.load_block(trim_ladder.CELL)
+    cells = list(expected.values())
+    assert (cells.count("compensated_switch_p"), cells.count("compensated_switch_n"), cells.count("trim_inverter")) == (62, 62, 10)
+    assert [structure.name for structure, _ in plans["compensated_switch_n"]] == ["switch_n"]
+    assert [structure.name for structure, _ in plans["trim_inverter"]] == ["trim_inverter_p", "trim_inverter_n"]
+
+
+def test_every_block_is_checked():
+    assert layout_check.block_names() == [block.CELL, trim_ladder.CELL]
 
 
 # MiM arrays, drawn by make_cases.py
