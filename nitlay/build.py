@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import block, cells, mim, spec as specs, trim_ladder
+from nitlay import block, cells, mim, resistor, spec as specs, trim_ladder
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -20,6 +20,7 @@ def devices_script():
                 seen.add(cell)
                 script.draw_device(cell, device.model, device_params(device))
     mim.devices_script(script)
+    resistor.devices_script(script)
     return script
 
 
@@ -30,6 +31,10 @@ def cell_script(name, device_folder, gds):
         return script
     if name == trim_ladder.CELL:
         script = trim_ladder.TrimLadderLayout(device_folder).build()
+        script.save(name, gds)
+        return script
+    if name == resistor.CELL:
+        script = resistor.LadderLayout(device_folder).build()
         script.save(name, gds)
         return script
     if name == "mim_array":
