@@ -5,9 +5,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nitlay.block import (CARRIERS, CELL_GAP, CHANNEL_MARGIN, EDGE_MARGIN, LABEL_LENGTH, RISER_PITCH, RISER_WIDTH,
-                          SPACING, TRACK_PITCH, TRACK_WIDTH, VIA3, VIA3_LANDING, Channel, Instance, Placed, PlanError,
-                          Wire, channel_height, describe, port_column, too_close)
+from nitlay.block import (CARRIERS, CELL_GAP, EDGE_MARGIN, LABEL_LENGTH, RISER_WIDTH, SPACING, TRACK_PITCH, TRACK_WIDTH,
+                          VIA3, VIA3_LANDING, Channel, Instance, Placed, PlanError, Port, Wire, describe, too_close)
+from nitlay.layout import VIA1, VIA1_LANDING, VIA2, VIA2_LANDING
 from nitlay.magic import Box, Script, bounding, flatten, read_cell, um
 
 CELL = "trim_ladder"
@@ -16,11 +16,13 @@ TAPS = 2 ** BITS
 
 PORTS = (("AVDD", "DVDD", "VSS", "VBN", "VCP") + tuple(f"TRIMP{k}" for k in range(BITS))
          + tuple(f"TRIMN{k}" for k in range(BITS)) + ("VTHP", "VTHN"))
-SUPPLIES = ("AVDD", "DVDD", "VSS", "VBN", "VCP")
+RAILS = ("AVDD", "DVDD", "VSS", "VBN", "VCP")
 
 
 @dataclass(frozen=True)
 class Tree:
+    """One tree with its inverters and follower, on the side of the string where its fine section's taps leave."""
+
     name: str
     switch: str
     supply: str
@@ -28,6 +30,7 @@ class Tree:
     trim: str
     follower: str
     output: str
+    side: int
 
     def select(self, level, index):
         """PHI and PHIB of a switch. The odd switch of each pair passes when its bit is 1, the even one when it is 0.
@@ -49,15 +52,21 @@ class Tree:
     def switch_name(self, level, index):
         return f"{self.name}_{level}_{index}"
 
+    @property
+    def mirrored(self):
+        return self.side < 0
+
     def channel(self):
-        """Tracks of the channel above the tree, first on top."""
+        """Tracks of the channel above the tree, first on top. The rails stand at the same heights in both channels."""
         bits = [f"{self.trim}{k}" for k in range(BITS)] + [f"{self.trim}B{k}" for k in range(BITS)]
-        rails = ["AVDD", "DVDD", "VSS"] if self.supply == "AVDD" else ["VSS", "DVDD", "AVDD"]
-        return tuple(bits + rails + ["VBN", "VCP", self.output])
+        return tuple(bits + list(RAILS) + [self.output])
 
 
-UPPER = Tree("upper", "compensated_switch_p", "AVDD", "UP", "TRIMP", "follower_upper", "VTHP")
-LOWER = Tree("lower", "compensated_switch_n", "VSS", "LO", "TRIMN", "follower_lower", "VTHN")
+# The upper fine section's taps leave the string on the right half of its
+# bottom edge and the lower one's on the left half, so the upper tree stands
+# right of the string and the lower tree, mirrored, left of it.
+UPPER = Tree("upper", "compensated_switch_p", "AVDD", "UP", "TRIMP", "follower_upper", "VTHP", 1)
+LOWER = Tree("lower", "compensated_switch_n", "VSS", "LO", "TRIMN", "follower_lower", "VTHN", -1)
 TREES = (UPPER, LOWER)
 
 LADDER = Instance("ladder", "res_ladder", {
@@ -74,19 +83,20 @@ def switch_instances(tree):
             phi, phib = tree.select(level, index)
             pins = {"A": tree.source(level, index), "B": tree.node(level, index), "PHI": phi, "PHIB": phib,
                     tree.supply: tree.supply}
-            instances.append(Instance(tree.switch_name(level, index), tree.switch, pins))
+            instances.append(Instance(tree.switch_name(level, index), tree.switch, pins, tree.mirrored))
     return instances
 
 
 def inverter_instances(tree):
     return [Instance(f"{tree.name}_inverter_{k}", "trim_inverter",
-                     {"A": f"{tree.trim}{k}", "Y": f"{tree.trim}B{k}", "DVDD": "DVDD", "VSS": "VSS"})
+                     {"A": f"{tree.trim}{k}", "Y": f"{tree.trim}B{k}", "DVDD": "DVDD", "VSS": "VSS"}, tree.mirrored)
             for k in range(BITS)]
 
 
 def follower_instance(tree):
     return Instance(f"{tree.name}_follower", tree.follower, {
-        "AVDD": "AVDD", "VSS": "VSS", "IN": tree.node(BITS - 1, 0), "OUT": tree.output, "VBN": "VBN", "VCP": "VCP"})
+        "AVDD": "AVDD", "VSS": "VSS", "IN": tree.node(BITS - 1, 0), "OUT": tree.output, "VBN": "VBN", "VCP": "VCP"},
+        tree.mirrored)
 
 
 INSTANCES = (LADDER,) + tuple(
@@ -94,15 +104,22 @@ INSTANCES = (LADDER,) + tuple(
     for instance in switch_instances(tree) + inverter_instances(tree) + [follower_instance(tree)])
 
 # Each level of a tree stands in two columns, the even switches of each pair
-# on the left and the odd ones on the right, so that the PHI, PHIB and supply
+# nearer the string and the odd ones beyond, so that the PHI, PHIB and supply
 # trunks of a column each carry one net from top to bottom. The switches of
-# level k stand in every 2^k-th row.
+# level k stand in every 2^k-th row, row 0 on top.
 COLUMN_GAP = CELL_GAP
 ROW_GAP = CELL_GAP
 TAP_CLEARANCE = CELL_GAP * 3
-# The inverter's trunks stand this far right of the trunks of the column below.
+# The inverter's trunks stand this far beyond the trunks of the column below.
 INVERTER_OFFSET = CELL_GAP // 2
-STACK_GAP = CELL_GAP * 2
+# A port below metal3 is taken straight out of its cell by this much, where a
+# via stack lifts it to metal3.
+LEAD = CELL_GAP
+# and it must lie within this much of that edge
+EDGE_REACH = CELL_GAP
+TRUNK_PINS = ("A", "B", "PHI", "PHIB")
+LIFTS = {"metal1": (("via1", VIA1, VIA1_LANDING, ("metal1", "metal2")), ("via2", VIA2, VIA2_LANDING, ("metal2", "metal3"))),
+         "metal2": (("via2", VIA2, VIA2_LANDING, ("metal2", "metal3")),)}
 
 
 class TrimLadderLayout:
@@ -114,6 +131,8 @@ class TrimLadderLayout:
         self.placed = {}
         self.wires = []
         self.vias = []
+        self.cuts = []
+        self.escapes = {}
         self.labels = {}
         self.channels = {}
         self.rows = {}
@@ -128,66 +147,67 @@ class TrimLadderLayout:
             self.flat[cell] = {layer: [box for name in names for box in found[name]] for layer, names in CARRIERS.items()}
         return self.views[cell]
 
-    def column(self, cell, pin):
-        """A port's column in the cell's own coordinates."""
-        view = self.view(cell)
-        _, column, _ = port_column(view, self.flat[cell], pin)
-        return column
-
     def place(self, name, left=None, right=None, top=None, bottom=None):
+        """Place an instance by its outline edges."""
         instance = self.instances[name]
         outline = self.view(instance.cell).outline
+        if instance.mirrored:
+            outline = Box(-outline.x2, outline.y1, -outline.x1, outline.y2)
         x = left - outline.x1 if left is not None else right - outline.x2
         y = top - outline.y2 if top is not None else bottom - outline.y1
         self.placed[name] = Placed(instance, self.view(instance.cell), self.flat[instance.cell], x, y)
         return self.placed[name]
 
-    def place_tree(self, tree, left, top):
-        """Inverters, the select channel and the switches of one tree, from its top edge down; returns its lowest point."""
+    def trunks(self, name, pins):
+        """The span in x of some of an instance's port columns."""
+        placed = self.placed[name]
+        columns = [placed.port(pin).column for pin in pins]
+        return min(column.x1 for column in columns), max(column.x2 for column in columns)
+
+    def place_tree(self, tree, start, rows_top, channel_top):
+        """Switches, inverters and follower of one tree, whose first column stands at start, away from the string."""
         switch = self.view(tree.switch).outline
-        inverter = self.view("trim_inverter").outline
         column_pitch = switch.width + COLUMN_GAP
         row_pitch = switch.height + ROW_GAP
-        self.column_x = {}
-        for level in range(BITS):
-            for side in range(2):
-                self.column_x[(tree.name, level, side)] = left + (2 * level + side) * column_pitch
 
-        # inverters above the even column of their level, their trunks beside its trunks
-        trunks_right = max(self.column(tree.switch, pin).x2 for pin in ("A", "B", "PHI", "PHIB", tree.supply)) - switch.x1
-        inverter_trunks_left = min(self.column("trim_inverter", pin).x1 for pin in ("A", "Y", "DVDD", "VSS")) - inverter.x1
-        for k in range(BITS):
-            x = self.column_x[(tree.name, k, 0)] + trunks_right + INVERTER_OFFSET - inverter_trunks_left
-            self.place(f"{tree.name}_inverter_{k}", left=x, top=top)
-        inverters_bottom = min(self.placed[f"{tree.name}_inverter_{k}"].outline.y1 for k in range(BITS))
+        def edge(column):
+            return start + tree.side * column * column_pitch
 
-        channel = Channel(tree.name, tree.channel(), inverters_bottom - CELL_GAP // 2)
-        self.channels[tree.name] = channel
-        rows_top = channel.bottom - CELL_GAP // 2
+        def place_beside(name, column, top):
+            if tree.side > 0:
+                return self.place(name, left=edge(column), top=top)
+            return self.place(name, right=edge(column), top=top)
 
-        # switches, row 0 on top
         for level in range(BITS):
             for index in range(TAPS >> level):
                 row = (index >> 1) << level
                 self.rows[tree.switch_name(level, index)] = row
-                self.place(tree.switch_name(level, index), left=self.column_x[(tree.name, level, index % 2)],
-                           top=rows_top - row * row_pitch)
-        lowest = rows_top - (TAPS // 2) * row_pitch + ROW_GAP
+                place_beside(tree.switch_name(level, index), 2 * level + index % 2, rows_top - row * row_pitch)
 
-        # follower right of the tree, level with its top rows
-        self.place(f"{tree.name}_follower", left=self.column_x[(tree.name, BITS - 1, 1)] + column_pitch + CELL_GAP, top=rows_top)
-        return min(lowest, self.placed[f"{tree.name}_follower"].outline.y1)
+        # each inverter above the even column of its level, its trunks just beyond that column's trunks
+        for k in range(BITS):
+            low, high = self.trunks(tree.switch_name(k, 0), TRUNK_PINS + (tree.supply,))
+            name = f"{tree.name}_inverter_{k}"
+            inverter = self.place(name, left=0, bottom=channel_top + CELL_GAP // 2)
+            own_low, own_high = self.trunks(name, ("A", "Y", "DVDD", "VSS"))
+            inverter.x += high + INVERTER_OFFSET - own_low if tree.side > 0 else low - INVERTER_OFFSET - own_high
+
+        place_beside(f"{tree.name}_follower", 2 * BITS, rows_top)
 
     def floor_plan(self):
-        ladder = self.view(LADDER.cell).outline
-        self.place("ladder", left=0, top=0)
-        trees_left = ladder.width + TAP_CLEARANCE
-        bottom = self.place_tree(UPPER, trees_left, 0)
-        bottom = self.place_tree(LOWER, trees_left, bottom - STACK_GAP)
-        self.left = self.placed["ladder"].outline.x1 - EDGE_MARGIN
-        cells_right = max(placed.outline.x2 for placed in self.placed.values())
-        self.risers = {net: cells_right + EDGE_MARGIN + RISER_WIDTH // 2 + i * RISER_PITCH for i, net in enumerate(SUPPLIES)}
-        self.right = max(self.risers.values()) + RISER_PITCH
+        inverter = self.view("trim_inverter").outline
+        channel_top = -inverter.height - CELL_GAP
+        for tree in TREES:
+            self.channels[tree.name] = Channel(tree.name, tree.channel(), channel_top)
+        rows_top = min(channel.bottom for channel in self.channels.values()) - CELL_GAP // 2
+
+        # the string above the rows, its taps leaving its bottom edge
+        ladder = self.place("ladder", left=0, bottom=rows_top + CELL_GAP)
+        for tree in TREES:
+            start = ladder.outline.x2 + TAP_CLEARANCE if tree.side > 0 else ladder.outline.x1 - TAP_CLEARANCE
+            self.place_tree(tree, start, rows_top, channel_top)
+        self.left = min(placed.outline.x1 for placed in self.placed.values()) - EDGE_MARGIN
+        self.right = max(placed.outline.x2 for placed in self.placed.values()) + EDGE_MARGIN
 
     # Routing
 
@@ -200,11 +220,44 @@ class TrimLadderLayout:
         self.wire(net, "metal3", landing)
         self.wire(net, "metal4", landing)
 
+    def port(self, name, pin):
+        """A port as a metal3 column; one on metal1 or metal2 is first taken out of its cell's top or bottom edge and lifted."""
+        placed = self.placed[name]
+        labels = [label for label in placed.view.ports() if label.text == pin]
+        if len(labels) != 1:
+            raise PlanError(f"{placed.view.name}: {len(labels)} port labels {pin}, one is needed")
+        layer = labels[0].layer
+        if layer in CARRIERS:
+            port = placed.port(pin)
+            if port.layer != "metal3":
+                raise PlanError(f"{name}.{pin} is on {port.layer}, the trim ladder reaches ports on metal3")
+            return port
+        if layer not in LIFTS:
+            raise PlanError(f"{name}.{pin} is on {layer}, which the trim ladder cannot lift to metal3")
+        if (name, pin) not in self.escapes:
+            self.escapes[(name, pin)] = self.escape(placed, pin, placed.box(labels[0].box), layer)
+        return self.escapes[(name, pin)]
+
+    def escape(self, placed, pin, label, layer):
+        net = placed.instance.pins[pin]
+        outline = placed.outline
+        below, above = label.y1 - outline.y1, outline.y2 - label.y2
+        if min(below, above) > EDGE_REACH:
+            raise PlanError(f"{placed.instance.name}.{pin} is on {layer} away from the top and bottom edges of its cell")
+        x = label.center_x
+        y = outline.y1 - LEAD if below <= above else outline.y2 + LEAD
+        width = label.width
+        self.wire(net, layer, Box(x - width // 2, min(y, label.y1), x + width // 2, max(y, label.y2)))
+        for cut, size, landing, (lower, upper) in LIFTS[layer]:
+            pad = Box(x - landing // 2, y - landing // 2, x + landing // 2, y + landing // 2)
+            self.wire(net, lower, pad)
+            self.wire(net, upper, pad)
+            self.cuts.append((cut, Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)))
+        return Port(net, "metal3", Box(x - VIA2_LANDING // 2, y - VIA2_LANDING // 2, x + VIA2_LANDING // 2, y + VIA2_LANDING // 2))
+
     def reach(self, name, pin, y):
-        """A metal3 port taken along its own column to height y, with a via up to metal4 there; returns its x."""
-        port = self.placed[name].port(pin)
-        if port.layer != "metal3":
-            raise PlanError(f"{name}.{pin} is on {port.layer}, the trim ladder reaches ports on metal3")
+        """A port taken along its own metal3 column to height y, with a via up to metal4 there; returns its x."""
+        port = self.port(name, pin)
         column = port.column
         low, high = min(column.y1, y - VIA3_LANDING // 2), max(column.y2, y + VIA3_LANDING // 2)
         if (low, high) != (column.y1, column.y2):
@@ -219,8 +272,7 @@ class TrimLadderLayout:
 
     def node_y(self, tree, row):
         """Height of the line that leaves the even switch of a row's pair."""
-        placed = self.placed[tree.switch_name(0, 2 * row)]
-        return placed.port("A").column.center_y
+        return self.placed[tree.switch_name(0, 2 * row)].port("A").column.center_y
 
     def odd_y(self, tree, row):
         return self.node_y(tree, row) - TRACK_PITCH
@@ -240,14 +292,13 @@ class TrimLadderLayout:
         for level in range(BITS):
             for index in range(0, TAPS >> level, 2):
                 even, odd = tree.switch_name(level, index), tree.switch_name(level, index + 1)
-                net = tree.node(level, index)
                 y = self.node_y(tree, self.rows[even])
                 xs = [self.reach(even, "B", y), self.reach(odd, "B", y)]
                 if level < BITS - 1:
                     xs.append(self.reach(tree.switch_name(level + 1, index // 2), "A", y))
                 else:
                     xs.append(self.reach(f"{tree.name}_follower", "IN", y))
-                self.line(net, y, min(xs), max(xs))
+                self.line(tree.node(level, index), y, min(xs), max(xs))
 
         # select and supply trunks of each column up to the channel
         for level in range(BITS):
@@ -263,64 +314,74 @@ class TrimLadderLayout:
                     self.via3(net, column.center_x, y)
                     channel.stop(net, column.center_x)
 
-        # inverters down to the channel
-        for k in range(BITS):
-            name = f"{tree.name}_inverter_{k}"
-            for pin in ("A", "Y", "DVDD", "VSS"):
+        # inverters and follower to the channel
+        joined = [(f"{tree.name}_inverter_{k}", ("A", "Y", "DVDD", "VSS")) for k in range(BITS)]
+        joined.append((f"{tree.name}_follower", ("AVDD", "VSS", "VBN", "VCP", "OUT")))
+        for name, pins in joined:
+            for pin in pins:
                 net = self.placed[name].instance.pins[pin]
                 channel.stop(net, self.reach(name, pin, channel.y(net)))
 
-        # follower up to the channel
-        follower = f"{tree.name}_follower"
-        for pin in ("AVDD", "VSS", "VBN", "VCP", "OUT"):
-            net = self.placed[follower].instance.pins[pin]
-            channel.stop(net, self.reach(follower, pin, channel.y(net)))
+        # trim bits and the compare voltage leave at the tree's own edge
+        outer = self.right if tree.side > 0 else self.left
+        for net in [f"{tree.trim}{k}" for k in range(BITS)] + [tree.output]:
+            channel.stop(net, outer)
+
+    def route_string_ends(self):
+        """AVDD leaves the string's top edge and VSS a corner of its ring, each down or up a riser beside the string onto its rail."""
+        ladder = self.placed["ladder"].outline
+        for pin, tree in (("AVDD", UPPER), ("VSS", LOWER)):
+            port = self.port("ladder", pin)
+            channel = self.channels[tree.name]
+            start = port.column.center_x
+            escape_y = port.column.center_y
+            riser = ladder.x2 + TAP_CLEARANCE // 2 if tree.side > 0 else ladder.x1 - TAP_CLEARANCE // 2
+            self.via3(port.net, start, escape_y)
+            self.line(port.net, escape_y, start, riser)
+            y = channel.y(pin)
+            self.wire(port.net, "metal3", Box(riser - RISER_WIDTH // 2, min(y, escape_y) - VIA3_LANDING // 2,
+                                              riser + RISER_WIDTH // 2, max(y, escape_y) + VIA3_LANDING // 2))
+            self.via3(port.net, riser, escape_y)
+            self.via3(port.net, riser, y)
+            channel.stop(pin, riser)
 
     def route(self):
         for tree in TREES:
             self.route_tree(tree)
+        self.route_string_ends()
 
-        # the string's ends: AVDD on the upper channel, VSS on the lower one
-        for pin, tree in (("AVDD", UPPER), ("VSS", LOWER)):
-            channel = self.channels[tree.name]
-            channel.stop(pin, self.reach("ladder", pin, channel.y(pin)))
-
-        # supply risers join the two channels at the right edge
-        for net, x in self.risers.items():
-            ys = [channel.y(net) for channel in self.channels.values()]
-            self.wire(net, "metal3", Box(x - RISER_WIDTH // 2, min(ys) - VIA3_LANDING // 2, x + RISER_WIDTH // 2, max(ys) + VIA3_LANDING // 2))
-            for channel in self.channels.values():
-                self.via3(net, x, channel.y(net))
-                channel.stop(net, x)
-
-        # trim bits and compare voltages leave at the right edge
-        for tree in TREES:
-            channel = self.channels[tree.name]
-            for net in [f"{tree.trim}{k}" for k in range(BITS)] + [tree.output]:
-                channel.stop(net, self.right)
-
+        # the rails run from edge to edge through both channels
+        heights = {net: {channel.y(net) for channel in self.channels.values()} for net in RAILS}
+        if any(len(ys) != 1 for ys in heights.values()):
+            raise PlanError("the rails stand at different heights in the two channels")
+        for net in RAILS:
+            y = heights[net].pop()
+            self.wire(net, "metal4", Box(self.left, y - TRACK_WIDTH // 2, self.right, y + TRACK_WIDTH // 2))
         for channel in self.channels.values():
             for net in channel.nets:
+                if net in RAILS:
+                    continue
                 xs = channel.stops.get(net)
                 if not xs:
                     raise PlanError(f"the {channel.name} channel has no stop for {net}")
                 y = channel.y(net)
+                x1 = min(xs) - (0 if min(xs) == self.left else VIA3_LANDING // 2)
                 x2 = max(xs) + (0 if max(xs) == self.right else VIA3_LANDING // 2)
-                self.wire(net, "metal4", Box(min(xs) - VIA3_LANDING // 2, y - TRACK_WIDTH // 2, x2, y + TRACK_WIDTH // 2))
+                self.wire(net, "metal4", Box(x1, y - TRACK_WIDTH // 2, x2, y + TRACK_WIDTH // 2))
 
         for net in PORTS:
             self.labels[net] = self.port_label(net)
 
     def port_label(self, net):
+        """Each port on its track at the edge where it leaves, the rails at the right edge."""
         half = TRACK_WIDTH // 2
-        if net in self.risers:
-            x = self.risers[net]
-            y = self.channels[LOWER.name].y(net)
-            return "metal3", Box(x - RISER_WIDTH // 2, y - half, x + RISER_WIDTH // 2, y + half)
-        for channel in self.channels.values():
-            if net in channel.nets:
+        for tree in TREES:
+            channel = self.channels[tree.name]
+            if net in channel.nets and (net in RAILS or net.startswith(tree.trim) or net == tree.output):
                 y = channel.y(net)
-                return "metal4", Box(self.right - LABEL_LENGTH, y - half, self.right, y + half)
+                if net in RAILS or tree.side > 0:
+                    return "metal4", Box(self.right - LABEL_LENGTH, y - half, self.right, y + half)
+                return "metal4", Box(self.left, y - half, self.left + LABEL_LENGTH, y + half)
         raise PlanError(f"port {net} has no place for its label")
 
     # Checks
@@ -357,6 +418,8 @@ class TrimLadderLayout:
             script.place(placed.instance.cell, name, placed.x, placed.y, placed.instance.mirrored)
         for wire in self.wires:
             script.paint(wire.layer, wire.box)
+        for layer, box in self.cuts:
+            script.paint(layer, box)
         for _, x, y in self.vias:
             script.paint("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
         for index, net in enumerate(PORTS, 1):

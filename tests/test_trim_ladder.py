@@ -23,23 +23,14 @@ def cell(ports, outline, extra=""):
             f"<< metal3 >>\n{rects}{extra}<< labels >>\n{labels}<< end >>\n")
 
 
-LADDER_PORTS = ["AVDD", "VSS"] + [f"UP{i}" for i in range(TAPS)] + [f"LO{i}" for i in range(TAPS)]
+OWN_CELLS = ("compensated_switch_p", "compensated_switch_n", "trim_inverter", "res_ladder")
 
 
-def ladder(extra=""):
-    """A string of the planned ports, its taps as short stubs in a row of columns on its right side."""
-    ports = []
-    for index, name in enumerate(LADDER_PORTS):
-        y = {"AVDD": -2, "VSS": -398}.get(name)
-        if y is None:
-            y = -(60 if name.startswith("UP") else 250) - 3 * int(name[2:])
-        ports.append((name, 62 + 1.2 * index, y))
-    return cell(ports, (0, -400, 62 + 1.2 * len(LADDER_PORTS), 0), extra)
-
-
-def follower():
-    ports = [(name, 20 + 1.2 * index, -3 - 2 * index) for index, name in enumerate(["AVDD", "VSS", "IN", "OUT", "VBN", "VCP"])]
-    return cell(ports, (0, -20, 28, 0))
+def follower(label_layer="metal3", y=-9.0):
+    """A follower of the planned ports, each on a metal3 stub in the middle of its height."""
+    ports = [(name, 20 + 1.2 * index, y) for index, name in enumerate(["AVDD", "VSS", "IN", "OUT", "VBN", "VCP"])]
+    text = cell(ports, (0, -20, 28, 0))
+    return text.replace("flabel metal3 4480", f"flabel {label_layer} 4480")
 
 
 @pytest.fixture
@@ -51,7 +42,6 @@ def folder(tmp_path):
         shutil.copy(path, tmp_path)
     for name in OWN_CELLS:
         shutil.copy(BUILT / f"{name}.mag", tmp_path)
-    (tmp_path / "res_ladder.mag").write_text(ladder())
     for name in ("follower_upper", "follower_lower"):
         (tmp_path / f"{name}.mag").write_text(follower())
     return tmp_path
@@ -95,43 +85,64 @@ def test_every_tap_line_runs_from_its_column_to_its_switch(folder):
     for tree in (UPPER, LOWER):
         for tap in range(TAPS):
             net = f"{tree.section}{tap}"
-            column = layout.placed["ladder"].port(net).column
+            column = layout.port("ladder", net).column
             switch = layout.placed[tree.switch_name(0, tap)].port("A").column
             lines = [wire.box for wire in layout.wires if wire.net == net and wire.layer == "metal4" and wire.box.width > steps(1)]
             assert len(lines) == 1
-            assert lines[0].x1 < column.center_x and lines[0].x2 > switch.center_x
+            assert lines[0].x1 < min(column.center_x, switch.center_x) and lines[0].x2 > max(column.center_x, switch.center_x)
+
+
+def test_each_tree_stands_beside_its_own_section(folder):
+    layout = built(folder)
+    ladder = layout.placed["ladder"].outline
+    assert min(placed.outline.x1 for name, placed in layout.placed.items() if name.startswith("upper")) > ladder.x2
+    assert max(placed.outline.x2 for name, placed in layout.placed.items() if name.startswith("lower")) < ladder.x1
 
 
 def test_every_port_is_labelled_on_metal(folder):
     layout = built(folder)
     assert set(layout.labels) == set(trim_ladder.PORTS)
-    assert {layer for layer, _ in layout.labels.values()} <= {"metal3", "metal4"}
+    assert {layer for layer, _ in layout.labels.values()} == {"metal4"}
 
 
-def test_supplies_join_both_channels(folder):
+def test_rails_run_through_both_channels(folder):
     layout = built(folder)
-    for net, x in layout.risers.items():
-        ys = sorted(channel.y(net) for channel in layout.channels.values())
-        assert any(wire.net == net and wire.layer == "metal3" and wire.box.x1 < x < wire.box.x2
-                   and wire.box.y1 < ys[0] and wire.box.y2 > ys[-1] for wire in layout.wires)
+    for net in trim_ladder.RAILS:
+        ys = {channel.y(net) for channel in layout.channels.values()}
+        assert len(ys) == 1
+        y = ys.pop()
+        assert any(wire.net == net and wire.layer == "metal4" and wire.box.y1 < y < wire.box.y2
+                   and wire.box.x1 == layout.left and wire.box.x2 == layout.right for wire in layout.wires)
 
 
-def test_ladder_metal_in_the_way_of_a_tap_is_refused(folder):
-    # an inner metal3 shape of the string halfway along the column that UP5 must run to its line
-    layout = built(folder)
-    origin = layout.placed["ladder"]
-    column = origin.port("UP5").column
-    run = next(wire.box for wire in layout.wires if wire.net == "UP5" and wire.layer == "metal3" and wire.box.x1 == column.x1)
-    y = (run.y1 + run.y2) // 2 - origin.y
-    x = column.x1 - origin.x
-    (folder / "res_ladder.mag").write_text(ladder(extra=f"rect {x} {y} {x + 100} {y + 100}\n"))
-    with pytest.raises(PlanError, match="UP5 on metal3 .* is too near an inner net of ladder"):
+def test_inner_metal_in_the_way_of_a_port_is_refused(folder):
+    # an inner metal3 shape of the follower on the column that OUT runs up to its track
+    x, y = steps(20 + 1.2 * 3), steps(-5.0)
+    (folder / "follower_upper.mag").write_text(follower().replace("<< labels >>", f"<< metal3 >>\nrect {x} {y} {x + 100} {y + 100}\n<< labels >>"))
+    with pytest.raises(PlanError, match="VTHP on metal3 .* is too near an inner net of upper_follower"):
         built(folder)
 
 
-def test_follower_port_off_metal3_is_refused(folder):
-    (folder / "follower_upper.mag").write_text(follower().replace("flabel metal3 4480", "flabel metal2 4480"))
-    with pytest.raises(PlanError, match="port IN is on metal2"):
+def test_string_whose_sections_leave_in_the_other_order_is_refused(folder):
+    path = folder / "res_ladder.mag"
+    text = path.read_text()
+    for tap in range(TAPS):
+        text = text.replace(f" UP{tap}\n", f" SWAP{tap}\n").replace(f" LO{tap}\n", f" UP{tap}\n").replace(f" SWAP{tap}\n", f" LO{tap}\n")
+    path.write_text(text)
+    with pytest.raises(PlanError, match="on metal4 are too near"):
+        built(folder)
+
+
+def test_follower_port_below_metal3_inside_its_cell_is_refused(folder):
+    (folder / "follower_upper.mag").write_text(follower().replace("flabel metal3 4480", "flabel metal2 4480").replace(
+        "<< labels >>", "<< metal2 >>\nrect 4480 -1900 4580 -1800\n<< labels >>"))
+    with pytest.raises(PlanError, match="upper_follower.IN is on metal2 away from the top and bottom edges"):
+        built(folder)
+
+
+def test_follower_port_on_local_interconnect_is_refused(folder):
+    (folder / "follower_upper.mag").write_text(follower("locali"))
+    with pytest.raises(PlanError, match="upper_follower.IN is on locali, which the trim ladder cannot lift"):
         built(folder)
 
 
