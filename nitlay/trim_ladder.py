@@ -134,6 +134,7 @@ class TrimLadderLayout:
         self.cuts = []
         self.escapes = {}
         self.labels = {}
+        self.names = {}
         self.channels = {}
         self.rows = {}
 
@@ -298,6 +299,9 @@ class TrimLadderLayout:
                     xs.append(self.reach(tree.switch_name(level + 1, index // 2), "A", y))
                 else:
                     xs.append(self.reach(f"{tree.name}_follower", "IN", y))
+                    # named in the top cell, so that a bench can probe the selected tap
+                    x = (xs[1] + xs[2]) // 2
+                    self.names[tree.node(level, index)] = Box(x - LABEL_LENGTH // 2, y - TRACK_WIDTH // 2, x + LABEL_LENGTH // 2, y + TRACK_WIDTH // 2)
                 self.line(tree.node(level, index), y, min(xs), max(xs))
 
         # select and supply trunks of each column up to the channel
@@ -425,6 +429,8 @@ class TrimLadderLayout:
         for index, net in enumerate(PORTS, 1):
             layer, box = self.labels[net]
             script.label(net, layer, box, index)
+        for net, box in self.names.items():
+            script.label(net, "metal4", box)
         return script
 
     @property

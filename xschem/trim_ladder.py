@@ -234,6 +234,7 @@ def trim_ladder_schematic():
         in_dx, in_dy = follower_pins["IN"]
         follower = Placed(drawing, follower_cell, out_x + 300 - in_dx, out_y - in_dy, f"xfollower_{name}")
         drawing.wire(out_x, out_y, *follower.at("IN"), f"{section}_SELECTED")
+        drawing.label(out_x, out_y, f"{section}_SELECTED", left=False)
         follower.labels({"AVDD": "AVDD", "VSS": "VSS", "VBN": "VBN", "VCP": "VCP", "OUT": output})
         followers[name] = follower
         drawing.text(out_x + 40, out_y - 60, f"{name} compare voltage", size=0.3)
