@@ -79,6 +79,14 @@ COMPENSATED_SWITCH_TG = CellPlan(
     nets={"main_p": ("B", "PHIB", "A", "PHI"), "main_n": ("B", "PHI", "A", "PHIB")},
 )
 
+# The switch of the lower trim tree. VSS stands between the trunks of A and B.
+COMPENSATED_SWITCH_N = CellPlan(
+    name="compensated_switch_n",
+    ports=("A", "VSS", "B", "PHI", "PHIB"),
+    structures=(("switch_n", (("main",),)),),
+    nets={"main": ("B", "PHI", "A", "PHIB")},
+)
+
 # S2a. A is VCMD and ties the p-well, B is IN, and AVDD biases the deep n-well.
 # The ports give the order of the trunks, so that the phases stand farthest
 # from B, which is IN in the headstage.
@@ -155,11 +163,21 @@ FOLLOWER_LOWER = CellPlan(
     bodies={"lower_boost": "OUT", "lower_boost_replica": "R"},
 )
 
+# Complement of one static trim bit. The pfet's n-well is on DVDD, its own
+# supply, rather than on AVDD.
+TRIM_INVERTER = CellPlan(
+    name="trim_inverter",
+    ports=("A", "Y", "DVDD", "VSS"),
+    structures=(("trim_inverter_p", (("pull_up",),)), ("trim_inverter_n", (("pull_down",),))),
+    nets={"pull_up": ("Y", "A", "DVDD"), "pull_down": ("Y", "A", "VSS")},
+    bodies={"trim_inverter_p": "DVDD"},
+)
+
 PLANS = {
     plan.name: plan
     for plan in (
-        MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_PWELL,
-        FOLLOWER_UPPER, FOLLOWER_LOWER,
+        MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_N,
+        COMPENSATED_SWITCH_PWELL, TRIM_INVERTER, FOLLOWER_UPPER, FOLLOWER_LOWER,
     )
 }
 

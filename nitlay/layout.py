@@ -136,7 +136,7 @@ class CellLayout:
         self.devices_box = None
 
     def ring_net(self, structure):
-        """The net of a structure's tap ring: its rail, or the net of its isolated p-well."""
+        """The net of a structure's tap ring: its rail, the floor plan's own rail for it, or the net of its isolated p-well."""
         if structure.isolated != (structure.name in self.wells):
             if structure.isolated:
                 raise specs.SpecError(f"{self.name}: {structure.name} stands in an isolated p-well, but the floor plan gives it no well nets")

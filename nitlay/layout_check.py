@@ -530,7 +530,8 @@ def read_strips(path, cell):
 
     poly, marker = region(POLY), region(POLYRES)
     bodies = poly & marker & region(URPM)
-    heads = poly - marker
+    # in a block the gates of other cells are poly too, and are no heads
+    heads = (poly - marker).interacting(bodies)
     conductors = {name: region(layer) for name, layer in CONDUCTORS.items()}
     conductors["head"] = heads
     conductors["tap"] = region(TAP) - region(NWELL)
@@ -661,8 +662,9 @@ def read_instances(path, cell):
     return instances
 
 
-def check_block(path, cell, expected, plans, arrays):
-    """Problems of a block against its instances {name: cell}; plans and arrays give the structures and MiM patterns of each cell."""
+def check_block(path, cell, expected, plans, arrays, strings=None):
+    """Problems of a block against its instances {name: cell}; plans, arrays and strings give the structures, MiM patterns and resistor strings of each cell."""
+    strings = strings or {}
     try:
         instances = read_instances(path, cell)
         gates, rings = read_layout(path, cell)
@@ -689,6 +691,9 @@ def check_block(path, cell, expected, plans, arrays):
             claims += [Claim(f"{name}/{structure.name}", structure, rows, outline) for structure, rows in plans[child]]
         elif child in arrays:
             problems += check_mim(path, cell, *arrays[child], area=outline, name=name)
+        elif child in strings:
+            # a block holds one string, whose strips are the only ones in it
+            problems += check_ladder(path, cell, strings[child])
         else:
             problems.append(f"{cell}: the instance {name} is a {child}, which the spec does not know")
     return problems + check_rings(cell, claims, gates, rings)
@@ -738,27 +743,35 @@ def load_plans(names):
     return plans, problems
 
 
-def block_names():
+# Modules that hold the floor plan of each block
+BLOCK_MODULES = ("nitlay.block", "nitlay.trim_ladder")
+
+
+def block_module(name):
     try:
-        block = importlib.import_module("nitlay.block")
+        return importlib.import_module(name)
     except Exception as error:
         raise CheckError(f"the block plan cannot be imported: {type(error).__name__}: {error}") from None
-    return [block.CELL]
+
+
+def block_names():
+    return [block_module(name).CELL for name in BLOCK_MODULES]
 
 
 def load_block(cell):
-    """Instances of a block, with the structure plans and MiM patterns of their cells, and the problems met on the way."""
+    """Instances of a block, with the structure plans, MiM patterns and resistor strings of their cells, and the problems met on the way."""
+    block = next(module for module in map(block_module, BLOCK_MODULES) if module.CELL == cell)
     try:
-        block = importlib.import_module("nitlay.block")
         spec = importlib.import_module("nitlay.spec")
         mim = importlib.import_module("nitlay.mim")
         expected = {instance.name: instance.cell for instance in block.INSTANCES}
         arrays = {MIM_CELL: (mim.pattern(), spec.MIM_UNITS)} if MIM_CELL in expected.values() else {}
+        strings = {LADDER_CELL: spec.resistor_string(spec.LADDER.name)} if LADDER_CELL in expected.values() else {}
     except Exception as error:
         raise CheckError(f"{cell}: the block plan cannot be read: {type(error).__name__}: {error}") from None
-    children = sorted(set(expected.values()) - set(arrays))
+    children = sorted(set(expected.values()) - set(arrays) - set(strings))
     plans, problems = load_plans(children) if children else ({}, [])
-    return (expected, plans, arrays), [f"{cell}: {problem}" for problem in problems]
+    return (expected, plans, arrays, strings), [f"{cell}: {problem}" for problem in problems]
 
 
 def main(argv=None):
@@ -807,9 +820,10 @@ def main(argv=None):
         problems += check_ladder(folder / f"{cell}.gds", cell, string)
         structures += len(string.sections)
     for cell in chosen:
-        expected, child_plans, child_arrays = block_plans[cell]
-        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays)
-        structures += sum(len(child_plans.get(child, ())) + (child in child_arrays) for child in expected.values())
+        expected, child_plans, child_arrays, child_strings = block_plans[cell]
+        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays, child_strings)
+        structures += sum(len(child_plans.get(child, ())) + (child in child_arrays)
+                          + (len(child_strings[child].sections) if child in child_strings else 0) for child in expected.values())
 
     if problems:
         for problem in problems:

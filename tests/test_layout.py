@@ -80,3 +80,16 @@ def test_upper_follower_leaves_vcp_open_and_the_lower_ties_its_boost_wells():
     assert plan("follower_upper").open_ports == ("VCP",)
     assert plan("follower_lower").open_ports == ()
     assert plan("follower_lower").bodies == {"lower_boost": "OUT", "lower_boost_replica": "R"}
+
+
+def test_floor_plan_may_give_a_structure_a_rail_of_its_own():
+    inverter = plan("trim_inverter")
+    layout = CellLayout(inverter.name, inverter.ports, inverter.structures, inverter.nets, "no_devices", inverter.wells, inverter.bodies)
+    assert layout.ring_net(spec.TRIM_INVERTER_P) == "DVDD"
+    assert layout.ring_net(spec.TRIM_INVERTER_N) == "VSS"
+
+
+def test_lower_tree_switch_has_vss_between_a_and_b():
+    switch = plan("compensated_switch_n")
+    assert switch.ports == ("A", "VSS", "B", "PHI", "PHIB")
+    assert switch.nets["main"] == ("B", "PHI", "A", "PHIB")

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nitlay import block, layout_check, spec
+from nitlay import block, layout_check, spec, trim_ladder
 from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
@@ -370,17 +370,36 @@ def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
 
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    absent = [cell for cell in [*spec.CELLS, "mim_array", "res_ladder", block.CELL] if not (folder / f"{cell}.gds").is_file()]
+    blocks = (block, trim_ladder)
+    absent = [cell for cell in [*spec.CELLS, "mim_array", "res_ladder", *(module.CELL for module in blocks)] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
 
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    # every structure of every instance, the MiM array as one and each section of the ladder
-    in_block = sum(len(spec.CELLS[instance.cell]) if instance.cell in spec.CELLS else 1 for instance in block.INSTANCES)
-    structures = sum(map(len, spec.CELLS.values())) + 1 + len(spec.LADDER.sections) + in_block
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 3} cells, rings closed and dummies in place\n"
+    # every structure of every instance, the MiM array as one and each section of a ladder
+    def structures_of(cell):
+        if cell in spec.CELLS:
+            return len(spec.CELLS[cell])
+        return len(spec.LADDER.sections) if cell == "res_ladder" else 1
+
+    in_blocks = sum(structures_of(instance.cell) for module in blocks for instance in module.INSTANCES)
+    structures = sum(map(len, spec.CELLS.values())) + 1 + len(spec.LADDER.sections) + in_blocks
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2 + len(blocks)} cells, rings closed and dummies in place\n"
+
+
+def test_trim_ladder_is_checked_switch_by_switch():
+    (expected, plans, _, strings), _ = layout_check.load_block(trim_ladder.CELL)
+    cells = list(expected.values())
+    assert (cells.count("compensated_switch_p"), cells.count("compensated_switch_n"), cells.count("trim_inverter")) == (62, 62, 10)
+    assert [structure.name for structure, _ in plans["compensated_switch_n"]] == ["switch_n"]
+    assert [structure.name for structure, _ in plans["trim_inverter"]] == ["trim_inverter_p", "trim_inverter_n"]
+    assert strings == {"res_ladder": spec.LADDER}
+
+
+def test_every_block_is_checked():
+    assert layout_check.block_names() == [block.CELL, trim_ladder.CELL]
 
 
 # MiM arrays, drawn by make_cases.py
@@ -457,6 +476,14 @@ def run_ladder(cases, case, string=CASE_LADDER):
 
 def test_ladder_with_its_dummies_in_a_closed_ring_passes(cases):
     assert run_ladder(cases, "ladder") == []
+
+
+def test_block_string_is_checked_in_its_instance(cases):
+    def run(case):
+        return check_block(cases / f"{case}.gds", case, {"string": f"{case}_string", "row": f"{case}_row"},
+                           {f"{case}_row": [(CASE_N, ROW)]}, {}, {f"{case}_string": CASE_LADDER})
+    assert run("ladder_block") == []
+    assert run("ladder_block_open") == ["ladder_block_open: the guard ring of case_ladder is open or does not hold all of its strips"]
 
 
 def test_ladder_section_without_its_right_dummy_fails(cases):

@@ -37,6 +37,7 @@ DIRECTIONS = {
     "mirror": {"IBIAS": "ipin", "VCP": "opin"},
     "follower_upper": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
     "follower_lower": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
+    "trim_inverter": {"A": "ipin", "Y": "opin"},
 }
 SWITCH_INPUTS = {"PHI": "ipin", "PHIB": "ipin"}
 

@@ -293,8 +293,13 @@ def ladder_ring(drawing, box, gap=0.0):
     drawing.frame(LICON, grown(inner, 0.15), grown(inner, 0.35), gap)
 
 
-def ladder(folder, name, fine=None, coarse=None, gap=0.0, ring_around=None, bent=False):
+def ladder(folder, name, **options):
     drawing = Drawing(name)
+    draw_ladder(drawing, **options)
+    drawing.write(folder)
+
+
+def draw_ladder(drawing, fine=None, coarse=None, gap=0.0, ring_around=None, bent=False):
     x = ladder_row(drawing, 0.0, COARSE, 5, **(coarse or {}))
     end = ladder_row(drawing, x, FINE, 6, **(fine or {})) - SECTION_GAP
     if bent:
@@ -305,7 +310,19 @@ def ladder(folder, name, fine=None, coarse=None, gap=0.0, ring_around=None, bent
         end += 8.0
     drawing.box(URPM, -0.5, -HEAD - 0.5, end + 0.5, COARSE + HEAD + 0.5)
     ladder_ring(drawing, ring_around or (0.0, -HEAD, end, COARSE + HEAD), gap)
-    drawing.write(folder)
+
+
+def ladder_block(folder, name, gap=0.0):
+    """A block of one case_ladder string instance beside a case_n row instance."""
+    layout = db.Layout()
+    string = Drawing(f"{name}_string", layout)
+    draw_ladder(string, gap=gap)
+    row = Drawing(f"{name}_row", layout)
+    row.ring(row.row(0.0, 0.0, N_ROW))
+    block = Drawing(name, layout)
+    block.place(string, "string", 0.0, 0.0)
+    block.place(row, "row", 0.0, -20.0)
+    block.write(folder)
 
 
 CASES = {
@@ -341,6 +358,8 @@ CASES = {
     "ladder_open": lambda folder: ladder(folder, "ladder_open", gap=GAP),
     "ladder_outside": lambda folder: ladder(folder, "ladder_outside", ring_around=(0.0, -HEAD, 12.0, COARSE + HEAD)),
     "ladder_bent": lambda folder: ladder(folder, "ladder_bent", bent=True),
+    "ladder_block": lambda folder: ladder_block(folder, "ladder_block"),
+    "ladder_block_open": lambda folder: ladder_block(folder, "ladder_block_open", gap=GAP),
 }
 
 
