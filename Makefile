@@ -6,7 +6,7 @@ BLOCKS = headstage trim_ladder
 # subcells whose saved layouts the blocks read
 HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
 TRIM_LADDER_CELLS = res_ladder compensated_switch_p compensated_switch_n trim_inverter follower_upper follower_lower
-BENCHES = gain integrate settle leakage trim
+BENCHES = gain integrate settle leakage kick trim
 
 BUILD = build
 

@@ -85,7 +85,11 @@ C {lab_pin.sym} -200 570 0 0 {name=p48 sig_type=std_logic lab=TRIMN4}
 N -200 630 -200 650 {lab=0}
 C {gnd.sym} -200 650 0 0 {name=g49 lab=0}
 C {devices/code_shown.sym} -800 800 0 0 {name=settings only_toplevel=false value=".param vref=1.6
-.option gmin=1e-15 abstol=1e-15"}
+.option gmin=1e-15 abstol=1e-15
+* The first Newton attempt from the zero guess can carry a res_xhigh_po body
+* out of range, which is an ngspice error that voids the run, so each op
+* starts with gmin stepping.
+.option noopiter"}
 C {devices/code_shown.sym} 0 800 0 0 {name=control only_toplevel=false value=".control
 let code = 0
 let bit = 0

@@ -47,3 +47,49 @@ At 3.135 V the top upper tap is 10.4 mV above 2.1 V, and at 3.465 V the bottom o
 The strips stand upright at the kit's spacing of 0.48 µm, with the sections of a row 2.48 µm apart. The bottom row holds the two fine sections, whose taps run on metal2 down the gaps between strips, across the ring, to labelled pins on the bottom edge in the order LO0 to LO31, then UP0 to UP31. The top row holds the three coarse sections, and the four joins between sections run on metal3 tracks in a channel between the rows. One closed p-tap ring on VSS surrounds the string. The cell is 22,234 µm², about 226 µm by 98 µm.
 
 `signoff run` finds `res_ladder` clean in DRC, LVS matches 132 devices and 66 ports, and extraction gives 291 fF of wiring. An ngspice run of the extracted netlist puts LO0 at 986.542 mV and UP31 at 2,221.464 mV, within 2 µV of the schematic. `make check-layout` finds, for each section, a row of equal strips of the right count with a tied dummy strip at each end, and one closed ring around all strips.
+
+## Trees and bit inverters
+
+Each compare voltage is picked by a 5-bit binary tree of compensated switches. Code k selects tap k, with bit 0 the least significant, and the odd switch of each pair passes when its bit is 1. The upper tree passes taps near 2.1 V and is built of `compensated_switch_p`, whose pfet with its gate at 0 V conducts well there. The lower tree passes taps near 1.1 V and is built of `compensated_switch_n`, an nfet_g5v0d10v5 of 0.84/0.5 µm with half-size dummies in a p-tap ring on VSS. The complements of the ten static trim bits come from ten `trim_inverter` cells on DVDD, whose pfet sits in an n-well on DVDD. The switches carry no current at DC, so their resistance adds no error.
+
+## Followers
+
+The followers drive the compare voltages VTHP and VTHN to the comparators. An OTA follower was tried first during sizing and either rang without the plate or left 1 mV to 3 mV after 250 ns at 0.51 µA, so both followers drive OUT with no loop around it. A native source follower (nfet_03v3_nvt, drain on AVDD) is the output, and a slow amplifier sets its gate G so that a smaller replica of it stands at the input voltage. A MOS hold capacitor of about 0.6 pF sits on G. The plate's kick therefore never reaches the loop, and the charge it couples into G returns as OUT recovers.
+
+| Cell | Kick direction | Output stage |
+|---|---|---|
+| `follower_upper` | sources the 200 fC when its plate swings up from about 1.1 V | native follower of six 7/0.9 µm fingers over a replica of two, sink from VBN, nfet sense pair 5/8 µm |
+| `follower_lower` | sinks the 200 fC when its plate swings down from about 2.1 V | native follower of eight fingers over a replica of two, with pfet boost transistors of 8/0.6 µm at OUT in an n-well on OUT, whose gate comes from a diode on a second replica, and a pfet sense pair 5/10 µm with its tail on VCP |
+
+Every ratio is a count of equal fingers, because a pfet_g5v0d10v5 of W = 4 µm carried 1.36 times a W = 1 µm one at tt, 0.67 times at ss_cold and 2.8 times at ff_hot_high in a single-device run, instead of 4 times. The native fingers are 7 µm wide, since a narrow native replica with its source near 2.1 V spread its offset by about 10 mV σ in a 30-sample trial, against 2.0 mV for a 14 µm replica. The upper follower needs no pfet bias, so its VCP port joins nothing inside the cell and is labelled on a stub. The capacitors are MOS gates drawn as ordinary fingers with row-end dummies. The cells are 8,534 µm² and 19,848 µm².
+
+| Port | Description |
+|---|---|
+| AVDD, VSS | supply and ground |
+| IN | tap from the tree |
+| OUT | compare voltage |
+| VBN, VCP | bias from the mirror |
+
+### Kick bench
+
+The kick bench `xschem/tb/kick.sch` biases both followers from the mirror with 250 nA and drives each input from an ideal source through 1 MΩ. The ladder taps near 2.1 V and 1.1 V have 0.76 MΩ and 0.73 MΩ of source resistance, and five switches add at most 90 kΩ, so 1 MΩ is the worse case for charge coupled into IN. A kit `cap_mim_m3_1` of 9.85 µm by 9.85 µm (200 fF nominal) is held at 1.1 V for the upper follower and 2.1 V for the lower one and switched onto OUT at 1 µs. The bench prints each follower's error 250 ns later against its value before the kick, its offset against its input and its quiescent current. `nitlay/post.py` gives kick_mv, the larger error of the two, and refuses a run whose output drifted by more than 0.05 mV in the 0.5 µs before the kick.
+
+The figures are from `signoff sim signoff/nitlay.toml kick --samples 0` on the extracted netlists, and the mismatch figures from the same command with `--samples 40` at each corner, run on the follower's own branch before it was merged.
+
+| Corner | Kick, upper (mV) | Kick, lower (mV) | Offset, upper (mV) | Offset, lower (mV) | Current of both (µA) |
+|---|---|---|---|---|---|
+| tt | −0.025 | 0.012 | 0.311 | −1.417 | 0.744 |
+| ss_cold | 0.015 | 0.028 | −1.239 | −1.375 | 0.668 |
+| ff_hot | −0.084 | 0.019 | 0.575 | −1.518 | 0.775 |
+| ff_hot_high | −0.080 | 0.018 | 1.834 | −1.472 | 0.775 |
+
+| Corner, 40 samples | Worst kick (mV) | Offset, upper, mean and σ (mV) | Offset, lower, mean and σ (mV) |
+|---|---|---|---|
+| tt | 0.176 | 0.80, 3.33 | −1.07, 2.97 |
+| ss_cold | 0.306 | −0.76, 3.30 | −0.99, 2.94 |
+| ff_hot | 0.173 | 1.06, 3.34 | −1.17, 2.98 |
+| ff_hot_high | 0.166 | 2.32, 3.34 | −1.13, 2.97 |
+
+Both followers restore the kick to within a tenth of the 0.5 mV of the project's row follower_kick at every corner, and within 0.31 mV over the samples. Together they draw 0.67 µA to 0.78 µA against the plan's 0.8 µA. Their offsets lie within −10.7 mV and +12.4 mV at three sigma, which the trim takes up with the ladder's spread.
+
+As a hand check at tt, the upper output carries three sink units of about 61 nA, so its conductance near settling is I/U_T = 7.1 µS. With 200 fF of plate, 38 fF of extracted wiring and about 16 fF of native source junctions the time constant is 36 ns, against 30 ns to 36 ns in the extracted waveform between 20 ns and 120 ns after the kick. Projected from −11.2 mV at 50 ns this leaves −0.043 mV at 250 ns, where the bench reads −0.025 mV.
