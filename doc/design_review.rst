@@ -19,7 +19,7 @@ First review of the plan
      - serious
      - The idle comparator's 200 fF plate swings 1 V back to its tap at every reset. A 380 kΩ ladder tap is still 70 mV to 130 mV off when φ1 falls, so Cf·ΔV reads 14 % to 26 % high and the first period after a reversal 33 % to 100 % high.
      - Class-AB followers drive both compare voltages and settle such a kick within 0.5 mV before φ1 falls. Their offsets are trimmed with the ladder. The reversal_error row measures the first full period after a reversal.
-     - The reversal case of the fvi bench, build step 6. Not built yet.
+     - The kick bench on the extracted followers (``signoff sim signoff/nitlay.toml kick``, and ``signoff run``) restores a 1 V swing of a 200 fF plate within 0.084 mV 250 ns later at every corner, and within 0.31 mV over 40 samples at each corner, held by the project's row follower_kick of 0.5 mV. The taps near 2.1 V and 1.1 V are 0.76 MΩ and 0.73 MΩ, not 380 kΩ, which only strengthens the case for the followers. The reversal case of the fvi bench is build step 6 and not built yet.
    * - 2
      - serious
      - OUT starts 5 mV to 8 mV from VREF, and with trim steps and comparator offset ΔV+ and ΔV− differ by up to 12.6 mV, which is 2.5 % on a polarity that shares the other's calibration.
@@ -59,7 +59,7 @@ First review of the plan
      - serious
      - Shorting one ladder unit keeps the grid, so the trim finds a neighbour within 3.5 mV and the ladder_tap_short fault could never fail the threshold row.
      - The patch shorts the upper tree's output to the tap chosen at tt, so the other corners miss by about 105 mV.
-     - The ladder_tap_short fault entry, build step 4. Not planted yet.
+     - The ladder_tap_short patch joins the upper tree's output to tap UP15, the tt pick. In a planted copy the trim bench reads 60.2 mV to 84.9 mV at ss_cold, ff_hot and ff_hot_high and 2.36 mV at tt, and two fault entries hold it against threshold_corners and threshold (trim ladder design note).
    * - 10
      - serious
      - The input_l_halved fault was expected not to fail the gain row, because halving the input L mainly raises gm.
@@ -74,7 +74,7 @@ First review of the plan
      - minor
      - At 3.135 V the top upper code reached only 2.098 V with a 7 mV LSB.
      - The LSB is 7.5 mV, for a span of ±116 mV.
-     - The trim bench, build step 4. Not built yet. The second review below found that this is still short.
+     - The trim bench on the extracted trim ladder (``signoff run``) meets the threshold row with 3.70 mV at worst over 40 samples at tt and threshold_corners with 3.37 mV. The second review below found that the step was still short at the supply limits.
    * - 13
      - minor
      - The first logic stage after a comparator sits at mid-rail in every auto-zero and draws 20 µA to 31 µA at 0.42/0.5.
@@ -154,7 +154,7 @@ The second review read the plan and the specification without simulating. Each c
      - serious
      - VREF is fixed while the compare voltages follow AVDD, so at 3.135 V the upper tap must move 110.5 mV of its ±116 mV span. That leaves 10.4 mV for tap mismatch and follower offset, against about 9.5 mV at 3σ, and the specification samples mismatch only at 3.3 V.
      - The trim keeps the 5 bits that the locked row describes, and each fine section is centred on the middle of the taps that the supply range needs, which leaves at least 15.4 mV of tap and follower error at either supply limit. A 6-bit trim was worked out as well and not taken (see the review of the changed plan below).
-     - A calculation with a fixed-seed Monte Carlo of the string. The project's row threshold_supply_limits with 40 samples at AVDD 3.135 V and 3.465 V, listed until the trim_ladder of build step 4 exists.
+     - The trim bench meets the project's row threshold_supply_limits with 3.32 mV at worst over 40 samples at AVDD 3.135 V and 3.86 mV at 3.465 V. Some samples take the upper tree's end codes at both limits (trim ladder design note).
 
 Review of the changed plan
 --------------------------

@@ -71,3 +71,19 @@ One fvi run of one sample covers a period at ±100 pA, ±1 nA, ±100 nA and ±30
 | everything measured so far (step 3) | | about 6 |
 
 On two cores the full form thus takes 38 min to 59 min, which does not fit beside the rest within 60 minutes at the upper estimate. The short form that fits holds the cf_small fault on the corners twin calibrated_gain_corners (4 runs instead of 40), which the plan's fault table would have to allow, since the fault is meant to miss at every corner. This saves 30 min to 48 min. If the front end costs more than five times the headstage, the ±100 pA periods, which are half of each run, are the next place to look. The figures are projections from the headstage and must be measured again when the front end exists.
+
+## Build step 4
+
+The trim ladder brings the largest cost so far. Its bench solves 33 operating points of the extracted block, whose res_xhigh_po bodies make each solution slow, and three rows run it 124 times.
+
+| What | Time (s) | Measured with |
+|---|---|---|
+| one trim run, extracted, default operating-point search | 26 | `/usr/bin/time ngspice -b` in a run folder of `signoff run` |
+| the same run with gmin stepping first (`.option noopiter`), as the bench now runs | 41 | the same |
+| the same 32 codes as one DC sweep of a code source | 34 | a trial deck, not kept |
+| one kick run, extracted | 8 | `/usr/bin/time ngspice -b` in a run folder |
+| `signoff run signoff/nitlay.toml`, all checks and faults, 8 cores | 1,943 | `time` on the whole run (172 min of CPU) |
+
+The default search let the first Newton step carry a res_xhigh_po body out of range in 2 of 124 runs, which is an ngspice error that voids a run, so the bench starts each operating point with gmin stepping. The spec check of the whole run then took 1,038 s on 8 cores, most of it the 124 trim runs (about 85 min of one core), and the fault check 904 s, most of it the 44 trim runs of the two ladder_tap_short faults.
+
+On two cores the trim runs alone would take about 60 minutes, so CI no longer fits on a machine of two cores. The trim bench has to become several times faster before the front end's benches of build step 6 are added. The places to look are a good starting point for each operating point (the nominal tap voltages as node sets), the simulation of the string from its own extracted netlist rather than inside the whole block, and fewer fault runs, since the threshold entry of ladder_tap_short repeats the 40 samples of the threshold row.

@@ -93,3 +93,45 @@ The figures are from `signoff sim signoff/nitlay.toml kick --samples 0` on the e
 Both followers restore the kick to within a tenth of the 0.5 mV of the project's row follower_kick at every corner, and within 0.31 mV over the samples. Together they draw 0.67 µA to 0.78 µA against the plan's 0.8 µA. Their offsets lie within −10.7 mV and +12.4 mV at three sigma, which the trim takes up with the ladder's spread.
 
 As a hand check at tt, the upper output carries three sink units of about 61 nA, so its conductance near settling is I/U_T = 7.1 µS. With 200 fF of plate, 38 fF of extracted wiring and about 16 fF of native source junctions the time constant is 36 ns, against 30 ns to 36 ns in the extracted waveform between 20 ns and 120 ns after the kick. Projected from −11.2 mV at 50 ns this leaves −0.043 mV at 250 ns, where the bench reads −0.025 mV.
+
+## Ports of the block
+
+| Port | Direction | Description |
+|---|---|---|
+| AVDD, VSS | supply | analog supply of the string and the followers, ground |
+| DVDD | supply | supply of the bit inverters |
+| VBN, VCP | input | bias from the mirror |
+| TRIMP0 to TRIMP4 | input | static code of the upper compare voltage, bit 0 the least significant |
+| TRIMN0 to TRIMN4 | input | static code of the lower compare voltage |
+| VTHP, VTHN | output | upper and lower compare voltages |
+
+## Layout of the block
+
+`nitlay/trim_ladder.py` draws the block from the saved cells, as `nitlay/block.py` draws the headstage. The string stands on top with its taps leaving its bottom edge. The upper tree stands to its right and the lower tree, mirrored, to its left, and each level of a tree takes two columns, so that the select and supply trunks of a column run straight. The bit inverters and a select channel stand above each tree, the followers at the outer edges, and the supply tracks run from edge to edge. The schematic `xschem/trim_ladder.sch` and the two tree schematics are written by `xschem/trim_ladder.py`, with each tree drawn as a column per level.
+
+`signoff run` finds the block clean in DRC and LVS. It is 224,420 µm², most of it the 124 switches of the two trees with their columns, and the space under the string that holds only tap wiring. The block has no area row, and the next release shares one trim ladder between eight channels. `make check-layout` covers every switch of both trees, the inverters and the string's sections inside the block.
+
+## Calibration, trim half
+
+`nitlay/calibrate.py` takes the 32 compare voltages of one tree and picks the code whose dV lies nearest 0.5 V, where dV is VTHP − VREF for the upper tree and VREF − VTHN for the lower. Of two codes equally near, the one with the smaller dV is taken on either tree, since the narrower window keeps OUT farther from the ends of the inverter's range and kicks the idle comparator's plate a little less. A sweep with a missing, repeated or extra code, or a value that is no finite number, is refused. The trim bench's post script writes each run's picks, with its corner, supply and seed, to `build/calibration/trim/`, where the datasheet of build step 8 will read them. `tests/test_calibrate.py` holds a pick just past the 5 mV row, unequal candidates in both orders, a tie, and missing, short and garbled sweeps.
+
+## Trim bench
+
+The trim bench `xschem/tb/trim.sch` biases the block from the mirror with 250 nA, holds VREF at 1.6 V and takes AVDD and DVDD from the corner's supply. It sets the trim bits with `alter` and solves one operating point for each code, both trees stepping together, so that every mismatch sample is trimmed as it is. Its post script picks each tree's code and prints dv_error_mv, the worse error of the two picks.
+
+The figures below are from `signoff run signoff/nitlay.toml` on the extracted netlists, on the commit that added this paragraph (its `spec/values.csv` and the records under `build/calibration/trim/`).
+
+| Row | Runs | Worst | Range | Codes picked, upper and lower |
+|---|---|---|---|---|
+| threshold, 40 samples at tt | 40 | 3.70 mV at sample 17 | 0.62 mV to 3.70 mV | 13 to 16, 15 to 16 |
+| threshold_corners | tt, ss_cold, ff_hot, ff_hot_high | 3.37 mV at ff_hot | 1.92 mV to 3.37 mV | tt 15 and 15, ss_cold 30 and 23, ff_hot 29 and 23, ff_hot_high 1 and 8 |
+| threshold_supply_limits, 40 samples at 3.135 V | 40 | 3.32 mV | 0.56 mV to 3.32 mV | 28 to 31, 22 to 24 |
+| threshold_supply_limits, 40 samples at 3.465 V | 40 | 3.86 mV at sample 7 | 0.89 mV to 3.86 mV | 0 to 2, 8 to 9 |
+
+All three rows are met. At the supply limits some samples take the upper tree's end codes, 31 at 3.135 V and 0 at 3.465 V, so the upper tree has no code to spare there, as the second review of the plan foresaw (finding S3). The worst error at the limits is 3.86 mV, 1.1 mV inside the row.
+
+## The ladder_tap_short fault
+
+`tests/faults/ladder_tap_short.patch` joins the upper tree's output to tap UP15, the code that the trim picks at tt with nominal matching, in the layout generator and in the schematic, so that the planted copy stays clean in DRC and LVS. The switches of the tree still load the tap when another code is set, so the trim is stuck near UP15 rather than at it. In a copy with the patch applied, `signoff sim signoff/nitlay.toml trim --samples 0` gave 2.36 mV at tt, 60.2 mV at ss_cold, 62.8 mV at ff_hot and 84.9 mV at ff_hot_high. Two fault entries hold the patch against threshold_corners and against threshold.
+
+In `signoff run` the entry against threshold_corners is caught with 84.92 mV at ff_hot_high. The entry against threshold is not caught. At 3.3 V the stuck tap is the tt pick itself, and over the 40 samples at tt the planted copy reads at worst 3.59 mV at sample 35, inside the 5 mV row, as the issue expected. It stays in the configuration as a listed miss.
