@@ -19,7 +19,7 @@ parameterised generators:
 
 The front-end blocks built from them are `headstage`, `comparator`,
 `window_comparator`, `reset_sequencer`, `trim_ladder`, `channel` and
-`frontend`. Built so far: `mirror`, `cascode_inverter`, `compensated_switch` (the pfet, transmission-gate and isolated p-well variants), `mim_array`, `res_ladder` and the `headstage` block.
+`frontend`. Built so far: `mirror`, `cascode_inverter`, `compensated_switch` (the pfet, nfet, transmission-gate and isolated p-well variants), `mim_array`, `res_ladder`, the compare-voltage followers, and the `headstage` and `trim_ladder` blocks.
 
 ## Use
 
