@@ -451,18 +451,7 @@ class HeadstageLayout:
 
     def check(self):
         """Refuse a plan in which a wire of ours comes too near metal of another net, or a phase wire too near G or IN."""
-        problems = []
-        for layer, spacing in SPACING.items():
-            ours = [wire for wire in self.wires if wire.layer == layer]
-            theirs = [(box, net, name) for name, placed in self.placed.items() for box, net in placed.nets(layer)]
-            for wire in ours:
-                for box, net, name in theirs:
-                    if net != wire.net and too_close(wire.box, box, spacing):
-                        problems.append(f"{wire.net} on {layer} at {describe(wire.box)} is too near {net or 'an inner net'} of {name} at {describe(box)}")
-            for index, wire in enumerate(ours):
-                for other in ours[index + 1:]:
-                    if other.net != wire.net and too_close(wire.box, other.box, spacing):
-                        problems.append(f"{wire.net} and {other.net} on {layer} are too near at {describe(wire.box)} and {describe(other.box)}")
+        problems = spacing_problems(self.wires, self.placed)
         quiet = [wire for wire in self.wires if wire.net in QUIET_NETS]
         for wire in self.wires:
             if wire.net in PHASES:
@@ -518,6 +507,26 @@ def widest_gap(low, high, blocked):
         free.append((y, high))
     free = [(start, end) for start, end in free if end > start]
     return max(free, key=lambda gap: (gap[1] - gap[0], gap[0])) if free else None
+
+
+def spacing_problems(wires, placed):
+    """Wires of ours that come too near metal of another net, in a placed subcell or among themselves."""
+    problems = []
+    for layer, spacing in SPACING.items():
+        ours = sorted((wire for wire in wires if wire.layer == layer), key=lambda wire: wire.box.x1)
+        theirs = [(box, net, name) for name, cell in placed.items() for box, net in cell.nets(layer)]
+        for wire in ours:
+            for box, net, name in theirs:
+                if net != wire.net and too_close(wire.box, box, spacing):
+                    problems.append(f"{wire.net} on {layer} at {describe(wire.box)} is too near {net or 'an inner net'} of {name} at {describe(box)}")
+        # sorted by their left edges, so the search stops at the first wire out of reach
+        for index, wire in enumerate(ours):
+            for other in ours[index + 1:]:
+                if other.box.x1 >= wire.box.x2 + spacing:
+                    break
+                if other.net != wire.net and too_close(wire.box, other.box, spacing):
+                    problems.append(f"{wire.net} and {other.net} on {layer} are too near at {describe(wire.box)} and {describe(other.box)}")
+    return problems
 
 
 def too_close(a, b, spacing):

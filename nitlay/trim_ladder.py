@@ -5,8 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from nitlay.block import (CARRIERS, CELL_GAP, EDGE_MARGIN, LABEL_LENGTH, RISER_WIDTH, SPACING, TRACK_PITCH, TRACK_WIDTH,
-                          VIA3, VIA3_LANDING, Channel, Instance, Placed, PlanError, Port, Wire, describe, too_close)
+from nitlay.block import (CARRIERS, CELL_GAP, EDGE_MARGIN, LABEL_LENGTH, RISER_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA3,
+                          VIA3_LANDING, Channel, Instance, Placed, PlanError, Port, Wire, spacing_problems)
 from nitlay.layout import VIA1, VIA1_LANDING, VIA2, VIA2_LANDING
 from nitlay.magic import Box, Script, bounding, flatten, read_cell, um
 
@@ -392,21 +392,7 @@ class TrimLadderLayout:
 
     def check(self):
         """Refuse a plan in which a wire of ours comes too near metal of another net."""
-        problems = []
-        for layer, spacing in SPACING.items():
-            ours = sorted((wire for wire in self.wires if wire.layer == layer), key=lambda wire: wire.box.x1)
-            theirs = [(box, net, name) for name, placed in self.placed.items() for box, net in placed.nets(layer)]
-            for wire in ours:
-                for box, net, name in theirs:
-                    if net != wire.net and too_close(wire.box, box, spacing):
-                        problems.append(f"{wire.net} on {layer} at {describe(wire.box)} is too near {net or 'an inner net'} of {name} at {describe(box)}")
-            # sorted by their left edges, so the search stops at the first wire out of reach
-            for index, wire in enumerate(ours):
-                for other in ours[index + 1:]:
-                    if other.box.x1 >= wire.box.x2 + spacing:
-                        break
-                    if other.net != wire.net and too_close(wire.box, other.box, spacing):
-                        problems.append(f"{wire.net} and {other.net} on {layer} are too near at {describe(wire.box)} and {describe(other.box)}")
+        problems = spacing_problems(self.wires, self.placed)
         if problems:
             raise PlanError("\n".join(problems[:20]))
 
