@@ -240,12 +240,187 @@ def trim(text, records=None, environment=None):
     }
 
 
+def repeated(text, name, count):
+    """The values printed under one name, which a bench prints once for each of count cases, in order."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) != name:
+            continue
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name} = {match.group(2)} is not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} = {match.group(2)} is not finite")
+        values.append(number)
+    if len(values) != count:
+        raise BenchError(f"{name} was printed {len(values)} times, not {count}")
+    return values
+
+
+# Offset bench. Both comparators are read in the order upper, lower. A latch
+# that is already set when blanking has ended, or that is still clear at the
+# end of the ramp, tripped outside the ramp, and the deck then prints no
+# offset for it. Its trip would be clipped at the ramp's end, so the run is
+# refused instead.
+COMPARATORS = ("upper", "lower")
+
+# The plate steps 0.5 V from the compare voltage to its idle level, down for
+# the upper comparator and up for the lower. Through 200 fF against a few
+# femtofarads of gate, G1 follows with nearly the full step. Less than half
+# of it means that the plate did not reach SIG, and the droop referred
+# through that step would mean nothing.
+PLATE_STEP_V = {"upper": -0.5, "lower": 0.5}
+LEAST_G1_FRACTION = 0.5
+
+
+def latch_in_ramp(values, name):
+    half = values["dvdd_v"] / 2
+    if values[f"{name}_q_unblanked_v"] > half:
+        raise BenchError(f"the {name} comparator had fired before its ramp reached it "
+                         f"(Q = {values[f'{name}_q_unblanked_v']:.3g} V once blanking had ended)")
+    if values[f"{name}_q_end_v"] < half:
+        raise BenchError(f"the {name} comparator did not fire in its ramp "
+                         f"(Q = {values[f'{name}_q_end_v']:.3g} V at the end)")
+
+
+def g1_followed_plate(values, name):
+    step = values[f"{name}_g1_step_v"]
+    plate = PLATE_STEP_V[name]
+    if step / plate < LEAST_G1_FRACTION:
+        raise BenchError(f"G1 of the {name} comparator moved {step:+.4f} V when its plate stepped {plate:+.1f} V")
+
+
+def offset(text):
+    """Offset and droop of each comparator under its own name, after the checks above."""
+    names = ["dvdd_v"] + [f"{name}_{kind}" for name in COMPARATORS
+                          for kind in ("q_unblanked_v", "q_end_v", "g1_step_v")]
+    values = figures(text, names)
+    if values["dvdd_v"] <= 0:
+        raise BenchError(f"dvdd_v = {values['dvdd_v']:g} is no supply")
+    for name in COMPARATORS:
+        latch_in_ramp(values, name)
+        g1_followed_plate(values, name)
+    offsets = repeated(text, "offset_mv", len(COMPARATORS))
+    droops = repeated(text, "droop_mv", len(COMPARATORS))
+    results = {}
+    for name, value in zip(COMPARATORS, offsets):
+        results[f"offset_{name}_mv"] = value
+    for name, value in zip(COMPARATORS, droops):
+        results[f"droop_{name}_mv"] = value
+    return results
+
+
+# Delay bench. The slow ramps are written by the deck as columns of time,
+# OUT, UP, DN and BLANKB. Each ramp is the span in which BLANKB is high: the
+# first rises through VTHP and is watched on UP, the second falls through
+# VTHN and is watched on DN.
+SLOW_WAVES = "slow.txt"
+SLOW_COLUMNS = ("time", "v(out)", "v(up)", "v(dn)", "v(blankb)")
+SLOW_RAMPS = (("UP", "vthp_v", "v(up)", +1), ("DN", "vthn_v", "v(dn)", -1))
+
+
+def waves(path):
+    """Columns of a wrdata file written with a single scale and vector names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    if tuple(names) != SLOW_COLUMNS:
+        raise BenchError(f"{path} holds {' '.join(names) or 'no columns'}, not {' '.join(SLOW_COLUMNS)}")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numbers: {line.strip()}") from None
+        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path} line {number} does not hold {len(names)} finite numbers")
+        for name, value in zip(names, row):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return columns
+
+
+def crossing(times, values, level, index):
+    """Time at which the line between samples index - 1 and index passes level."""
+    t0, t1 = times[index - 1], times[index]
+    v0, v1 = values[index - 1], values[index]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def spans(values, level):
+    """(first, last) sample indices of each stretch in which values stay above level."""
+    found = []
+    start = None
+    for index, value in enumerate(values):
+        if value > level and start is None:
+            start = index
+        elif value <= level and start is not None:
+            found.append((start, index - 1))
+            start = None
+    if start is not None:
+        found.append((start, len(values) - 1))
+    return found
+
+
+# At 0.17 mV/us an offset of 1 mV is 6 us, so the first edge of a slow ramp
+# may come before OUT's crossing, and its delay is then printed negative.
+def slow_ramp(columns, span, name, compare, signal, direction, half):
+    """Rising edges of the latch within the span, and the time from OUT's crossing to the first."""
+    first, last = span
+    times, out, latch = columns["time"], columns["v(out)"], columns[signal]
+    if latch[first] > half:
+        raise BenchError(f"{name} was already high when its slow ramp began")
+    edges = [crossing(times, latch, half, index) for index in range(first + 1, last + 1)
+             if latch[index - 1] <= half < latch[index]]
+    if not edges:
+        raise BenchError(f"{name} did not rise in its slow ramp")
+    passed = [crossing(times, out, compare, index) for index in range(first + 1, last + 1)
+              if direction * (out[index - 1] - compare) < 0 <= direction * (out[index] - compare)]
+    if not passed:
+        raise BenchError(f"OUT did not cross {compare:g} V in the slow ramp watched on {name}")
+    return len(edges), (edges[0] - passed[0]) * 1e9
+
+
+def delay(text, folder=None):
+    """Edges and delay of each slow ramp, once the fast run's figures have been checked."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".") if folder is None else folder)
+    values = figures(text, ["dvdd_v", "vthp_v", "vthn_v", "avdd_ua"])
+    for polarity, value in zip(("UP", "DN"), repeated(text, "delay_ns", 2)):
+        if value <= 0:
+            raise BenchError(f"{polarity} rose {-value:.4g} ns before OUT crossed its compare voltage")
+    if values["avdd_ua"] <= 0:
+        raise BenchError(f"avdd_ua = {values['avdd_ua']:g} is no supply current")
+    half = values["dvdd_v"] / 2
+    columns = waves(folder / SLOW_WAVES)
+    ramps = spans(columns["v(blankb)"], half)
+    if len(ramps) != len(SLOW_RAMPS):
+        raise BenchError(f"{folder / SLOW_WAVES} holds {len(ramps)} unblanked spans, not {len(SLOW_RAMPS)}")
+    edges, delays = [], []
+    for span, (name, compare, signal, direction) in zip(ramps, SLOW_RAMPS):
+        count, time = slow_ramp(columns, span, name, values[compare], signal, direction, half)
+        edges.append(count)
+        delays.append(time)
+    return {"slow_edges": edges, "slow_delay_ns": delays}
+
+
 POSTS = {
     "gain": lambda text: {"window_gain_db": window_gain(text)},
     "integrate": integrate,
     "leakage": leakage,
     "kick": kick,
     "trim": trim,
+    "offset": offset,
+    "delay": delay,
 }
 
 
@@ -265,7 +440,8 @@ def main(argv=None):
         print(f"nitlay.post: {log}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     return 0
 
 

@@ -440,3 +440,216 @@ def test_trim_command_prints_the_figures(tmp_path, monkeypatch, capsys):
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == ["dv_error_mv", "upper_error_mv", "lower_error_mv", "code_upper", "code_lower"]
     assert len(list((tmp_path / "build" / "calibration" / "trim").iterdir())) == 1
+
+
+# Offset bench. The default log is the pair of comparators as the deck prints
+# it, with the measure lines of ngspice among the figures.
+OFFSET = {
+    "dvdd_v": 3.3,
+    "upper_q_unblanked_v": -6.4e-05, "upper_q_end_v": 3.2997,
+    "lower_q_unblanked_v": 2.1e-05, "lower_q_end_v": 3.3,
+    "upper_g1_step_v": -0.4842, "lower_g1_step_v": 0.4863,
+}
+
+
+def offset_log(offsets=(0.412, -0.386), droops=(0.251, 0.173), **changes):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+             "upper_q_end          =  3.299660e+00"]
+    lines += [f"{name} = {value}" for name, value in {**OFFSET, **changes}.items()]
+    lines += ["upper_trip           =  2.100412e+00"]
+    lines += [f"offset_mv = {value}" for value in offsets]
+    lines += [f"droop_mv = {value}" for value in droops]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first, second", [(0.9, -1.3), (-1.3, 0.9)])
+def test_offsets_are_named_in_the_order_printed(first, second):
+    figures = post.offset(offset_log(offsets=(first, second), droops=(second, first)))
+    assert figures == {"offset_upper_mv": first, "offset_lower_mv": second,
+                       "droop_upper_mv": second, "droop_lower_mv": first}
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_comparator_that_fired_before_its_ramp_fails(side):
+    with pytest.raises(post.BenchError, match=f"the {side} comparator had fired before its ramp"):
+        post.offset(offset_log(offsets=(0.4,), **{f"{side}_q_unblanked_v": 1.6501}))
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_comparator_that_never_fired_fails(side):
+    with pytest.raises(post.BenchError, match=f"the {side} comparator did not fire in its ramp"):
+        post.offset(offset_log(offsets=(0.4,), **{f"{side}_q_end_v": 1.6499}))
+
+
+def test_latch_just_inside_the_logic_threshold_reads():
+    log = offset_log(upper_q_unblanked_v=1.6499, lower_q_unblanked_v=1.6499, upper_q_end_v=1.6501, lower_q_end_v=1.6501)
+    assert post.offset(log)["offset_upper_mv"] == 0.412
+
+
+def test_latch_threshold_follows_dvdd():
+    with pytest.raises(post.BenchError, match="the upper comparator had fired"):
+        post.offset(offset_log(dvdd_v=3.135, upper_q_unblanked_v=1.5676))
+
+
+@pytest.mark.parametrize("side, step", [("upper", -0.2499), ("lower", 0.2499), ("upper", 0.48), ("lower", -0.48)])
+def test_g1_that_did_not_follow_its_plate_fails(side, step):
+    with pytest.raises(post.BenchError, match=f"G1 of the {side} comparator moved"):
+        post.offset(offset_log(**{f"{side}_g1_step_v": step}))
+
+
+def test_g1_just_past_half_the_plate_step_reads():
+    assert post.offset(offset_log(upper_g1_step_v=-0.2501, lower_g1_step_v=0.2501))["droop_upper_mv"] == 0.251
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "printed no dvdd_v"),
+        (offset_log(offsets=(0.4,)), "offset_mv was printed 1 times, not 2"),
+        (offset_log(offsets=(0.4, 0.1, 0.2)), "offset_mv was printed 3 times, not 2"),
+        (offset_log(droops=()), "droop_mv was printed 0 times, not 2"),
+        (offset_log(offsets=(0.4, "nan")), "not finite"),
+        (offset_log(droops=(0.2, "0.1mV")), "not a number"),
+        (offset_log(upper_q_end_v="-"), "not a number"),
+        (offset_log(dvdd_v=0), "no supply"),
+        (offset_log().replace("lower_g1_step_v", "lower_g1_stepv"), "printed no lower_g1_step_v"),
+    ],
+)
+def test_missing_or_garbled_offset_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.offset(text)
+
+
+def test_offset_command_prints_both_comparators(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(offset_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["offset"]) == 0
+    assert capsys.readouterr().out == ("offset_upper_mv = 0.412\noffset_lower_mv = -0.386\n"
+                                       "droop_upper_mv = 0.251\ndroop_lower_mv = 0.173\n")
+
+
+# Delay bench. The default waves are two slow ramps of 5 mV in 30 us, each
+# after a reset of 400 ns, sampled every 10 ns: OUT passes VTHP at 12.4 us and
+# VTHN at 43.65 us, and UP and DN each rise once, between two samples.
+STEP = 10e-9
+SLOW_PERIOD = 31.25e-6
+DELAY = {"dvdd_v": 3.3, "vthp_v": 1.95, "vthn_v": 1.25, "avdd_ua": 1.1389}
+
+
+def delay_log(delays=(66.6, 126.3), **changes):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+             "up_crossing          =  9.510000e-07"]
+    lines += [f"{name} = {value}" for name, value in {**DELAY, **changes}.items()]
+    lines += [f"delay_ns = {value}" for value in delays]
+    return "\n".join(lines) + "\n"
+
+
+def high(time, pulses):
+    return 3.3 if any(start <= time < end for start, end in pulses) else 0.0
+
+
+def slow_waves(up=((15.005e-6, 62.5e-6),), dn=((46.005e-6, 62.5e-6),), columns="time v(OUT) v(UP) v(DN) v(BLANKB)"):
+    rows = [columns]
+    for index in range(6251):
+        time = index * STEP
+        period, local = divmod(time, SLOW_PERIOD)
+        if period == 0:
+            out = 1.948 + max(0.0, local - 0.4e-6) * 5e-3 / 30e-6
+        else:
+            out = 1.252 - max(0.0, local - 0.4e-6) * 5e-3 / 30e-6
+        blankb = 3.3 if local >= 0.4e-6 else 0.0
+        rows.append(f"{time:.8e} {out:.8e} {high(time, up):.8e} {high(time, dn):.8e} {blankb:.8e}")
+    return "\n".join(rows) + "\n"
+
+
+def run_delay(tmp_path, log=None, waves=None):
+    (tmp_path / "slow.txt").write_text(slow_waves() if waves is None else waves)
+    return post.delay(delay_log() if log is None else log, tmp_path)
+
+
+def test_slow_ramps_by_hand(tmp_path):
+    # UP is high from the sample at 15.01 us, so it crosses 1.65 V at 15.005 us,
+    # 2.605 us after OUT passes 1.95 V at 12.4 us; DN likewise at 46.005 us
+    # against 43.65 us.
+    figures = run_delay(tmp_path)
+    assert figures["slow_edges"] == [1, 1]
+    assert figures["slow_delay_ns"] == pytest.approx([2605, 2355], abs=0.5)
+
+
+@pytest.mark.parametrize("up, dn, edges", [
+    (((15e-6, 16e-6), (17e-6, 62.5e-6)), ((46e-6, 62.5e-6),), [2, 1]),
+    (((15e-6, 62.5e-6),), ((46e-6, 47e-6), (48e-6, 49e-6), (50e-6, 62.5e-6)), [1, 3]),
+])
+def test_slow_edges_are_counted_for_each_polarity(tmp_path, up, dn, edges):
+    assert run_delay(tmp_path, waves=slow_waves(up=up, dn=dn))["slow_edges"] == edges
+
+
+def test_edge_before_the_crossing_reads_as_a_negative_delay(tmp_path):
+    figures = run_delay(tmp_path, waves=slow_waves(up=((1.005e-6, 62.5e-6),)))
+    assert figures["slow_delay_ns"][0] == pytest.approx(-11395, abs=0.5)
+
+
+def test_edges_of_the_other_ramp_are_not_counted(tmp_path):
+    figures = run_delay(tmp_path, waves=slow_waves(up=((15e-6, 16e-6), (40e-6, 41e-6)), dn=((46e-6, 47e-6),)))
+    assert figures["slow_edges"] == [1, 1]
+
+
+@pytest.mark.parametrize("up, dn, message", [
+    ((), ((46e-6, 62.5e-6),), "UP did not rise in its slow ramp"),
+    (((15e-6, 62.5e-6),), (), "DN did not rise in its slow ramp"),
+    (((0, 62.5e-6),), ((46e-6, 62.5e-6),), "UP was already high when its slow ramp began"),
+    (((15e-6, 62.5e-6),), ((31e-6, 62.5e-6),), "DN was already high when its slow ramp began"),
+])
+def test_slow_ramp_without_a_clean_start_and_edge_fails(tmp_path, up, dn, message):
+    with pytest.raises(post.BenchError, match=message):
+        run_delay(tmp_path, waves=slow_waves(up=up, dn=dn))
+
+
+@pytest.mark.parametrize("polarity, delays", [("UP", (-0.001, 126.3)), ("DN", (66.6, 0.0))])
+def test_latch_edge_before_the_crossing_fails(tmp_path, polarity, delays):
+    with pytest.raises(post.BenchError, match=f"{polarity} rose .* before OUT crossed"):
+        run_delay(tmp_path, log=delay_log(delays=delays))
+
+
+def test_delay_just_after_the_crossing_reads(tmp_path):
+    assert run_delay(tmp_path, log=delay_log(delays=(0.001, 0.001)))["slow_edges"] == [1, 1]
+
+
+def test_compare_voltage_that_out_never_crossed_fails(tmp_path):
+    with pytest.raises(post.BenchError, match="OUT did not cross 1.96 V in the slow ramp watched on UP"):
+        run_delay(tmp_path, log=delay_log(vthp_v=1.96))
+
+
+@pytest.mark.parametrize(
+    "log, waves, message",
+    [
+        (delay_log(delays=(66.6,)), None, "delay_ns was printed 1 times, not 2"),
+        (delay_log(delays=(66.6, "inf")), None, "not finite"),
+        (delay_log(avdd_ua=0), None, "no supply current"),
+        (delay_log().replace("vthn_v", "vthn"), None, "printed no vthn_v"),
+        (None, "", "is empty"),
+        (None, slow_waves(columns="time v(OUT) v(UP) v(DN)"), "not time v\\(out\\)"),
+        (None, slow_waves().replace("\n1.00000000e-08", "\n1.0e-08x"), "line 3 is not numbers"),
+        (None, slow_waves() + "6.26e-05 1.9 0.0\n", "does not hold 5 finite numbers"),
+        (None, slow_waves() + "6.26e-05 nan 0 0 3.3\n", "does not hold 5 finite numbers"),
+        (None, slow_waves().splitlines()[0] + "\n", "holds no waveform"),
+        (None, slow_waves(up=((15e-6, 62.5e-6),)).replace(" 3.30000000e+00\n", " 0.00000000e+00\n"), "0 unblanked spans"),
+    ],
+)
+def test_missing_or_garbled_delay_output_fails(tmp_path, log, waves, message):
+    with pytest.raises(post.BenchError, match=message):
+        run_delay(tmp_path, log=log, waves=waves)
+
+
+def test_delay_fails_without_its_waves(tmp_path):
+    with pytest.raises(post.BenchError, match="slow.txt: No such file"):
+        post.delay(delay_log(), tmp_path)
+
+
+def test_delay_command_prints_both_polarities(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(delay_log())
+    (tmp_path / "slow.txt").write_text(slow_waves())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["delay"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in printed] == ["slow_edges", "slow_edges", "slow_delay_ns", "slow_delay_ns"]
