@@ -41,6 +41,10 @@ def cell_script(name, device_folder, gds):
         script = mim.MimLayout(device_folder).build()
         script.save(name, gds)
         return script
+    if name == mim.PAIR_CELL:
+        script = mim.CapacitorPairLayout(device_folder).build()
+        script.save(name, gds)
+        return script
     plan = cells.plan(name)
     layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, device_folder, plan.wells, plan.bodies, plan.open_ports)
     script = layout.build()

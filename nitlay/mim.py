@@ -45,13 +45,19 @@ STACK_PAD = steps(0.6)
 RING_MARGIN = steps(1.5)
 
 
-def unit_cell(kind):
-    unit = specs.mim_unit(kind)
+def cell_name(unit):
     return f"nitlay_cap_mim_m3_1_w{unit.w:g}_l{unit.l:g}".replace(".", "p")
 
 
+def unit_cell(kind):
+    return cell_name(specs.mim_unit(kind))
+
+
 def unit_cells():
-    return {unit_cell(kind): specs.mim_unit(kind) for kind in specs.MIM_UNITS}
+    """Every MiM unit that a cell of ours places, by the name of its device cell."""
+    cells = {unit_cell(kind): specs.mim_unit(kind) for kind in specs.MIM_UNITS}
+    cells.update({cell_name(specs.comparator_mim_unit(kind)): specs.comparator_mim_unit(kind) for kind in specs.COMPARATOR_MIM_UNITS})
+    return cells
 
 
 def pattern():
@@ -86,17 +92,7 @@ class MimLayout:
         self.script = Script()
 
     def unit(self, kind):
-        """Top-plate contact, bottom plate, bottom-plate strip and capm of a unit, about its origin."""
-        layers = read_mag(self.device_folder / f"{unit_cell(kind)}.mag")
-        for name in ("metal3", "metal4", "mimcap", "mimcapcontact"):
-            if name not in layers:
-                raise ValueError(f"{unit_cell(kind)}: no {name} in the MiM unit")
-        contact = bounding(layers["mimcapcontact"])
-        capm = bounding(layers["mimcap"] + layers["mimcapcontact"])
-        strip = [box for box in layers["metal4"] if box.x1 > capm.x2]
-        if not strip:
-            raise ValueError(f"{unit_cell(kind)}: no bottom-plate strip beside the MiM unit")
-        return Unit(-1, -1, kind, contact, bounding(layers["metal3"]), bounding(strip), capm)
+        return read_unit(self.device_folder, unit_cell(kind), kind)
 
     def build(self):
         script = self.script
@@ -225,6 +221,96 @@ class MimLayout:
             self.script.paint(layer, pad)
         for layer, size in (("via1", VIA1), ("via2", VIA2), ("via3", VIA3)):
             self.script.paint(layer, Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+
+
+def read_unit(folder, cell, kind):
+    """Top-plate contact, bottom plate, bottom-plate strip and capm of a unit, about its origin."""
+    layers = read_mag(Path(folder) / f"{cell}.mag")
+    for name in ("metal3", "metal4", "mimcap", "mimcapcontact"):
+        if name not in layers:
+            raise ValueError(f"{cell}: no {name} in the MiM unit")
+    contact = bounding(layers["mimcapcontact"])
+    capm = bounding(layers["mimcap"] + layers["mimcapcontact"])
+    strip = [box for box in layers["metal4"] if box.x1 > capm.x2]
+    if not strip:
+        raise ValueError(f"{cell}: no bottom-plate strip beside the MiM unit")
+    return Unit(-1, -1, kind, contact, bounding(layers["metal3"]), bounding(strip), capm)
+
+
+def mirrored(box, x):
+    """A box of a unit placed with its x turned into -x about its origin, which stands at x."""
+    return Box(x - box.x2, box.y1, x - box.x1, box.y2)
+
+
+# Capacitors of a comparator. Cs stands on the left with its top-plate lead
+# leaving at its upper left corner, towards the first stage, and Cc, mirrored,
+# on the right with its lead at its upper right corner, towards the second
+# stage. The bottom plates leave downwards on metal3.
+PAIR_CELL = "comparator_capacitors"
+PAIR_PORTS = ("G1", "PLATE", "G2", "Y1", "VSS")
+PAIR_GAP = steps(2.0)
+LEAD_WIDTH = steps(0.4)
+COLUMN_WIDTH = steps(0.5)
+LABEL_HEIGHT = steps(0.4)
+
+
+class CapacitorPairLayout:
+    def __init__(self, device_folder):
+        self.device_folder = Path(device_folder)
+        self.script = Script()
+
+    def build(self):
+        script = self.script
+        cs_cell = cell_name(specs.comparator_mim_unit("cs"))
+        cc_cell = cell_name(specs.comparator_mim_unit("cc"))
+        cs = read_unit(self.device_folder, cs_cell, "cs")
+        cc = read_unit(self.device_folder, cc_cell, "cc")
+
+        # Cs at the origin, Cc mirrored so that the two bottom-plate strips face each other
+        script.place(cs_cell, "cs", 0, 0)
+        cc_x = cs.plate.x2 + PAIR_GAP + cc.plate.x2
+        script.place(cc_cell, "cc", cc_x, 0, mirrored=True)
+        cc = Unit(-1, -1, "cc", *(mirrored(box, cc_x) for box in (cc.contact, cc.plate, cc.strip, cc.capm)))
+
+        # Magic refuses metal3 that partly overlaps a unit's own plate, so each
+        # plate is copied whole before a column is joined to it.
+        for unit in (cs, cc):
+            script.paint("metal3", unit.plate)
+
+        inner = cs.plate.union(cc.plate).grown(RING_MARGIN)
+        outer = paint_ring(script, inner, "psubdiff", "psubdiffcont")
+
+        # top-plate leads over their own plates, then up and out of the ring
+        # The lead over a plate is shielded by the plate from the bottom plate
+        # below, though Magic extracts it as a little more Cs or Cc.
+        labels = {}
+        for net, unit, edge in (("G1", cs, cs.capm.x1), ("G2", cc, cc.capm.x2)):
+            x = edge + LEAD_WIDTH // 2 if edge == unit.capm.x1 else edge - LEAD_WIDTH // 2
+            y = unit.contact.y2
+            script.paint("metal4", Box(min(x, unit.contact.x1) - LEAD_WIDTH // 2, y - LEAD_WIDTH, max(x, unit.contact.x2) + LEAD_WIDTH // 2, y))
+            script.paint("metal4", Box(x - LEAD_WIDTH // 2, y - LEAD_WIDTH, x + LEAD_WIDTH // 2, outer.y2))
+            labels[net] = ("metal4", Box(x - LEAD_WIDTH // 2, outer.y2 - LABEL_HEIGHT, x + LEAD_WIDTH // 2, outer.y2))
+
+        # bottom plates down to the lower edge of the ring
+        for net, unit in (("PLATE", cs), ("Y1", cc)):
+            x = unit.capm.center_x
+            script.paint("metal3", Box(x - COLUMN_WIDTH // 2, outer.y1, x + COLUMN_WIDTH // 2, unit.plate.y1))
+            labels[net] = ("metal3", Box(x - COLUMN_WIDTH // 2, outer.y1, x + COLUMN_WIDTH // 2, outer.y1 + LABEL_HEIGHT))
+
+        # ring tapped up to metal3 in the gap between the plates
+        x = (cs.plate.x2 + cc.plate.x1) // 2
+        y = inner.y1 - RING_DIFF // 2
+        pad = Box(x - STACK_PAD // 2, y - STACK_PAD // 2, x + STACK_PAD // 2, y + STACK_PAD // 2)
+        for layer in ("metal1", "metal2", "metal3"):
+            script.paint(layer, pad)
+        for layer, size in (("via1", VIA1), ("via2", VIA2)):
+            script.paint(layer, Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+        labels["VSS"] = ("metal3", pad)
+
+        for index, net in enumerate(PAIR_PORTS, 1):
+            layer, box = labels[net]
+            script.label(net, layer, box, index)
+        return script
 
 
 def devices_script(script):

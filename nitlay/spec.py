@@ -315,6 +315,25 @@ def mim_unit(name):
         raise SpecError(f"no MiM unit {name!r} in the primitive spec") from None
 
 
+# Capacitors of a comparator. Cs, about 200 fF, holds the first stage's
+# auto-zero charge between the plate and G1, and Cc couples the first stage's
+# output Y1 into the second stage's gate G2. Neither is matched to anything.
+COMPARATOR_MIM_UNITS = {
+    "cs": MimUnit(9.85, 9.85),
+    "cc": MimUnit(2.0, 2.0),
+}
+
+# Top and bottom plate nets of each comparator capacitor
+COMPARATOR_MIM_PLATES = {"cs": ("G1", "PLATE"), "cc": ("G2", "Y1")}
+
+
+def comparator_mim_unit(name):
+    try:
+        return COMPARATOR_MIM_UNITS[name].check(f"comparator mim unit {name}")
+    except KeyError:
+        raise SpecError(f"no comparator MiM unit {name!r} in the primitive spec") from None
+
+
 # Resistor strings. Each section is a row of equal straight strips of one kit
 # width, with dummy strips of its own length at both ends of the row.
 RESISTOR_WIDTHS = {

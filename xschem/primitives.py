@@ -134,6 +134,27 @@ def mim_cell():
     return drawing.text_of_file()
 
 
+def capacitor_pair_cell():
+    """Cs and Cc side by side, top plates up, as the comparator's schematic shows them."""
+    drawing = Drawing()
+    drawing.text(-300, -360, NOTE, size=0.3)
+    drawing.text(-100, -300, mim.PAIR_CELL)
+    for index, kind in enumerate(specs.COMPARATOR_MIM_UNITS):
+        unit = specs.comparator_mim_unit(kind)
+        top, bottom = specs.COMPARATOR_MIM_PLATES[kind]
+        x = index * 320
+        drawing.symbol("sky130_fd_pr/cap_mim_m3_1.sym", x, 0, [
+            f"name={kind}", "model=cap_mim_m3_1", f"W={unit.w:g}", f"L={unit.l:g}", "MF=1", "spiceprefix=X",
+        ])
+        drawing.wire(x, -30, x, -70, top)
+        drawing.wire(x, 30, x, 70, bottom)
+        drawing.label(x, -70, top, rotation=1)
+        drawing.label(x, 70, bottom, rotation=3)
+    drawing.text(-60, 120, "guard ring on VSS", size=0.3)
+    drawing.pins(mim.PAIR_PORTS, {}, -300, -240)
+    return drawing.text_of_file()
+
+
 def strip(drawing, string, name, length, x, y):
     """One strip standing upright with its lower terminal at y + 30 and its body on VSS."""
     drawing.symbol(f"sky130_fd_pr/{string.device}.sym", x, y, [
@@ -203,6 +224,7 @@ def schematics():
     """Text of each generated schematic, by cell name."""
     result = {name: row_cell(plan) for name, plan in cells.PLANS.items()}
     result["mim_array"] = mim_cell()
+    result[mim.PAIR_CELL] = capacitor_pair_cell()
     result[ladder_layout.CELL] = ladder_cell()
     return result
 
