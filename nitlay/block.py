@@ -212,8 +212,10 @@ class Wire:
         return max(self.box.width, self.box.height)
 
 
-class HeadstageLayout:
-    def __init__(self, cell_folder, instances=INSTANCES):
+class BlockLayout:
+    """Subcells placed from their saved cells and joined by wires of ours on metal3 and metal4."""
+
+    def __init__(self, cell_folder, instances):
         self.cell_folder = Path(cell_folder)
         self.instances = {instance.name: instance for instance in instances}
         self.views = {}
@@ -246,6 +248,89 @@ class HeadstageLayout:
             y = top - outline.y2 if top is not None else bottom - outline.y1
         self.placed[name] = Placed(instance, self.view(instance.cell), self.flat[instance.cell], x, y)
         return self.placed[name]
+
+    # Routing
+
+    def wire(self, net, layer, box):
+        self.wires.append(Wire(net, layer, box))
+
+    def via3(self, net, x, y):
+        landing = Box(x - VIA3_LANDING // 2, y - VIA3_LANDING // 2, x + VIA3_LANDING // 2, y + VIA3_LANDING // 2)
+        self.vias.append((net, x, y))
+        self.wire(net, "metal3", landing)
+        self.wire(net, "metal4", landing)
+
+    def column_to(self, net, layer, column, y):
+        """Extend a port's column to height y, where a via lands."""
+        if y + VIA3_LANDING // 2 > column.y2:
+            self.wire(net, layer, Box(column.x1, column.y2, column.x2, y + VIA3_LANDING // 2))
+        elif y - VIA3_LANDING // 2 < column.y1:
+            self.wire(net, layer, Box(column.x1, y - VIA3_LANDING // 2, column.x2, column.y1))
+
+    def drop(self, name, pin, channel):
+        """A metal3 port brought along its own column to its track."""
+        port = self.placed[name].port(pin)
+        if port.layer != "metal3":
+            raise PlanError(f"{name}.{pin} is on {port.layer}, a drop needs metal3")
+        channel = self.channels[channel]
+        y = channel.y(port.net)
+        self.column_to(port.net, "metal3", port.column, y)
+        self.via3(port.net, port.column.center_x, y)
+        channel.stop(port.net, port.column.center_x)
+
+    def link(self, upper, upper_pin, lower, lower_pin):
+        """Two ports on one metal3 column joined straight."""
+        top = self.placed[upper].port(upper_pin)
+        bottom = self.placed[lower].port(lower_pin)
+        if top.net != bottom.net:
+            raise PlanError(f"{upper}.{upper_pin} is {top.net} and {lower}.{lower_pin} is {bottom.net}")
+        if (top.column.x1, top.column.x2) != (bottom.column.x1, bottom.column.x2):
+            raise PlanError(f"{upper}.{upper_pin} and {lower}.{lower_pin} are not on one column")
+        self.wire(top.net, "metal3", Box(top.column.x1, bottom.column.y2, top.column.x2, top.column.y1))
+        return top, bottom
+
+    def lay_tracks(self, left, right):
+        """Each channel's tracks from their first stop to their last; a stop at left or right ends the track at that edge."""
+        for channel in self.channels.values():
+            for net in channel.nets:
+                xs = channel.stops.get(net)
+                if not xs:
+                    raise PlanError(f"the {channel.name} channel has no stop for {net}")
+                y = channel.y(net)
+                x1 = min(xs) - (0 if min(xs) == left else VIA3_LANDING // 2)
+                x2 = max(xs) + (0 if max(xs) == right else VIA3_LANDING // 2)
+                self.wire(net, "metal4", Box(x1, y - TRACK_WIDTH // 2, x2, y + TRACK_WIDTH // 2))
+
+    def lengths(self):
+        """Wire length of each net in the block's own cell, via landings left out."""
+        totals = {}
+        for wire in self.wires:
+            if wire.box.width == wire.box.height == VIA3_LANDING:
+                continue
+            totals[wire.net] = totals.get(wire.net, 0) + wire.length
+        return totals
+
+    def script(self, cell, ports):
+        """Magic Tcl of the placed subcells, the wires and vias, and the port labels in the order given."""
+        script = Script()
+        script.load(cell)
+        for name, placed in self.placed.items():
+            script.place(placed.instance.cell, name, placed.x, placed.y, placed.instance.mirrored)
+        for wire in self.wires:
+            script.paint(wire.layer, wire.box)
+        for _, x, y in self.vias:
+            script.paint("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
+        for index, net in enumerate(ports, 1):
+            layer, box = self.labels[net]
+            script.label(net, layer, box, index)
+        return script
+
+
+class HeadstageLayout(BlockLayout):
+    def __init__(self, cell_folder, instances=INSTANCES):
+        super().__init__(cell_folder, instances)
+
+    # Placement
 
     def floor_plan(self):
         capacitors = self.place("capacitors", x=0, y=0)
@@ -301,33 +386,6 @@ class HeadstageLayout:
 
     # Routing
 
-    def wire(self, net, layer, box):
-        self.wires.append(Wire(net, layer, box))
-
-    def via3(self, net, x, y):
-        landing = Box(x - VIA3_LANDING // 2, y - VIA3_LANDING // 2, x + VIA3_LANDING // 2, y + VIA3_LANDING // 2)
-        self.vias.append((net, x, y))
-        self.wire(net, "metal3", landing)
-        self.wire(net, "metal4", landing)
-
-    def column_to(self, net, layer, column, y):
-        """Extend a port's column to height y, where a via lands."""
-        if y + VIA3_LANDING // 2 > column.y2:
-            self.wire(net, layer, Box(column.x1, column.y2, column.x2, y + VIA3_LANDING // 2))
-        elif y - VIA3_LANDING // 2 < column.y1:
-            self.wire(net, layer, Box(column.x1, y - VIA3_LANDING // 2, column.x2, column.y1))
-
-    def drop(self, name, pin, channel):
-        """A metal3 port brought along its own column to its track."""
-        port = self.placed[name].port(pin)
-        if port.layer != "metal3":
-            raise PlanError(f"{name}.{pin} is on {port.layer}, a drop needs metal3")
-        channel = self.channels[channel]
-        y = channel.y(port.net)
-        self.column_to(port.net, "metal3", port.column, y)
-        self.via3(port.net, port.column.center_x, y)
-        channel.stop(port.net, port.column.center_x)
-
     def jumper(self, name, pin, y, x):
         """A metal4 port taken down to metal3 at height y and under the trunks beside it to x."""
         port = self.placed[name].port(pin)
@@ -351,17 +409,6 @@ class HeadstageLayout:
         if start != y:
             self.wire(net, "metal4", Box(x - VIA3_LANDING // 2, min(start, y), x + VIA3_LANDING // 2, max(start, y)))
         channel.stop(net, x)
-
-    def link(self, upper, upper_pin, lower, lower_pin):
-        """Two ports on one metal3 column joined straight."""
-        top = self.placed[upper].port(upper_pin)
-        bottom = self.placed[lower].port(lower_pin)
-        if top.net != bottom.net:
-            raise PlanError(f"{upper}.{upper_pin} is {top.net} and {lower}.{lower_pin} is {bottom.net}")
-        if (top.column.x1, top.column.x2) != (bottom.column.x1, bottom.column.x2):
-            raise PlanError(f"{upper}.{upper_pin} and {lower}.{lower_pin} are not on one column")
-        self.wire(top.net, "metal3", Box(top.column.x1, bottom.column.y2, top.column.x2, top.column.y1))
-        return top, bottom
 
     def route(self):
         channels = self.channels
@@ -413,16 +460,7 @@ class HeadstageLayout:
                     channel.stop(net, self.right)
         channels["bottom"].stop("VCMD", self.left)
 
-        # tracks
-        for channel in channels.values():
-            for net in channel.nets:
-                xs = channel.stops.get(net)
-                if not xs:
-                    raise PlanError(f"the {channel.name} channel has no stop for {net}")
-                y = channel.y(net)
-                x1 = min(xs) - (0 if min(xs) == self.left else VIA3_LANDING // 2)
-                x2 = max(xs) + (0 if max(xs) == self.right else VIA3_LANDING // 2)
-                self.wire(net, "metal4", Box(x1, y - TRACK_WIDTH // 2, x2, y + TRACK_WIDTH // 2))
+        self.lay_tracks(self.left, self.right)
 
         # port labels
         for net in PORTS:
@@ -467,27 +505,7 @@ class HeadstageLayout:
         self.floor_plan()
         self.route()
         self.check()
-        script = Script()
-        script.load(CELL)
-        for name, placed in self.placed.items():
-            script.place(placed.instance.cell, name, placed.x, placed.y, placed.instance.mirrored)
-        for wire in self.wires:
-            script.paint(wire.layer, wire.box)
-        for _, x, y in self.vias:
-            script.paint("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
-        for index, net in enumerate(PORTS, 1):
-            layer, box = self.labels[net]
-            script.label(net, layer, box, index)
-        return script
-
-    def lengths(self):
-        """Wire length of each net in the headstage cell, via landings left out."""
-        totals = {}
-        for wire in self.wires:
-            if wire.box.width == wire.box.height == VIA3_LANDING:
-                continue
-            totals[wire.net] = totals.get(wire.net, 0) + wire.length
-        return totals
+        return self.script(CELL, PORTS)
 
     @property
     def outline(self):
