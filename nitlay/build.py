@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import block, cells, mim, resistor, spec as specs, trim_ladder
+from nitlay import block, cells, comparator, mim, resistor, spec as specs, trim_ladder
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -27,6 +27,10 @@ def devices_script():
 def cell_script(name, device_folder, gds):
     if name == block.CELL:
         script = block.HeadstageLayout(device_folder).build()
+        script.save(name, gds)
+        return script
+    if name in comparator.BLOCKS:
+        script = comparator.layout(name, device_folder).build()
         script.save(name, gds)
         return script
     if name == trim_ladder.CELL:
