@@ -173,11 +173,48 @@ TRIM_INVERTER = CellPlan(
     bodies={"trim_inverter_p": "DVDD"},
 )
 
+# Pfet T-switch. The inner pfet and its dummy face A, the comparator's gate
+# node, and the outer pfet faces B. The fourth net of the inner pfet is the
+# gate of its dummy. The ports give the order of the trunks, so that A stands
+# next to the ring and the phase trunks farthest from it.
+COMPENSATED_SWITCH_T = CellPlan(
+    name="compensated_switch_t",
+    ports=("A", "AVDD", "B", "VSS", "INNERB", "DUMMY", "OUTERB", "SHUNT"),
+    structures=(("t_switch_p", (("inner", "outer"),)), ("t_switch_n", (("shunt",),))),
+    nets={
+        "inner": ("M", "INNERB", "A", "DUMMY"),
+        "outer": ("B", "OUTERB", "M"),
+        "shunt": ("M", "SHUNT", "VSS"),
+    },
+)
+
+# Level shifter of one phase. Y follows A and YB is its complement, both
+# swinging from VSS to AVDD. The input inverter's n-well is on DVDD.
+LEVEL_SHIFTER = CellPlan(
+    name="level_shifter",
+    ports=("A", "Y", "YB", "AVDD", "DVDD", "VSS"),
+    structures=(
+        ("shifter_input_p", (("input_pull_up",),)),
+        ("shifter_n", (("pull_down", "pull_down_complement"), ("input_pull_down",))),
+        ("shifter_p", (("pull_up", "pull_up_complement"),)),
+    ),
+    nets={
+        "input_pull_up": ("AB", "A", "DVDD"),
+        "input_pull_down": ("AB", "A", "VSS"),
+        "pull_down": ("Y", "AB", "VSS"),
+        "pull_down_complement": ("YB", "A", "VSS"),
+        "pull_up": ("Y", "YB", "AVDD"),
+        "pull_up_complement": ("YB", "Y", "AVDD"),
+    },
+    bodies={"shifter_input_p": "DVDD"},
+)
+
 PLANS = {
     plan.name: plan
     for plan in (
         MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_N,
         COMPENSATED_SWITCH_PWELL, TRIM_INVERTER, FOLLOWER_UPPER, FOLLOWER_LOWER,
+        COMPENSATED_SWITCH_T, LEVEL_SHIFTER,
     )
 }
 

@@ -174,7 +174,11 @@ class CellLayout:
                 index = used.get(name, 0)
                 used[name] = index + 1
                 main = Finger(device, drain, gate, source, f"{name}_{index}")
-                if structure.switch:
+                if isinstance(structure, specs.TSwitch) and structure.gate_dummy == name:
+                    dummy_gate = self.nets[name][3]
+                    fingers.append(Finger(structure.dummy(), source, dummy_gate, source, f"{name}_{index}_dummy"))
+                    fingers.append(main)
+                elif structure.switch:
                     dummy = structure.half_dummy(device)
                     dummy_gate = self.nets[name][3]
                     fingers.append(Finger(dummy, source, dummy_gate, source, f"{name}_{index}_dummy_source"))

@@ -179,6 +179,81 @@ TRIM_INVERTER_P = Structure(name="trim_inverter_p", ring="ntap", devices=(Device
 TRIM_INVERTER_N = Structure(name="trim_inverter_n", ring="ptap", devices=(Device("pull_down", "nfet_g5v0d10v5", 0.42, 0.5),))
 
 
+# Pfet T-switch of the comparator's auto-zero. Two pfets in series through the
+# inner net M, and an nfet that pulls M to VSS while they are open. Its one
+# dummy stands beside the gate-node terminal of the inner pfet, and its width
+# was sized on the offset bench instead of being half the inner width
+# (changes to the plan, section "Comparator auto-zero switches").
+T_SWITCH_DUMMY_WIDTH = 0.6
+
+
+@dataclass(frozen=True)
+class TSwitch(Structure):
+    """One ring of a T-switch, without row-end dummies; gate_dummy names the device whose source takes the dummy."""
+
+    gate_dummy: str | None = None
+    dummy_width: float = T_SWITCH_DUMMY_WIDTH
+
+    def check(self):
+        if self.ring not in RING_TYPES:
+            raise SpecError(f"{self.name}: unknown ring type {self.ring!r}, give one of {', '.join(RING_TYPES)}")
+        if self.dummies != 0 or self.switch or self.isolated:
+            raise SpecError(f"{self.name}: a T-switch has no row-end or half-size dummies and stands in no isolated p-well")
+        if not self.devices:
+            raise SpecError(f"{self.name}: a structure needs at least one device")
+        for device in self.devices:
+            device.check(f"{self.name}.{device.name}")
+            if device.polarity != RING_TYPES[self.ring]:
+                raise SpecError(f"{self.name}.{device.name}: a {device.model} does not belong in a {self.ring} ring")
+        names = [device.name for device in self.devices]
+        if len(set(names)) != len(names):
+            raise SpecError(f"{self.name}: device names repeat")
+        if self.gate_dummy is not None:
+            if self.gate_dummy not in names:
+                raise SpecError(f"{self.name}: the gate-side dummy belongs to {self.gate_dummy!r}, which is no device of the structure")
+            self.dummy().check(f"{self.name}.{self.gate_dummy} dummy")
+        return self
+
+    def dummy(self):
+        """The bench-sized dummy beside the gate-node terminal, at the L of its device."""
+        device = self.device(self.gate_dummy)
+        return Device(f"{device.name}_dummy", device.model, self.dummy_width, device.l)
+
+    def drawn_devices(self):
+        return list(self.devices) + ([self.dummy()] if self.gate_dummy else [])
+
+
+T_SWITCH_P = TSwitch(
+    name="t_switch_p",
+    ring="ntap",
+    dummies=0,
+    gate_dummy="inner",
+    devices=(Device("inner", "pfet_g5v0d10v5", 0.84, 0.5), Device("outer", "pfet_g5v0d10v5", 0.84, 0.5)),
+)
+T_SWITCH_N = TSwitch(name="t_switch_n", ring="ptap", dummies=0, devices=(Device("shunt", "nfet_g5v0d10v5", 0.84, 0.5),))
+
+# Level shifter from a DVDD phase to an AVDD swing. The input inverter stands
+# on DVDD, and the cross-coupled pfets are long, so that the pull-down nfets
+# overcome them at the lowest DVDD.
+SHIFTER_INPUT_P = Structure(name="shifter_input_p", ring="ntap", devices=(Device("input_pull_up", "pfet_g5v0d10v5", 0.84, 0.5),))
+SHIFTER_N = Structure(
+    name="shifter_n",
+    ring="ptap",
+    devices=(
+        Device("pull_down", "nfet_g5v0d10v5", 0.84, 0.5),
+        Device("pull_down_complement", "nfet_g5v0d10v5", 0.84, 0.5),
+        Device("input_pull_down", "nfet_g5v0d10v5", 0.42, 0.5),
+    ),
+)
+SHIFTER_P = Structure(
+    name="shifter_p",
+    ring="ntap",
+    devices=(Device("pull_up", "pfet_g5v0d10v5", 0.42, 1.0), Device("pull_up_complement", "pfet_g5v0d10v5", 0.42, 1.0)),
+)
+
+COMPARATOR_SWITCH_STRUCTURES = (T_SWITCH_P, T_SWITCH_N, SHIFTER_INPUT_P, SHIFTER_N, SHIFTER_P)
+
+
 # Compare-voltage followers. Each output is a native source follower whose
 # gate G comes from a slow loop around a smaller replica, so that the kick of
 # a comparator plate never reaches the loop. The hold capacitors on G are MOS
@@ -415,7 +490,7 @@ STRUCTURES = {
     s.name: s for s in (
         MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_N, SWITCH_PWELL,
         TRIM_INVERTER_P, TRIM_INVERTER_N,
-    ) + FOLLOWER_STRUCTURES
+    ) + FOLLOWER_STRUCTURES + COMPARATOR_SWITCH_STRUCTURES
 }
 
 CELLS = {
@@ -431,6 +506,8 @@ CELLS = {
         "lower_sense", "lower_tail", "lower_hold_boost", "lower_boost", "lower_boost_replica",
         "lower_native", "lower_load", "lower_sink", "lower_hold",
     ),
+    "compensated_switch_t": ("t_switch_p", "t_switch_n"),
+    "level_shifter": ("shifter_input_p", "shifter_n", "shifter_p"),
 }
 
 

@@ -38,6 +38,8 @@ DIRECTIONS = {
     "follower_upper": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
     "follower_lower": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
     "trim_inverter": {"A": "ipin", "Y": "opin"},
+    "compensated_switch_t": {"INNERB": "ipin", "DUMMY": "ipin", "OUTERB": "ipin", "SHUNT": "ipin"},
+    "level_shifter": {"A": "ipin", "Y": "opin", "YB": "opin"},
 }
 SWITCH_INPUTS = {"PHI": "ipin", "PHIB": "ipin"}
 
