@@ -137,11 +137,55 @@ def expected_gates(structure, rows):
     if structure.switch:
         for device in structure.devices:
             sizes += [half_size(device)] * (2 * device.fingers)
+    dummy = gate_dummy_size(structure)
+    if dummy is not None:
+        sizes.append(dummy)
     return sizes
 
 
 def half_size(device):
     return (nanometres(device.w / 2), nanometres(device.l), device.polarity)
+
+
+# T-switch dummy
+
+def gate_dummy_size(structure):
+    """Size in nm of a T-switch's bench-sized dummy, from the primitive spec; None for a structure without one."""
+    name = getattr(structure, "gate_dummy", None)
+    if name is None:
+        return None
+    device = structure.device(name)
+    return (nanometres(structure.dummy_width), nanometres(device.l), device.polarity)
+
+
+def gate_dummy_differences(cell, structure, missing, extra, name):
+    """Takes the T-switch dummy out of missing and extra, and says what is wrong with it."""
+    dummy = gate_dummy_size(structure)
+    if dummy is None or dummy not in missing:
+        return []
+    missing.remove(dummy)
+    where = f"{cell}: {name}.{structure.gate_dummy}"
+    candidates = [gate for gate in extra if gate.polarity == dummy[2] and abs(gate.l - dummy[1]) <= TOLERANCE]
+    if not candidates:
+        return [f"{where} has no gate-side dummy, the spec gives one of W = {microns(dummy[0])} um, L = {microns(dummy[1])} um"]
+    found = min(candidates, key=lambda gate: (abs(gate.w - dummy[0]), gate.x, gate.y))
+    extra.remove(found)
+    return [f"{where} has a gate-side dummy of W = {microns(found.w)} um where the spec gives {microns(dummy[0])} um, not half the width"]
+
+
+def gate_dummy_side(cell, structure, gates, name=None):
+    """The T-switch dummy must stand at the left end of its row, where the floor plan puts the source of its device."""
+    dummy = gate_dummy_size(structure)
+    if dummy is None:
+        return []
+    name = name or structure.name
+    problems = []
+    for found in (gate for gate in gates if same_size(dummy, gate.size)):
+        row = [gate for gate in gates if gate is not found and abs(gate.y - found.y) <= ROW_GAP]
+        if any(gate.x <= found.x for gate in row):
+            problems.append(f"{cell}: the gate-side dummy of {name}.{structure.gate_dummy} stands at {at(found)}, "
+                            f"not at the left end of its row beside the source of {structure.gate_dummy}")
+    return problems
 
 
 def same_size(a, b):
@@ -348,6 +392,10 @@ def check_rings(cell, plan, gates, rings):
         elif index in claimed and claim.structure.ring == "ptap":
             problems += well_problems(cell, claim.structure, rings[claimed[index]].well, claim.name)
 
+    for index, claim in enumerate(claims):
+        if index in claimed:
+            problems += gate_dummy_side(cell, claim.structure, rings[claimed[index]].gates, claim.name)
+
     # gates that no structure's closed ring holds
     held = {gate for number in claimed.values() if rings[number].closed for gate in rings[number].gates}
     in_other_ring = {gate for ring in rings if ring.closed for gate in ring.gates}
@@ -405,6 +453,8 @@ def differences(cell, structure, expected, gates, name=None):
                 problems.append(
                     f"{cell}: {name}.{device} has {len(widths)} switch dummies of the wrong width, "
                     f"the narrowest {microns(min(widths))} um and the widest {microns(max(widths))} um where W/2 = {half} um")
+
+    problems += gate_dummy_differences(cell, structure, missing, extra, name)
 
     wanted = Counter(expected)
     for size, count in sorted(Counter(missing).items()):

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -576,3 +577,105 @@ def test_ladder_spec_that_cannot_be_read_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(spec.RESISTOR_STRINGS, "ladder", broken)
     assert main(["--gds-folder", str(tmp_path), "res_ladder"]) == 1
     assert "res_ladder: the resistor string cannot be read from the spec: SpecError" in capsys.readouterr().out
+
+
+# T-switch dummy, drawn by make_cases.py
+
+CASE_T = spec.TSwitch(
+    name="case_t", ring="ntap", dummies=0, gate_dummy="inner", dummy_width=0.6,
+    devices=(Device("inner", "pfet_g5v0d10v5", 0.84, 0.5), Device("outer", "pfet_g5v0d10v5", 0.84, 0.5)),
+)
+T_SWITCH = [(CASE_T, (("inner", "outer"),))]
+
+
+def test_t_switch_with_its_dummy_at_the_spec_width_passes(cases):
+    assert run(cases, "t_switch", T_SWITCH) == []
+
+
+def test_t_switch_dummy_width_is_read_from_the_spec(cases):
+    wider = dataclasses.replace(CASE_T, dummy_width=0.7)
+    assert run(cases, "t_switch", [(wider, (("inner", "outer"),))]) == [
+        "t_switch: case_t.inner has a gate-side dummy of W = 0.6 um where the spec gives 0.7 um, not half the width"
+    ]
+
+
+def test_t_switch_without_its_dummy_fails(cases):
+    assert run(cases, "t_switch_missing_dummy", T_SWITCH) == [
+        "t_switch_missing_dummy: case_t.inner has no gate-side dummy, the spec gives one of W = 0.6 um, L = 0.5 um"
+    ]
+
+
+@pytest.mark.parametrize("case, width", [("t_switch_half_dummy", "0.42"), ("t_switch_wide_dummy", "0.606")])
+def test_t_switch_dummy_of_another_width_fails(cases, case, width):
+    assert run(cases, case, T_SWITCH) == [
+        f"{case}: case_t.inner has a gate-side dummy of W = {width} um where the spec gives 0.6 um, not half the width"
+    ]
+
+
+@pytest.mark.parametrize("case, x", [("t_switch_dummy_at_b", "4.75"), ("t_switch_dummy_at_m", "2.75")])
+def test_t_switch_dummy_away_from_the_gate_node_end_fails(cases, case, x):
+    assert run(cases, case, T_SWITCH) == [
+        f"{case}: the gate-side dummy of case_t.inner stands at ({x}, 0.3) um, "
+        "not at the left end of its row beside the source of inner"
+    ]
+
+
+@pytest.mark.parametrize("width, problems", [(605, 0), (606, 1), (595, 0), (594, 1)])
+def test_t_switch_dummy_just_past_the_size_tolerance(width, problems):
+    gates = (gate(width, polarity="p", x=0), gate(840, polarity="p", x=1), gate(840, polarity="p", x=2))
+    found = differences("t", CASE_T, layout_check.expected_gates(CASE_T, (("inner", "outer"),)), gates)
+    assert len(found) == problems
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_t_switch_dummy_nearest_the_spec_width_is_named_in_either_order(order):
+    odd = (gate(500, polarity="p", x=2000), gate(650, polarity="p", x=3000))[::order]
+    gates = (gate(840, polarity="p", x=0), gate(840, polarity="p", x=1000), *odd)
+    assert differences("t", CASE_T, layout_check.expected_gates(CASE_T, (("inner", "outer"),)), gates) == [
+        "t: case_t.inner has a gate-side dummy of W = 0.65 um where the spec gives 0.6 um, not half the width",
+        "t: case_t has 1 pfet gate of W = 0.5 um, L = 0.5 um that it should not, the first at (2, 0) um",
+    ]
+
+
+@pytest.mark.parametrize("offset, problems", [(-1, 0), (0, 1), (1, 1)])
+def test_t_switch_dummy_one_unit_right_of_its_row_start_fails(offset, problems):
+    gates = (Gate(600, 500, "p", 1000 + offset, 0), Gate(840, 500, "p", 1000, 0), Gate(840, 500, "p", 3000, 0))
+    assert len(layout_check.gate_dummy_side("t", CASE_T, gates)) == problems
+
+
+@pytest.mark.parametrize("height, problems", [(1000, 1), (1001, 0)])
+def test_gate_just_past_the_row_gap_is_in_another_row(height, problems):
+    gates = (Gate(600, 500, "p", 2000, 0), Gate(840, 500, "p", 1000, height))
+    assert len(layout_check.gate_dummy_side("t", CASE_T, gates)) == problems
+
+
+def test_t_switch_missing_or_garbled_gds_fails(tmp_path):
+    assert check_cell(tmp_path / "t.gds", "t", T_SWITCH) == [f"t: no GDS at {tmp_path / 't.gds'}, run `make layout` first"]
+    garbled = tmp_path / "t.gds"
+    garbled.write_text("a T-switch\n")
+    [problem] = check_cell(garbled, "t", T_SWITCH)
+    assert problem.startswith(f"t: KLayout cannot read {garbled}")
+
+
+def test_t_switch_spec_with_a_dummy_outside_the_model_bins_fails(tmp_path, monkeypatch, capsys):
+    broken = dataclasses.replace(spec.T_SWITCH_P, dummy_width=0.41)
+    monkeypatch.setitem(spec.STRUCTURES, "t_switch_p", broken)
+    assert main(["--gds-folder", str(tmp_path), "compensated_switch_t"]) == 1
+    assert "compensated_switch_t: t_switch_p.inner dummy: pfet_g5v0d10v5 W = 0.41 um is outside the model bins" in capsys.readouterr().out
+
+
+def test_t_switch_spec_with_a_dummy_of_no_device_fails(tmp_path, monkeypatch, capsys):
+    broken = dataclasses.replace(spec.T_SWITCH_P, gate_dummy="middle")
+    monkeypatch.setitem(spec.STRUCTURES, "t_switch_p", broken)
+    assert main(["--gds-folder", str(tmp_path), "compensated_switch_t"]) == 1
+    assert "compensated_switch_t: t_switch_p: the gate-side dummy belongs to 'middle'" in capsys.readouterr().out
+
+
+def test_built_t_switch_and_shifter(capsys):
+    folder = ROOT / "build" / "gds"
+    absent = [cell for cell in ("compensated_switch_t", "level_shifter") if not (folder / f"{cell}.gds").is_file()]
+    if absent:
+        pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
+    assert main(["--gds-folder", str(folder), "compensated_switch_t", "level_shifter"]) == 0, capsys.readouterr().out
+    gates, _ = layout_check.read_layout(folder / "compensated_switch_t.gds", "compensated_switch_t")
+    assert sorted(gate.size for gate in gates) == [(600, 500, "p"), (840, 500, "n"), (840, 500, "p"), (840, 500, "p")]

@@ -202,6 +202,18 @@ def isolated(folder, name, deep=True, gap=0.0, dummy=S[0] / 2):
     drawing.write(folder)
 
 
+# Structure case_t, a T-switch's pfets in an ntap ring: the gate-side dummy,
+# the inner and the outer pfet, from left to right unless the dummy is moved.
+T_MAIN = (0.84, 0.5)
+T_DUMMY = (0.6, 0.5)
+
+
+def t_switch(folder, name, row=(T_DUMMY, T_MAIN, T_MAIN)):
+    drawing = Drawing(name)
+    drawing.ring(drawing.row(0.0, 0.0, row), nwell=True)
+    drawing.write(folder)
+
+
 def unclassified(folder, name):
     # The poly of the second finger sits on the end of its diffusion.
     drawing = Drawing(name)
@@ -340,6 +352,12 @@ CASES = {
     "switch": lambda folder: switch(folder, "switch", 1.0, 1.0),
     "switch_narrow_first": lambda folder: switch(folder, "switch_narrow_first", 0.9, 1.2),
     "switch_wide_first": lambda folder: switch(folder, "switch_wide_first", 1.2, 0.9),
+    "t_switch": lambda folder: t_switch(folder, "t_switch"),
+    "t_switch_missing_dummy": lambda folder: t_switch(folder, "t_switch_missing_dummy", row=(T_MAIN, T_MAIN)),
+    "t_switch_half_dummy": lambda folder: t_switch(folder, "t_switch_half_dummy", row=((0.42, 0.5), T_MAIN, T_MAIN)),
+    "t_switch_wide_dummy": lambda folder: t_switch(folder, "t_switch_wide_dummy", row=((0.606, 0.5), T_MAIN, T_MAIN)),
+    "t_switch_dummy_at_b": lambda folder: t_switch(folder, "t_switch_dummy_at_b", row=(T_MAIN, T_MAIN, T_DUMMY)),
+    "t_switch_dummy_at_m": lambda folder: t_switch(folder, "t_switch_dummy_at_m", row=(T_MAIN, T_DUMMY, T_MAIN)),
     "unclassified": lambda folder: unclassified(folder, "unclassified"),
     "mim_closed": lambda folder: mim(folder, "mim_closed"),
     "mim_open": lambda folder: mim(folder, "mim_open", gap=GAP),
