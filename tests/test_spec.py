@@ -206,3 +206,42 @@ def test_lower_boost_and_its_replica_scale_as_the_output():
 def test_follower_sense_pairs_match(structure):
     assert size(structure, "sense") == size(structure, "sense_replica")
     assert fingers(structure, "sense") == fingers(structure, "sense_replica")
+
+
+def t_switch(**options):
+    fields = dict(name="trial_t", ring="ntap", dummies=0, gate_dummy="inner",
+                  devices=(Device("inner", "pfet_g5v0d10v5", 0.84, 0.5), Device("outer", "pfet_g5v0d10v5", 0.84, 0.5)))
+    fields.update(options)
+    return spec.TSwitch(**fields)
+
+
+def test_t_switch_dummy_comes_from_the_spec_constant():
+    assert t_switch().check().dummy() == Device("inner_dummy", "pfet_g5v0d10v5", spec.T_SWITCH_DUMMY_WIDTH, 0.5)
+    assert spec.T_SWITCH_P.dummy().w == spec.T_SWITCH_DUMMY_WIDTH == 0.6
+
+
+def test_t_switch_dummy_at_and_below_the_smallest_bin():
+    t_switch(dummy_width=0.42).check()
+    with pytest.raises(SpecError, match="trial_t.inner dummy: pfet_g5v0d10v5 W = 0.419 um is outside"):
+        t_switch(dummy_width=0.419).check()
+
+
+def test_t_switch_dummy_of_no_device_is_refused():
+    with pytest.raises(SpecError, match="the gate-side dummy belongs to 'middle'"):
+        t_switch(gate_dummy="middle").check()
+
+
+@pytest.mark.parametrize("options", [{"dummies": 1}, {"switch": True}, {"isolated": True}])
+def test_t_switch_takes_no_other_dummies(options):
+    with pytest.raises(SpecError, match="a T-switch has no row-end or half-size dummies"):
+        t_switch(**options).check()
+
+
+def test_t_switch_device_in_the_wrong_ring_is_refused():
+    with pytest.raises(SpecError, match="a pfet_g5v0d10v5 does not belong in a ptap ring"):
+        t_switch(ring="ptap").check()
+
+
+def test_t_switch_without_a_dummy_draws_its_devices_alone():
+    shunt = spec.T_SWITCH_N.check()
+    assert shunt.drawn_devices() == list(shunt.devices)
