@@ -43,6 +43,7 @@ TOLERANCE = 5
 
 DEFAULT_FOLDER = "build/gds"
 MIM_CELL = "mim_array"
+PAIR_CELL = "comparator_capacitors"
 LADDER_CELL = "res_ladder"
 
 # Magic writes each instance name into this GDS property.
@@ -695,28 +696,42 @@ def at_strip(strip):
 
 # Blocks
 
-def read_instances(path, cell):
-    """Name, cell and outline in nm of each instance in the top cell of a block."""
+def read_instances(path, cell, blocks=()):
+    """Name, cell and outline in nm of each instance in the top cell of a block.
+
+    An instance of a cell named in blocks is replaced by its own instances,
+    named instance/child, with their outlines in the top cell's coordinates.
+    """
     layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
     instances = []
-    for instance in top.each_inst():
-        box = instance.bbox()
-        outline = tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
-        name = instance.property(INSTANCE_NAME)
-        if instance.is_regular_array():
-            raise CheckError(f"{cell}: the instance array of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um cannot be checked")
-        if name is None:
-            raise CheckError(f"{cell}: the instance of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um has no name")
-        instances.append((str(name), instance.cell.name, outline))
+
+    def visit(parent, trans, prefix):
+        for instance in parent.each_inst():
+            box = instance.bbox().transformed(trans)
+            outline = tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
+            name = instance.property(INSTANCE_NAME)
+            if instance.is_regular_array():
+                raise CheckError(f"{cell}: the instance array of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um cannot be checked")
+            if name is None:
+                raise CheckError(f"{cell}: the instance of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um has no name")
+            if instance.cell.name in blocks:
+                visit(instance.cell, trans * instance.cplx_trans, f"{prefix}{name}/")
+            else:
+                instances.append((f"{prefix}{name}", instance.cell.name, outline))
+
+    visit(top, db.ICplxTrans(), "")
     return instances
 
 
-def check_block(path, cell, expected, plans, arrays, strings=None):
-    """Problems of a block against its instances {name: cell}; plans, arrays and strings give the structures, MiM patterns and resistor strings of each cell."""
+def check_block(path, cell, expected, plans, arrays, strings=None, blocks=()):
+    """Problems of a block against its instances {name: cell}; plans, arrays and strings give the structures, MiM patterns and resistor strings of each cell.
+
+    The instances of the blocks named in blocks are checked in their places, named instance/child.
+    """
     strings = strings or {}
     try:
-        instances = read_instances(path, cell)
+        instances = read_instances(path, cell, blocks)
         gates, rings = read_layout(path, cell)
     except CheckError as error:
         return str(error).splitlines()
@@ -793,8 +808,9 @@ def load_plans(names):
     return plans, problems
 
 
-# Modules that hold the floor plan of each block
-BLOCK_MODULES = ("nitlay.block", "nitlay.trim_ladder")
+# Modules that hold the floor plan of each block. A module holds one block
+# as CELL and INSTANCES, or several as BLOCKS, a dict of their instances.
+BLOCK_MODULES = ("nitlay.block", "nitlay.trim_ladder", "nitlay.comparator")
 
 
 def block_module(name):
@@ -804,24 +820,57 @@ def block_module(name):
         raise CheckError(f"the block plan cannot be imported: {type(error).__name__}: {error}") from None
 
 
+def module_blocks(module):
+    if hasattr(module, "BLOCKS"):
+        return dict(module.BLOCKS)
+    return {module.CELL: module.INSTANCES}
+
+
+def all_blocks():
+    blocks = {}
+    for name in BLOCK_MODULES:
+        blocks.update(module_blocks(block_module(name)))
+    return blocks
+
+
 def block_names():
-    return [block_module(name).CELL for name in BLOCK_MODULES]
+    return list(all_blocks())
+
+
+def leaf_instances(cell, blocks, prefix=""):
+    """Each instance of a block, with the instances of the blocks inside it in their place, as {name: cell}."""
+    expected = {}
+    for instance in blocks[cell]:
+        name = f"{prefix}{instance.name}"
+        if instance.cell in blocks:
+            expected.update(leaf_instances(instance.cell, blocks, f"{name}/"))
+        else:
+            expected[name] = instance.cell
+    return expected
 
 
 def load_block(cell):
     """Instances of a block, with the structure plans, MiM patterns and resistor strings of their cells, and the problems met on the way."""
-    block = next(module for module in map(block_module, BLOCK_MODULES) if module.CELL == cell)
+    blocks = all_blocks()
     try:
         spec = importlib.import_module("nitlay.spec")
         mim = importlib.import_module("nitlay.mim")
-        expected = {instance.name: instance.cell for instance in block.INSTANCES}
-        arrays = {MIM_CELL: (mim.pattern(), spec.MIM_UNITS)} if MIM_CELL in expected.values() else {}
+        expected = leaf_instances(cell, blocks)
+        known = {MIM_CELL: lambda: (mim.pattern(), spec.MIM_UNITS), PAIR_CELL: lambda: (mim.PAIR_PATTERN, spec.COMPARATOR_MIM_UNITS)}
+        arrays = {child: known[child]() for child in known if child in expected.values()}
         strings = {LADDER_CELL: spec.resistor_string(spec.LADDER.name)} if LADDER_CELL in expected.values() else {}
     except Exception as error:
         raise CheckError(f"{cell}: the block plan cannot be read: {type(error).__name__}: {error}") from None
     children = sorted(set(expected.values()) - set(arrays) - set(strings))
     plans, problems = load_plans(children) if children else ({}, [])
     return (expected, plans, arrays, strings), [f"{cell}: {problem}" for problem in problems]
+
+
+def array_patterns():
+    """The MiM pattern and units of each MiM cell of ours."""
+    spec = importlib.import_module("nitlay.spec")
+    mim = importlib.import_module("nitlay.mim")
+    return {MIM_CELL: (mim.pattern(), spec.MIM_UNITS), PAIR_CELL: (mim.PAIR_PATTERN, spec.COMPARATOR_MIM_UNITS)}
 
 
 def main(argv=None):
@@ -835,10 +884,10 @@ def main(argv=None):
 
     try:
         blocks = block_names()
-        arrays = [name for name in args.cells if name == MIM_CELL] or ([] if args.cells else [MIM_CELL])
+        arrays = [name for name in args.cells if name in (MIM_CELL, PAIR_CELL)] or ([] if args.cells else [MIM_CELL, PAIR_CELL])
         ladders = [name for name in args.cells if name == LADDER_CELL] or ([] if args.cells else [LADDER_CELL])
         chosen = [name for name in args.cells if name in blocks] or ([] if args.cells else blocks)
-        names = [name for name in args.cells if name not in (MIM_CELL, LADDER_CELL) and name not in blocks]
+        names = [name for name in args.cells if name not in (MIM_CELL, PAIR_CELL, LADDER_CELL) and name not in blocks]
         plans, problems = load_plans(names) if names or not args.cells else ({}, [])
         block_plans = {}
         for cell in chosen:
@@ -852,13 +901,13 @@ def main(argv=None):
     for cell, plan in plans.items():
         problems += check_cell(folder / f"{cell}.gds", cell, plan)
         structures += len(plan)
-    if arrays:
+    for cell in arrays:
         try:
-            spec = importlib.import_module("nitlay.spec")
-            mim = importlib.import_module("nitlay.mim")
-            problems += check_mim(folder / f"{MIM_CELL}.gds", MIM_CELL, mim.pattern(), spec.MIM_UNITS)
+            pattern, units = array_patterns()[cell]
         except Exception as error:
-            problems.append(f"{MIM_CELL}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
+            problems.append(f"{cell}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
+            continue
+        problems += check_mim(folder / f"{cell}.gds", cell, pattern, units)
         structures += 1
     for cell in ladders:
         try:
@@ -871,7 +920,7 @@ def main(argv=None):
         structures += len(string.sections)
     for cell in chosen:
         expected, child_plans, child_arrays, child_strings = block_plans[cell]
-        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays, child_strings)
+        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays, child_strings, set(all_blocks()))
         structures += sum(len(child_plans.get(child, ())) + (child in child_arrays)
                           + (len(child_strings[child].sections) if child in child_strings else 0) for child in expected.values())
 

@@ -248,6 +248,8 @@ def mirrored(box, x):
 # stage. The bottom plates leave downwards on metal3.
 PAIR_CELL = "comparator_capacitors"
 PAIR_PORTS = ("G1", "PLATE", "G2", "Y1", "VSS")
+# the units as the layout check reads them, in one row from the left
+PAIR_PATTERN = (("cs", "cc"),)
 PAIR_GAP = steps(2.0)
 LEAD_WIDTH = steps(0.4)
 COLUMN_WIDTH = steps(0.5)

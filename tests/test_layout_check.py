@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nitlay import block, layout_check, spec, trim_ladder
+from nitlay import block, comparator, layout_check, spec, trim_ladder
 from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
@@ -371,23 +371,24 @@ def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
 
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    blocks = (block, trim_ladder)
-    absent = [cell for cell in [*spec.CELLS, "mim_array", "res_ladder", *(module.CELL for module in blocks)] if not (folder / f"{cell}.gds").is_file()]
+    blocks = layout_check.all_blocks()
+    arrays = ("mim_array", "comparator_capacitors")
+    absent = [cell for cell in [*spec.CELLS, *arrays, "res_ladder", *blocks] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
 
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    # every structure of every instance, the MiM array as one and each section of a ladder
+    # every structure of every instance, each MiM cell as one and each section of a ladder
     def structures_of(cell):
         if cell in spec.CELLS:
             return len(spec.CELLS[cell])
         return len(spec.LADDER.sections) if cell == "res_ladder" else 1
 
-    in_blocks = sum(structures_of(instance.cell) for module in blocks for instance in module.INSTANCES)
-    structures = sum(map(len, spec.CELLS.values())) + 1 + len(spec.LADDER.sections) + in_blocks
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2 + len(blocks)} cells, rings closed and dummies in place\n"
+    in_blocks = sum(structures_of(child) for cell in blocks for child in layout_check.leaf_instances(cell, blocks).values())
+    structures = sum(map(len, spec.CELLS.values())) + len(arrays) + len(spec.LADDER.sections) + in_blocks
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + len(arrays) + 1 + len(blocks)} cells, rings closed and dummies in place\n"
 
 
 def test_trim_ladder_is_checked_switch_by_switch():
@@ -400,7 +401,46 @@ def test_trim_ladder_is_checked_switch_by_switch():
 
 
 def test_every_block_is_checked():
-    assert layout_check.block_names() == [block.CELL, trim_ladder.CELL]
+    assert layout_check.block_names() == [block.CELL, trim_ladder.CELL, *comparator.BLOCKS]
+
+
+def test_window_comparator_is_checked_through_both_comparators():
+    expected = layout_check.leaf_instances(comparator.WINDOW, layout_check.all_blocks())
+    assert expected["upper/latch"] == "comparator_latch_rising"
+    assert expected["lower/latch"] == "comparator_latch_falling"
+    assert expected["lower/capacitors"] == "comparator_capacitors"
+    assert len(expected) == 2 * len(comparator.BLOCKS[comparator.RISING])
+
+
+def test_capacitor_pair_is_checked_as_a_mim_pattern():
+    (_, _, arrays, _), _ = layout_check.load_block(comparator.RISING)
+    assert arrays == {"comparator_capacitors": ((("cs", "cc"),), spec.COMPARATOR_MIM_UNITS)}
+
+
+def nested_gds(path, inner_name):
+    """A top cell holding a block cell, which holds one leaf cell 2 um to the right of its origin."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    leaf, middle, top = layout.create_cell("leaf"), layout.create_cell("middle"), layout.create_cell("top")
+    leaf.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+    child = middle.insert(db.CellInstArray(leaf.cell_index(), db.Trans(2000, 0)))
+    if inner_name is not None:
+        child.set_property(layout_check.INSTANCE_NAME, inner_name)
+    outer = top.insert(db.CellInstArray(middle.cell_index(), db.Trans(db.Trans.M90, 10000, 5000)))
+    outer.set_property(layout_check.INSTANCE_NAME, "half")
+    layout.write(str(path))
+
+
+def test_instances_of_an_inner_block_are_read_in_their_place(tmp_path):
+    nested_gds(tmp_path / "top.gds", "unit")
+    assert layout_check.read_instances(tmp_path / "top.gds", "top", {"middle"}) == [("half/unit", "leaf", (7000, 5000, 8000, 6000))]
+    assert layout_check.read_instances(tmp_path / "top.gds", "top") == [("half", "middle", (7000, 5000, 8000, 6000))]
+
+
+def test_unnamed_instance_inside_an_inner_block_fails(tmp_path):
+    nested_gds(tmp_path / "top.gds", None)
+    with pytest.raises(layout_check.CheckError, match="the instance of leaf at .* has no name"):
+        layout_check.read_instances(tmp_path / "top.gds", "top", {"middle"})
 
 
 # MiM arrays, drawn by make_cases.py
