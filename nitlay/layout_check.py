@@ -87,6 +87,8 @@ class Claim:
     structure: object
     rows: tuple
     region: tuple | None = None
+    # an instance drawn mirrored left to right, whose rows run from right to left
+    mirrored: bool = False
 
     def holds(self, ring):
         if self.region is None:
@@ -174,18 +176,19 @@ def gate_dummy_differences(cell, structure, missing, extra, name):
     return [f"{where} has a gate-side dummy of W = {microns(found.w)} um where the spec gives {microns(dummy[0])} um, not half the width"]
 
 
-def gate_dummy_side(cell, structure, gates, name=None):
-    """The T-switch dummy must stand at the left end of its row, where the floor plan puts the source of its device."""
+def gate_dummy_side(cell, structure, gates, name=None, mirrored=False):
+    """The T-switch dummy must stand at the left end of its row, where the floor plan puts the source of its device, or at the right end in a mirrored instance."""
     dummy = gate_dummy_size(structure)
     if dummy is None:
         return []
     name = name or structure.name
+    side = "right" if mirrored else "left"
     problems = []
     for found in (gate for gate in gates if same_size(dummy, gate.size)):
         row = [gate for gate in gates if gate is not found and abs(gate.y - found.y) <= ROW_GAP]
-        if any(gate.x <= found.x for gate in row):
+        if any((gate.x >= found.x) if mirrored else (gate.x <= found.x) for gate in row):
             problems.append(f"{cell}: the gate-side dummy of {name}.{structure.gate_dummy} stands at {at(found)}, "
-                            f"not at the left end of its row beside the source of {structure.gate_dummy}")
+                            f"not at the {side} end of its row beside the source of {structure.gate_dummy}")
     return problems
 
 
@@ -395,7 +398,7 @@ def check_rings(cell, plan, gates, rings):
 
     for index, claim in enumerate(claims):
         if index in claimed:
-            problems += gate_dummy_side(cell, claim.structure, rings[claimed[index]].gates, claim.name)
+            problems += gate_dummy_side(cell, claim.structure, rings[claimed[index]].gates, claim.name, claim.mirrored)
 
     # gates that no structure's closed ring holds
     held = {gate for number in claimed.values() if rings[number].closed for gate in rings[number].gates}
@@ -696,11 +699,12 @@ def at_strip(strip):
 
 # Blocks
 
-def read_instances(path, cell, blocks=()):
+def read_instances(path, cell, blocks=(), mirrored=None):
     """Name, cell and outline in nm of each instance in the top cell of a block.
 
     An instance of a cell named in blocks is replaced by its own instances,
     named instance/child, with their outlines in the top cell's coordinates.
+    The names of the instances mirrored left to right are added to the set mirrored, if one is given.
     """
     layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
@@ -715,10 +719,13 @@ def read_instances(path, cell, blocks=()):
                 raise CheckError(f"{cell}: the instance array of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um cannot be checked")
             if name is None:
                 raise CheckError(f"{cell}: the instance of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um has no name")
+            placed = trans * instance.cplx_trans
             if instance.cell.name in blocks:
-                visit(instance.cell, trans * instance.cplx_trans, f"{prefix}{name}/")
+                visit(instance.cell, placed, f"{prefix}{name}/")
             else:
                 instances.append((f"{prefix}{name}", instance.cell.name, outline))
+                if mirrored is not None and (placed * db.DPoint(1, 0)).x < (placed * db.DPoint(0, 0)).x:
+                    mirrored.add(f"{prefix}{name}")
 
     visit(top, db.ICplxTrans(), "")
     return instances
@@ -731,7 +738,8 @@ def check_block(path, cell, expected, plans, arrays, strings=None, blocks=()):
     """
     strings = strings or {}
     try:
-        instances = read_instances(path, cell, blocks)
+        flipped = set()
+        instances = read_instances(path, cell, blocks, flipped)
         gates, rings = read_layout(path, cell)
     except CheckError as error:
         return str(error).splitlines()
@@ -753,7 +761,7 @@ def check_block(path, cell, expected, plans, arrays, strings=None, blocks=()):
     claims = []
     for name, (child, outline) in found.items():
         if child in plans:
-            claims += [Claim(f"{name}/{structure.name}", structure, rows, outline) for structure, rows in plans[child]]
+            claims += [Claim(f"{name}/{structure.name}", structure, rows, outline, name in flipped) for structure, rows in plans[child]]
         elif child in arrays:
             problems += check_mim(path, cell, *arrays[child], area=outline, name=name)
         elif child in strings:

@@ -719,3 +719,19 @@ def test_built_t_switch_and_shifter(capsys):
     assert main(["--gds-folder", str(folder), "compensated_switch_t", "level_shifter"]) == 0, capsys.readouterr().out
     gates, _ = layout_check.read_layout(folder / "compensated_switch_t.gds", "compensated_switch_t")
     assert sorted(gate.size for gate in gates) == [(600, 500, "p"), (840, 500, "n"), (840, 500, "p"), (840, 500, "p")]
+
+
+@pytest.mark.parametrize("mirrored, dummy_x, problems", [(True, 3000, 0), (True, 0, 1), (False, 0, 0), (False, 3000, 1)])
+def test_t_switch_dummy_of_a_mirrored_instance_stands_at_the_right_end(mirrored, dummy_x, problems):
+    row = [gate(840, polarity="p", x=x) for x in (1000, 2000)] + [gate(600, polarity="p", x=dummy_x)]
+    found = layout_check.gate_dummy_side("t", CASE_T, row, mirrored=mirrored)
+    assert len(found) == problems
+    if found:
+        assert f"not at the {'right' if mirrored else 'left'} end of its row" in found[0]
+
+
+def test_mirrored_instance_inside_an_inner_block_is_named(tmp_path):
+    nested_gds(tmp_path / "top.gds", "unit")
+    mirrored = set()
+    layout_check.read_instances(tmp_path / "top.gds", "top", {"middle"}, mirrored)
+    assert mirrored == {"half/unit"}
