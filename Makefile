@@ -4,9 +4,12 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_n compensated_switch_pwell trim_inverter mim_array comparator_capacitors res_ladder follower_upper follower_lower headstage trim_ladder
 # primitives of the comparator's auto-zero switches
 CELLS += compensated_switch_t level_shifter
-BLOCKS = headstage trim_ladder
+CELLS += comparator comparator_falling window_comparator
+BLOCKS = headstage trim_ladder comparator comparator_falling window_comparator
 # subcells whose saved layouts the blocks read
 HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array
+# both latches, since each comparator takes the taller one into its track heights
+COMPARATOR_CELLS = compensated_switch_tg comparator_capacitors comparator_first_stage comparator_second_stage compensated_switch_t comparator_latch_rising comparator_latch_falling
 TRIM_LADDER_CELLS = res_ladder compensated_switch_p compensated_switch_n trim_inverter follower_upper follower_lower
 BENCHES = gain integrate settle leakage kick trim
 
@@ -73,6 +76,8 @@ $(NETLIST)/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym) $(wildcard xsche
 
 $(GDS)/headstage.gds: $(HEADSTAGE_CELLS:%=$(GDS)/%.gds)
 $(GDS)/trim_ladder.gds: $(TRIM_LADDER_CELLS:%=$(GDS)/%.gds)
+$(GDS)/comparator.gds $(GDS)/comparator_falling.gds: $(COMPARATOR_CELLS:%=$(GDS)/%.gds)
+$(GDS)/window_comparator.gds: $(GDS)/comparator.gds $(GDS)/comparator_falling.gds
 
 check-layout: layout | $(VENV_READY)
 	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)
