@@ -2,6 +2,8 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS = mirror cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_n compensated_switch_pwell trim_inverter mim_array res_ladder follower_upper follower_lower headstage trim_ladder
+# gain stages and latches of the comparator
+CELLS += comparator_first_stage comparator_second_stage comparator_latch_rising comparator_latch_falling
 BLOCKS = headstage trim_ladder
 # subcells whose saved layouts the blocks read
 HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg compensated_switch_pwell mim_array

@@ -173,11 +173,86 @@ TRIM_INVERTER = CellPlan(
     bodies={"trim_inverter_p": "DVDD"},
 )
 
+# Gain stages of the comparator. As in the integrator inverter, VSS stands
+# between the trunks of G and Y.
+def comparator_stage(name, structures):
+    p, n = structures
+    return CellPlan(
+        name=name,
+        ports=("AVDD", "G", "VSS", "Y", "VBN", "VCP"),
+        structures=((p, (("input", "cascode"),)), (n, (("source_cascode",), ("source",)))),
+        nets=CASCODE_INVERTER.nets,
+    )
+
+
+COMPARATOR_FIRST_STAGE = comparator_stage("comparator_first_stage", ("first_stage_p", "first_stage_n"))
+COMPARATOR_SECOND_STAGE = comparator_stage("comparator_second_stage", ("second_stage_p", "second_stage_n"))
+
+# Latches of the comparator. A low SETB sets Q high through the NAND latch,
+# and a low CLRB clears it. While BLANKB is low, the gate that reads IN holds
+# its output at the idle level with one of its stacks open, so that IN near
+# mid-rail draws no current from DVDD.
+NAND_LATCH_NETS = {
+    "q_set_pull_up": ("Q", "SETB", "DVDD"),
+    "q_feedback_pull_up": ("Q", "QB", "DVDD"),
+    "q_set_pull_down": ("Q", "SETB", "Q_STACK"),
+    "q_feedback_pull_down": ("Q_STACK", "QB", "VSS"),
+    "qb_clear_pull_up": ("QB", "CLRB", "DVDD"),
+    "qb_feedback_pull_up": ("QB", "Q", "DVDD"),
+    "qb_clear_pull_down": ("QB", "CLRB", "QB_STACK"),
+    "qb_feedback_pull_down": ("QB_STACK", "Q", "VSS"),
+}
+NAND_LATCH_UP = ("q_set_pull_up", "q_feedback_pull_up", "qb_clear_pull_up", "qb_feedback_pull_up")
+NAND_LATCH_DOWN = ("q_set_pull_down", "q_feedback_pull_down", "qb_clear_pull_down", "qb_feedback_pull_down")
+LATCH_PORTS = ("IN", "BLANKB", "CLRB", "Q", "DVDD", "VSS")
+
+COMPARATOR_LATCH_RISING = CellPlan(
+    name="comparator_latch_rising",
+    ports=LATCH_PORTS,
+    structures=(
+        ("latch_rising_p", (("set_in_pull_up", "set_blank_pull_up") + NAND_LATCH_UP,)),
+        ("latch_rising_n", (("set_in_pull_down", "set_blank_pull_down") + NAND_LATCH_DOWN,)),
+    ),
+    nets={
+        "set_in_pull_up": ("SETB", "IN", "DVDD"),
+        "set_blank_pull_up": ("SETB", "BLANKB", "DVDD"),
+        "set_in_pull_down": ("SETB", "IN", "SET_STACK"),
+        "set_blank_pull_down": ("SET_STACK", "BLANKB", "VSS"),
+        **NAND_LATCH_NETS,
+    },
+    bodies={"latch_rising_p": "DVDD"},
+)
+
+COMPARATOR_LATCH_FALLING = CellPlan(
+    name="comparator_latch_falling",
+    ports=LATCH_PORTS,
+    structures=(
+        ("latch_falling_p", (("blank_pull_up", "set_in_pull_up", "set_blank_pull_up", "setb_pull_up") + NAND_LATCH_UP,)),
+        ("latch_falling_n", (
+            ("blank_pull_down", "set_in_pull_down", "set_blank_pull_down", "setb_pull_down"),
+            NAND_LATCH_DOWN,
+        )),
+    ),
+    nets={
+        "blank_pull_up": ("BLANK", "BLANKB", "DVDD"),
+        "blank_pull_down": ("BLANK", "BLANKB", "VSS"),
+        "set_in_pull_up": ("SET_STACK", "IN", "DVDD"),
+        "set_blank_pull_up": ("SET", "BLANK", "SET_STACK"),
+        "set_in_pull_down": ("SET", "IN", "VSS"),
+        "set_blank_pull_down": ("SET", "BLANK", "VSS"),
+        "setb_pull_up": ("SETB", "SET", "DVDD"),
+        "setb_pull_down": ("SETB", "SET", "VSS"),
+        **NAND_LATCH_NETS,
+    },
+    bodies={"latch_falling_p": "DVDD"},
+)
+
 PLANS = {
     plan.name: plan
     for plan in (
         MIRROR, CASCODE_INVERTER, COMPENSATED_SWITCH_P, COMPENSATED_SWITCH_TG, COMPENSATED_SWITCH_N,
         COMPENSATED_SWITCH_PWELL, TRIM_INVERTER, FOLLOWER_UPPER, FOLLOWER_LOWER,
+        COMPARATOR_FIRST_STAGE, COMPARATOR_SECOND_STAGE, COMPARATOR_LATCH_RISING, COMPARATOR_LATCH_FALLING,
     )
 }
 

@@ -179,6 +179,75 @@ TRIM_INVERTER_P = Structure(name="trim_inverter_p", ring="ntap", devices=(Device
 TRIM_INVERTER_N = Structure(name="trim_inverter_n", ring="ptap", devices=(Device("pull_down", "nfet_g5v0d10v5", 0.42, 0.5),))
 
 
+# Gain stages of the comparator, the integrator inverter's topology at a
+# fifth and a tenth of its current. The first stage has two current-source
+# units (0.5 uA) and the second one (0.25 uA).
+FIRST_STAGE_P = Structure(
+    name="first_stage_p",
+    ring="ntap",
+    devices=(
+        Device("input", "pfet_g5v0d10v5", 2.0, 1.0),
+        Device("cascode", "pfet_g5v0d10v5", 2.0, 1.0),
+    ),
+)
+FIRST_STAGE_N = Structure(
+    name="first_stage_n",
+    ring="ptap",
+    devices=(
+        Device("source_cascode", "nfet_03v3_nvt", 1.0, 0.9, fingers=2),
+        Device("source", "nfet_g5v0d10v5", 1.0, 4.0, fingers=2),
+    ),
+)
+SECOND_STAGE_P = Structure(
+    name="second_stage_p",
+    ring="ntap",
+    devices=(
+        Device("input", "pfet_g5v0d10v5", 1.0, 1.0),
+        Device("cascode", "pfet_g5v0d10v5", 1.0, 1.0),
+    ),
+)
+SECOND_STAGE_N = Structure(
+    name="second_stage_n",
+    ring="ptap",
+    devices=(
+        Device("source_cascode", "nfet_03v3_nvt", 1.0, 0.9),
+        Device("source", "nfet_g5v0d10v5", 1.0, 4.0),
+    ),
+)
+
+
+# Latches of the comparator on DVDD. Each gate is a NAND2, a NOR2 or an
+# inverter of single fingers, and the devices of one kind and size share a row.
+def logic(model, w, gates, role):
+    return tuple(Device(f"{gate}_{role}", model, w, 0.5) for gate in gates)
+
+
+NAND_LATCH = ("q_set", "q_feedback", "qb_clear", "qb_feedback")
+RISING_GATES = ("set_in", "set_blank") + NAND_LATCH
+FALLING_INPUT = ("blank", "set_in", "set_blank", "setb")
+
+LATCH_RISING_P = Structure(name="latch_rising_p", ring="ntap", devices=logic("pfet_g5v0d10v5", 0.84, RISING_GATES, "pull_up"))
+LATCH_RISING_N = Structure(name="latch_rising_n", ring="ptap", devices=logic("nfet_g5v0d10v5", 0.84, RISING_GATES, "pull_down"))
+
+# The NOR2 and the two inverters of the falling latch have nfets of half the
+# NAND nfets' width, so its nfets stand in two rows.
+LATCH_FALLING_P = Structure(
+    name="latch_falling_p",
+    ring="ntap",
+    devices=logic("pfet_g5v0d10v5", 0.84, FALLING_INPUT + NAND_LATCH, "pull_up"),
+)
+LATCH_FALLING_N = Structure(
+    name="latch_falling_n",
+    ring="ptap",
+    devices=logic("nfet_g5v0d10v5", 0.42, FALLING_INPUT, "pull_down") + logic("nfet_g5v0d10v5", 0.84, NAND_LATCH, "pull_down"),
+)
+
+COMPARATOR_STRUCTURES = (
+    FIRST_STAGE_P, FIRST_STAGE_N, SECOND_STAGE_P, SECOND_STAGE_N,
+    LATCH_RISING_P, LATCH_RISING_N, LATCH_FALLING_P, LATCH_FALLING_N,
+)
+
+
 # Compare-voltage followers. Each output is a native source follower whose
 # gate G comes from a slow loop around a smaller replica, so that the kick of
 # a comparator plate never reaches the loop. The hold capacitors on G are MOS
@@ -415,7 +484,7 @@ STRUCTURES = {
     s.name: s for s in (
         MIRROR_N, MIRROR_P, INVERTER_P, INVERTER_N, SWITCH_P, SWITCH_TG_P, SWITCH_TG_N, SWITCH_N, SWITCH_PWELL,
         TRIM_INVERTER_P, TRIM_INVERTER_N,
-    ) + FOLLOWER_STRUCTURES
+    ) + FOLLOWER_STRUCTURES + COMPARATOR_STRUCTURES
 }
 
 CELLS = {
@@ -431,6 +500,10 @@ CELLS = {
         "lower_sense", "lower_tail", "lower_hold_boost", "lower_boost", "lower_boost_replica",
         "lower_native", "lower_load", "lower_sink", "lower_hold",
     ),
+    "comparator_first_stage": ("first_stage_p", "first_stage_n"),
+    "comparator_second_stage": ("second_stage_p", "second_stage_n"),
+    "comparator_latch_rising": ("latch_rising_p", "latch_rising_n"),
+    "comparator_latch_falling": ("latch_falling_p", "latch_falling_n"),
 }
 
 

@@ -38,6 +38,10 @@ DIRECTIONS = {
     "follower_upper": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
     "follower_lower": {"IN": "ipin", "OUT": "opin", "VBN": "ipin", "VCP": "ipin"},
     "trim_inverter": {"A": "ipin", "Y": "opin"},
+    "comparator_first_stage": {"G": "ipin", "Y": "opin", "VBN": "ipin", "VCP": "ipin"},
+    "comparator_second_stage": {"G": "ipin", "Y": "opin", "VBN": "ipin", "VCP": "ipin"},
+    "comparator_latch_rising": {"IN": "ipin", "BLANKB": "ipin", "CLRB": "ipin", "Q": "opin"},
+    "comparator_latch_falling": {"IN": "ipin", "BLANKB": "ipin", "CLRB": "ipin", "Q": "opin"},
 }
 SWITCH_INPUTS = {"PHI": "ipin", "PHIB": "ipin"}
 
