@@ -93,3 +93,84 @@ def test_lower_tree_switch_has_vss_between_a_and_b():
     switch = plan("compensated_switch_n")
     assert switch.ports == ("A", "VSS", "B", "PHI", "PHIB")
     assert switch.nets["main"] == ("B", "PHI", "A", "PHIB")
+
+
+@pytest.mark.parametrize("cell, units", [("comparator_first_stage", 2), ("comparator_second_stage", 1)])
+def test_comparator_stage_is_the_cascode_inverter_with_its_own_units(cell, units):
+    stage = plan(cell)
+    assert stage.ports == plan("cascode_inverter").ports
+    assert stage.ports.index("VSS") == stage.ports.index("G") + 1 == stage.ports.index("Y") - 1
+    assert stage.nets == plan("cascode_inverter").nets
+    p, n = (spec.structure(name) for name, _ in stage.structures)
+    assert [device.fingers for device in n.devices] == [units, units]
+    assert [(device.w, device.l) for device in p.devices] == [(1.0 * units, 1.0)] * 2
+
+
+@pytest.mark.parametrize("cell", ["comparator_latch_rising", "comparator_latch_falling"])
+def test_latch_pfets_stand_in_a_well_on_dvdd(cell):
+    latch = plan(cell)
+    assert latch.ports == ("IN", "BLANKB", "CLRB", "Q", "DVDD", "VSS")
+    layout = CellLayout(latch.name, latch.ports, latch.structures, latch.nets, "no_devices", latch.wells, latch.bodies)
+    p, n = (spec.structure(name) for name, _ in latch.structures)
+    assert layout.ring_net(p) == "DVDD"
+    assert layout.ring_net(n) == "VSS"
+    assert "AVDD" not in {net for nets in latch.nets.values() for net in nets}
+
+
+@pytest.mark.parametrize("cell", ["comparator_latch_rising", "comparator_latch_falling"])
+def test_latch_rows_hold_one_device_size_each(cell):
+    for name, rows in plan(cell).structures:
+        structure = spec.structure(name)
+        for row in rows:
+            assert len({(structure.device(device).w, structure.device(device).l) for device in row}) == 1
+
+
+def evaluate(nets, inputs):
+    """Values of the nets of a static gate plan at switch level, with some nets held by inputs.
+
+    An input of None stands at mid-rail, where both of the devices on it conduct.
+    """
+    values = {"DVDD": True, "VSS": False, **inputs}
+    free = {net for drain, _, source in nets.values() for net in (drain, source)} - set(values)
+
+    def reached(rail):
+        found, frontier = {rail}, [rail]
+        while frontier:
+            here = frontier.pop()
+            for name, (drain, gate, source) in nets.items():
+                conducts = gate in values and values[gate] in (None, not name.endswith("pull_up"))
+                for near, far in ((drain, source), (source, drain)):
+                    if conducts and near == here and far not in found:
+                        found.add(far)
+                        frontier.append(far)
+        return found
+
+    for _ in range(len(nets)):
+        high, low = reached("DVDD"), reached("VSS")
+        assert not high & low & free, f"{sorted(high & low & free)} fight"
+        values.update({net: net in high for net in free & (high | low)})
+    return values
+
+
+@pytest.mark.parametrize("cell, fire", [("comparator_latch_rising", True), ("comparator_latch_falling", False)])
+def test_latch_sets_on_its_edge_only_when_not_blanked(cell, fire):
+    nets = plan(cell).nets
+    fired = evaluate(nets, {"IN": fire, "BLANKB": True, "CLRB": True, "QB": True})
+    assert (fired["SETB"], fired["Q"]) == (False, True)
+    blanked = evaluate(nets, {"IN": fire, "BLANKB": False, "CLRB": True, "QB": True})
+    assert (blanked["SETB"], blanked["Q"]) == (True, False)
+    idle = evaluate(nets, {"IN": not fire, "BLANKB": True, "CLRB": True, "QB": True})
+    assert (idle["SETB"], idle["Q"]) == (True, False)
+    cleared = evaluate(nets, {"IN": fire, "BLANKB": False, "CLRB": False, "Q": False})
+    assert cleared["QB"] is True
+
+
+@pytest.mark.parametrize("cell", ["comparator_latch_rising", "comparator_latch_falling"])
+def test_blanked_latch_holds_idle_with_its_input_at_mid_rail(cell):
+    idle = evaluate(plan(cell).nets, {"IN": None, "BLANKB": False, "CLRB": True, "QB": True})
+    assert (idle["SETB"], idle["Q"]) == (True, False)
+
+
+def test_mid_rail_input_of_an_open_gate_is_a_fight():
+    with pytest.raises(AssertionError, match="fight"):
+        evaluate(plan("comparator_latch_rising").nets, {"IN": None, "BLANKB": True, "CLRB": True, "QB": True})

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nitlay import block, layout_check, spec, trim_ladder
+from nitlay import block, cells, layout_check, spec, trim_ladder
 from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
@@ -400,6 +400,46 @@ def test_trim_ladder_is_checked_switch_by_switch():
 
 def test_every_block_is_checked():
     assert layout_check.block_names() == [block.CELL, trim_ladder.CELL]
+
+
+
+COMPARATOR_CELLS = ["comparator_first_stage", "comparator_second_stage", "comparator_latch_rising", "comparator_latch_falling"]
+
+
+def test_comparator_cells_are_checked_structure_by_structure():
+    plans, problems = layout_check.load_plans(COMPARATOR_CELLS)
+    assert problems == []
+    assert {cell: [structure.name for structure, _ in plan] for cell, plan in plans.items()} == {
+        cell: list(spec.CELLS[cell]) for cell in COMPARATOR_CELLS}
+
+
+def falling_latch_rings(drop=None):
+    """Closed rings that hold the falling latch's gates, less the one of the given size."""
+    plan, _ = layout_check.load_plans(["comparator_latch_falling"])
+    rings = []
+    for number, (structure, rows) in enumerate(plan["comparator_latch_falling"]):
+        sizes = layout_check.expected_gates(structure, rows)
+        if drop in sizes:
+            sizes.remove(drop)
+        gates = tuple(Gate(w, l, polarity, number * 100000 + index * 1000, 0) for index, (w, l, polarity) in enumerate(sizes))
+        rings.append(Ring(True, structure.ring, gates, number * 100000, 0))
+    return plan["comparator_latch_falling"], [gate for ring in rings for gate in ring.gates], rings
+
+
+def test_falling_latch_has_a_dummy_at_each_end_of_both_nfet_rows():
+    structure = spec.structure("latch_falling_n")
+    rows = dict(cells.plan("comparator_latch_falling").structures)["latch_falling_n"]
+    sizes = layout_check.expected_gates(structure, rows)
+    assert (sizes.count((420, 500, "n")), sizes.count((840, 500, "n"))) == (6, 6)
+    assert layout_check.check_rings("comparator_latch_falling", *falling_latch_rings()) == []
+
+
+@pytest.mark.parametrize("size, count", [((420, 500, "n"), 6), ((840, 500, "n"), 6), ((840, 500, "p"), 10)])
+def test_falling_latch_short_of_one_gate_of_a_size_fails(size, count):
+    problems = layout_check.check_rings("comparator_latch_falling", *falling_latch_rings(size))
+    kind = "latch_falling_n" if size[2] == "n" else "latch_falling_p"
+    assert problems == [
+        f"comparator_latch_falling: {kind} lacks 1 of its {count} {size[2]}fet gates of W = {size[0] / 1000:g} um, L = 0.5 um, a dummy or finger is missing"]
 
 
 # MiM arrays, drawn by make_cases.py
