@@ -40,6 +40,10 @@ DIRECTIONS = {
     "trim_inverter": {"A": "ipin", "Y": "opin"},
     "compensated_switch_t": {"INNERB": "ipin", "DUMMY": "ipin", "OUTERB": "ipin", "SHUNT": "ipin"},
     "level_shifter": {"A": "ipin", "Y": "opin", "YB": "opin"},
+    "comparator_first_stage": {"G": "ipin", "Y": "opin", "VBN": "ipin", "VCP": "ipin"},
+    "comparator_second_stage": {"G": "ipin", "Y": "opin", "VBN": "ipin", "VCP": "ipin"},
+    "comparator_latch_rising": {"IN": "ipin", "BLANKB": "ipin", "CLRB": "ipin", "Q": "opin"},
+    "comparator_latch_falling": {"IN": "ipin", "BLANKB": "ipin", "CLRB": "ipin", "Q": "opin"},
 }
 SWITCH_INPUTS = {"PHI": "ipin", "PHIB": "ipin"}
 
