@@ -514,8 +514,13 @@ def grid(values):
     return {value: index for index, line in enumerate(lines) for value in line}, len(lines)
 
 
-def check_mim(path, cell, pattern, units, area=None, name=None):
-    """Problems of a MiM array against its pattern of unit kinds, top row first; name and area pick one instance of it in a block."""
+def check_mim(path, cell, pattern, units, area=None, name=None, mirrored=False):
+    """Problems of a MiM array against its pattern of unit kinds, top row first; name and area pick one instance of it in a block.
+
+    The columns of an instance mirrored left to right are read from right to left.
+    """
+    if mirrored:
+        pattern = tuple(tuple(reversed(row)) for row in pattern)
     try:
         plates, closed = read_mim(path, cell, area)
     except CheckError as error:
@@ -763,7 +768,7 @@ def check_block(path, cell, expected, plans, arrays, strings=None, blocks=()):
         if child in plans:
             claims += [Claim(f"{name}/{structure.name}", structure, rows, outline, name in flipped) for structure, rows in plans[child]]
         elif child in arrays:
-            problems += check_mim(path, cell, *arrays[child], area=outline, name=name)
+            problems += check_mim(path, cell, *arrays[child], area=outline, name=name, mirrored=name in flipped)
         elif child in strings:
             # a block holds one string, whose strips are the only ones in it
             problems += check_ladder(path, cell, strings[child])

@@ -531,6 +531,38 @@ def test_mim_missing_or_garbled_gds_fails(tmp_path):
     assert "KLayout cannot read" in layout_check.check_mim(garbled, "garbled", MIM_PATTERN, MIM_UNITS)[0]
 
 
+def unequal_pair_gds(path):
+    """A 4 um plate left of a 3 um plate, inside a closed tap ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pair")
+    plates = top.shapes(layout.layer(*layout_check.CAPM))
+    plates.insert(db.Box(0, 0, 4000, 4000))
+    plates.insert(db.Box(6000, 500, 9000, 3500))
+    ring = db.Region(db.Box(-3000, -3000, 12000, 7000)) - db.Region(db.Box(-2000, -2000, 11000, 6000))
+    top.shapes(layout.layer(*layout_check.TAP)).insert(ring)
+    layout.write(str(path))
+
+
+PAIR_UNITS = {"large": spec.MimUnit(4.0, 4.0), "small": spec.MimUnit(3.0, 3.0)}
+
+
+def test_mirrored_mim_instance_is_read_from_right_to_left(tmp_path):
+    unequal_pair_gds(tmp_path / "pair.gds")
+    assert layout_check.check_mim(tmp_path / "pair.gds", "pair", (("large", "small"),), PAIR_UNITS) == []
+    assert layout_check.check_mim(tmp_path / "pair.gds", "pair", (("small", "large"),), PAIR_UNITS, mirrored=True) == []
+
+
+@pytest.mark.parametrize("pattern, mirrored", [((("small", "large"),), False), ((("large", "small"),), True)])
+def test_mim_pair_in_the_wrong_order_fails(tmp_path, pattern, mirrored):
+    unequal_pair_gds(tmp_path / "pair.gds")
+    problems = layout_check.check_mim(tmp_path / "pair.gds", "pair", pattern, PAIR_UNITS, mirrored=mirrored)
+    assert problems == [
+        "pair: row 0, column 0 holds 4 x 4 um where the small unit is 3 x 3 um",
+        "pair: row 0, column 1 holds 3 x 3 um where the large unit is 4 x 4 um",
+    ]
+
+
 def test_gds_without_mim_plates_fails(cases):
     assert layout_check.check_mim(cases / "closed.gds", "closed", MIM_PATTERN, MIM_UNITS) == ["closed: no MiM plate in " + str(cases / "closed.gds")]
 
