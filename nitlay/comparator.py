@@ -30,6 +30,7 @@ OWN_PORTS = ("VTH", "Q")
 PHASES = ("PHI2", "PHI2B", "PHI3", "PHI3B", "AZ1", "AZ1B", "AZ1OB", "AZ2", "AZ2B", "SHUNT", "BLANKB", "CLRB")
 QUIET_NETS = ("G1", "G2")
 PHASE_CLEARANCE = steps(3.0)
+SWITCH_CLEARANCE = steps(0.5)
 
 SUPPLIES = {"AVDD": "AVDD", "VSS": "VSS"}
 
@@ -47,15 +48,20 @@ def tg_pins(a, phi, phib):
 
 
 def instances(latch):
-    """The subcells of one comparator. The second stage and its switch are mirrored, so that G2 reaches them from the capacitors."""
+    """The subcells of one comparator.
+
+    The second stage is mirrored, so that G2 reaches it from the capacitors.
+    Each switch turns its ring side towards the G line that rises beside it,
+    which mirrors the first switch and not the second.
+    """
     return (
         Instance("plate_threshold", "compensated_switch_tg", tg_pins("VTH", "PHI2", "PHI2B")),
         Instance("plate_signal", "compensated_switch_tg", tg_pins("SIG", "PHI3", "PHI3B")),
         Instance("capacitors", PAIR_CELL, {"G1": "G1", "PLATE": "PLATE", "G2": "G2", "Y1": "Y1", "VSS": "VSS"}),
         Instance("first", "comparator_first_stage", stage_pins("G1", "Y1")),
-        Instance("first_switch", "compensated_switch_t", t_switch_pins("G1", "Y1", "AZ1B", "AZ1", "AZ1OB")),
+        Instance("first_switch", "compensated_switch_t", t_switch_pins("G1", "Y1", "AZ1B", "AZ1", "AZ1OB"), mirrored=True),
         Instance("second", "comparator_second_stage", stage_pins("G2", "Y2"), mirrored=True),
-        Instance("second_switch", "compensated_switch_t", t_switch_pins("G2", "Y2", "AZ2B", "AZ2", "AZ1B"), mirrored=True),
+        Instance("second_switch", "compensated_switch_t", t_switch_pins("G2", "Y2", "AZ2B", "AZ2", "AZ1B")),
         Instance("latch", latch, {"IN": "Y2", "BLANKB": "BLANKB", "CLRB": "CLRB", "Q": "Q", "DVDD": "DVDD", "VSS": "VSS"}),
     )
 
@@ -82,6 +88,8 @@ DROPS = (
     ("latch", ("IN", "BLANKB", "CLRB", "Q", "DVDD", "VSS"), "middle"),
     ("first_switch", ("AVDD", "VSS", "INNERB", "DUMMY", "OUTERB", "SHUNT"), "top"),
     ("second_switch", ("AVDD", "VSS", "INNERB", "DUMMY", "OUTERB", "SHUNT"), "top"),
+    ("first_switch", ("B",), "middle"),
+    ("second_switch", ("B",), "middle"),
     ("plate_threshold", ("B", "AVDD"), "middle"),
     ("plate_signal", ("B", "AVDD"), "middle"),
     ("plate_threshold", ("A", "PHI", "PHIB", "VSS"), "bottom"),
@@ -136,23 +144,25 @@ class ComparatorLayout(BlockLayout):
         self.right = max(self.risers.values()) + RISER_PITCH
 
     def align_switch(self, switch, stage, bottom):
-        """A stage's auto-zero switch above it, its A trunk on the column of the stage's G trunk."""
+        """A stage's auto-zero switch above it, its outer edge just past the column of the stage's G trunk.
+
+        The G line rises beside the switch rather than through it, since a
+        rise through the switch would cross its shunt tracks, whose phase
+        moves after the switch has opened.
+        """
         instance = self.instances[switch]
-        view = self.view(instance.cell)
-        _, a_column, _ = port_column(view, self.flat[view.name], "A")
         g_column = self.placed[stage].port("G").column
-        # a mirrored child's column x1 is x - column.x2
-        x = g_column.x1 + a_column.x2 if instance.mirrored else g_column.x1 - a_column.x1
-        self.place(switch, x=x, bottom=bottom)
+        if instance.mirrored:
+            self.place(switch, right=g_column.x1 - SWITCH_CLEARANCE, bottom=bottom)
+        else:
+            self.place(switch, left=g_column.x2 + SWITCH_CLEARANCE, bottom=bottom)
 
     # Routing
 
     def gate_line(self, net, stage, switch):
-        """A top plate up to the G line and along it to the stage's G trunk, and from there up to the switch's A trunk.
+        """A top plate up to the G line and along it to the stage's G trunk, and from there up beside the switch and across to its A port.
 
-        The rise to the A trunk is drawn on metal4, since it crosses the
-        tracks of the switch's shunt, whose phase moves after the switch has
-        opened, and metal4 couples to them less than metal3 would.
+        The run across the switch lies on metal4 over the switch's own A track.
         """
         lead = self.placed["capacitors"].port(net)
         if lead.layer != "metal4":
@@ -161,16 +171,19 @@ class ComparatorLayout(BlockLayout):
         inner = self.placed[switch].port("A")
         if (gate.net, inner.net) != (net, net):
             raise PlanError(f"{stage}.G is {gate.net} and {switch}.A is {inner.net}, both should be {net}")
-        if (gate.column.x1, gate.column.x2) != (inner.column.x1, inner.column.x2):
-            raise PlanError(f"{switch}.A and {stage}.G are not on one column")
         x = gate.column.center_x
         y = self.g_y
         half = TRACK_WIDTH // 2
         self.column_to(net, "metal3", gate.column, y)
         self.via3(net, x, y)
-        top = inner.column.y1 + VIA3_LANDING // 2
-        self.wire(net, "metal4", Box(x - half, y, x + half, top))
-        self.via3(net, x, top)
+
+        # rise beside the switch, then across to A
+        a_x = inner.column.center_x
+        a_y = (inner.column.y1 + inner.column.y2) // 2
+        self.wire(net, "metal4", Box(x - half, y, x + half, a_y + half))
+        self.wire(net, "metal4", Box(min(x, a_x) - half, a_y - half, max(x, a_x) + half, a_y + half))
+        self.via3(net, a_x, a_y)
+
         self.column_to(net, "metal4", lead.column, y - VIA3_LANDING // 2 + half)
         self.wire(net, "metal4", Box(min(x, lead.column.x1), y - half, max(x, lead.column.x2), y + half))
         middle = (x + lead.column.center_x) // 2
@@ -180,8 +193,6 @@ class ComparatorLayout(BlockLayout):
         channels = self.channels
         self.gate_line("G1", "first", "first_switch")
         self.gate_line("G2", "second", "second_switch")
-        self.link("first_switch", "B", "first", "Y")
-        self.link("second_switch", "B", "second", "Y")
 
         for name, pins, channel in DROPS:
             for pin in pins:
