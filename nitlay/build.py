@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from nitlay import block, cells, mim, resistor, spec as specs, trim_ladder
+from nitlay import block, cells, comparator, mim, resistor, spec as specs, trim_ladder
 from nitlay.layout import CellLayout, device_cell, device_params
 from nitlay.magic import Script
 
@@ -29,6 +29,10 @@ def cell_script(name, device_folder, gds):
         script = block.HeadstageLayout(device_folder).build()
         script.save(name, gds)
         return script
+    if name in comparator.BLOCKS:
+        script = comparator.layout(name, device_folder).build()
+        script.save(name, gds)
+        return script
     if name == trim_ladder.CELL:
         script = trim_ladder.TrimLadderLayout(device_folder).build()
         script.save(name, gds)
@@ -39,6 +43,10 @@ def cell_script(name, device_folder, gds):
         return script
     if name == "mim_array":
         script = mim.MimLayout(device_folder).build()
+        script.save(name, gds)
+        return script
+    if name == mim.PAIR_CELL:
+        script = mim.CapacitorPairLayout(device_folder).build()
         script.save(name, gds)
         return script
     plan = cells.plan(name)

@@ -43,6 +43,7 @@ TOLERANCE = 5
 
 DEFAULT_FOLDER = "build/gds"
 MIM_CELL = "mim_array"
+PAIR_CELL = "comparator_capacitors"
 LADDER_CELL = "res_ladder"
 
 # Magic writes each instance name into this GDS property.
@@ -86,6 +87,8 @@ class Claim:
     structure: object
     rows: tuple
     region: tuple | None = None
+    # an instance drawn mirrored left to right, whose rows run from right to left
+    mirrored: bool = False
 
     def holds(self, ring):
         if self.region is None:
@@ -137,11 +140,56 @@ def expected_gates(structure, rows):
     if structure.switch:
         for device in structure.devices:
             sizes += [half_size(device)] * (2 * device.fingers)
+    dummy = gate_dummy_size(structure)
+    if dummy is not None:
+        sizes.append(dummy)
     return sizes
 
 
 def half_size(device):
     return (nanometres(device.w / 2), nanometres(device.l), device.polarity)
+
+
+# T-switch dummy
+
+def gate_dummy_size(structure):
+    """Size in nm of a T-switch's bench-sized dummy, from the primitive spec; None for a structure without one."""
+    name = getattr(structure, "gate_dummy", None)
+    if name is None:
+        return None
+    device = structure.device(name)
+    return (nanometres(structure.dummy_width), nanometres(device.l), device.polarity)
+
+
+def gate_dummy_differences(cell, structure, missing, extra, name):
+    """Takes the T-switch dummy out of missing and extra, and says what is wrong with it."""
+    dummy = gate_dummy_size(structure)
+    if dummy is None or dummy not in missing:
+        return []
+    missing.remove(dummy)
+    where = f"{cell}: {name}.{structure.gate_dummy}"
+    candidates = [gate for gate in extra if gate.polarity == dummy[2] and abs(gate.l - dummy[1]) <= TOLERANCE]
+    if not candidates:
+        return [f"{where} has no gate-side dummy, the spec gives one of W = {microns(dummy[0])} um, L = {microns(dummy[1])} um"]
+    found = min(candidates, key=lambda gate: (abs(gate.w - dummy[0]), gate.x, gate.y))
+    extra.remove(found)
+    return [f"{where} has a gate-side dummy of W = {microns(found.w)} um where the spec gives {microns(dummy[0])} um, not half the width"]
+
+
+def gate_dummy_side(cell, structure, gates, name=None, mirrored=False):
+    """The T-switch dummy must stand at the left end of its row, where the floor plan puts the source of its device, or at the right end in a mirrored instance."""
+    dummy = gate_dummy_size(structure)
+    if dummy is None:
+        return []
+    name = name or structure.name
+    side = "right" if mirrored else "left"
+    problems = []
+    for found in (gate for gate in gates if same_size(dummy, gate.size)):
+        row = [gate for gate in gates if gate is not found and abs(gate.y - found.y) <= ROW_GAP]
+        if any((gate.x >= found.x) if mirrored else (gate.x <= found.x) for gate in row):
+            problems.append(f"{cell}: the gate-side dummy of {name}.{structure.gate_dummy} stands at {at(found)}, "
+                            f"not at the {side} end of its row beside the source of {structure.gate_dummy}")
+    return problems
 
 
 def same_size(a, b):
@@ -348,6 +396,10 @@ def check_rings(cell, plan, gates, rings):
         elif index in claimed and claim.structure.ring == "ptap":
             problems += well_problems(cell, claim.structure, rings[claimed[index]].well, claim.name)
 
+    for index, claim in enumerate(claims):
+        if index in claimed:
+            problems += gate_dummy_side(cell, claim.structure, rings[claimed[index]].gates, claim.name, claim.mirrored)
+
     # gates that no structure's closed ring holds
     held = {gate for number in claimed.values() if rings[number].closed for gate in rings[number].gates}
     in_other_ring = {gate for ring in rings if ring.closed for gate in ring.gates}
@@ -406,6 +458,8 @@ def differences(cell, structure, expected, gates, name=None):
                     f"{cell}: {name}.{device} has {len(widths)} switch dummies of the wrong width, "
                     f"the narrowest {microns(min(widths))} um and the widest {microns(max(widths))} um where W/2 = {half} um")
 
+    problems += gate_dummy_differences(cell, structure, missing, extra, name)
+
     wanted = Counter(expected)
     for size, count in sorted(Counter(missing).items()):
         problems.append(f"{cell}: {name} lacks {count} of its {describe(size, wanted[size])}, a dummy or finger is missing")
@@ -460,8 +514,13 @@ def grid(values):
     return {value: index for index, line in enumerate(lines) for value in line}, len(lines)
 
 
-def check_mim(path, cell, pattern, units, area=None, name=None):
-    """Problems of a MiM array against its pattern of unit kinds, top row first; name and area pick one instance of it in a block."""
+def check_mim(path, cell, pattern, units, area=None, name=None, mirrored=False):
+    """Problems of a MiM array against its pattern of unit kinds, top row first; name and area pick one instance of it in a block.
+
+    The columns of an instance mirrored left to right are read from right to left.
+    """
+    if mirrored:
+        pattern = tuple(tuple(reversed(row)) for row in pattern)
     try:
         plates, closed = read_mim(path, cell, area)
     except CheckError as error:
@@ -645,28 +704,47 @@ def at_strip(strip):
 
 # Blocks
 
-def read_instances(path, cell):
-    """Name, cell and outline in nm of each instance in the top cell of a block."""
+def read_instances(path, cell, blocks=(), mirrored=None):
+    """Name, cell and outline in nm of each instance in the top cell of a block.
+
+    An instance of a cell named in blocks is replaced by its own instances,
+    named instance/child, with their outlines in the top cell's coordinates.
+    The names of the instances mirrored left to right are added to the set mirrored, if one is given.
+    """
     layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
     instances = []
-    for instance in top.each_inst():
-        box = instance.bbox()
-        outline = tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
-        name = instance.property(INSTANCE_NAME)
-        if instance.is_regular_array():
-            raise CheckError(f"{cell}: the instance array of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um cannot be checked")
-        if name is None:
-            raise CheckError(f"{cell}: the instance of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um has no name")
-        instances.append((str(name), instance.cell.name, outline))
+
+    def visit(parent, trans, prefix):
+        for instance in parent.each_inst():
+            box = instance.bbox().transformed(trans)
+            outline = tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
+            name = instance.property(INSTANCE_NAME)
+            if instance.is_regular_array():
+                raise CheckError(f"{cell}: the instance array of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um cannot be checked")
+            if name is None:
+                raise CheckError(f"{cell}: the instance of {instance.cell.name} at ({microns(outline[0])}, {microns(outline[1])}) um has no name")
+            placed = trans * instance.cplx_trans
+            if instance.cell.name in blocks:
+                visit(instance.cell, placed, f"{prefix}{name}/")
+            else:
+                instances.append((f"{prefix}{name}", instance.cell.name, outline))
+                if mirrored is not None and (placed * db.DPoint(1, 0)).x < (placed * db.DPoint(0, 0)).x:
+                    mirrored.add(f"{prefix}{name}")
+
+    visit(top, db.ICplxTrans(), "")
     return instances
 
 
-def check_block(path, cell, expected, plans, arrays, strings=None):
-    """Problems of a block against its instances {name: cell}; plans, arrays and strings give the structures, MiM patterns and resistor strings of each cell."""
+def check_block(path, cell, expected, plans, arrays, strings=None, blocks=()):
+    """Problems of a block against its instances {name: cell}; plans, arrays and strings give the structures, MiM patterns and resistor strings of each cell.
+
+    The instances of the blocks named in blocks are checked in their places, named instance/child.
+    """
     strings = strings or {}
     try:
-        instances = read_instances(path, cell)
+        flipped = set()
+        instances = read_instances(path, cell, blocks, flipped)
         gates, rings = read_layout(path, cell)
     except CheckError as error:
         return str(error).splitlines()
@@ -688,9 +766,9 @@ def check_block(path, cell, expected, plans, arrays, strings=None):
     claims = []
     for name, (child, outline) in found.items():
         if child in plans:
-            claims += [Claim(f"{name}/{structure.name}", structure, rows, outline) for structure, rows in plans[child]]
+            claims += [Claim(f"{name}/{structure.name}", structure, rows, outline, name in flipped) for structure, rows in plans[child]]
         elif child in arrays:
-            problems += check_mim(path, cell, *arrays[child], area=outline, name=name)
+            problems += check_mim(path, cell, *arrays[child], area=outline, name=name, mirrored=name in flipped)
         elif child in strings:
             # a block holds one string, whose strips are the only ones in it
             problems += check_ladder(path, cell, strings[child])
@@ -743,8 +821,9 @@ def load_plans(names):
     return plans, problems
 
 
-# Modules that hold the floor plan of each block
-BLOCK_MODULES = ("nitlay.block", "nitlay.trim_ladder")
+# Modules that hold the floor plan of each block. A module holds one block
+# as CELL and INSTANCES, or several as BLOCKS, a dict of their instances.
+BLOCK_MODULES = ("nitlay.block", "nitlay.trim_ladder", "nitlay.comparator")
 
 
 def block_module(name):
@@ -754,24 +833,57 @@ def block_module(name):
         raise CheckError(f"the block plan cannot be imported: {type(error).__name__}: {error}") from None
 
 
+def module_blocks(module):
+    if hasattr(module, "BLOCKS"):
+        return dict(module.BLOCKS)
+    return {module.CELL: module.INSTANCES}
+
+
+def all_blocks():
+    blocks = {}
+    for name in BLOCK_MODULES:
+        blocks.update(module_blocks(block_module(name)))
+    return blocks
+
+
 def block_names():
-    return [block_module(name).CELL for name in BLOCK_MODULES]
+    return list(all_blocks())
+
+
+def leaf_instances(cell, blocks, prefix=""):
+    """Each instance of a block, with the instances of the blocks inside it in their place, as {name: cell}."""
+    expected = {}
+    for instance in blocks[cell]:
+        name = f"{prefix}{instance.name}"
+        if instance.cell in blocks:
+            expected.update(leaf_instances(instance.cell, blocks, f"{name}/"))
+        else:
+            expected[name] = instance.cell
+    return expected
 
 
 def load_block(cell):
     """Instances of a block, with the structure plans, MiM patterns and resistor strings of their cells, and the problems met on the way."""
-    block = next(module for module in map(block_module, BLOCK_MODULES) if module.CELL == cell)
+    blocks = all_blocks()
     try:
         spec = importlib.import_module("nitlay.spec")
         mim = importlib.import_module("nitlay.mim")
-        expected = {instance.name: instance.cell for instance in block.INSTANCES}
-        arrays = {MIM_CELL: (mim.pattern(), spec.MIM_UNITS)} if MIM_CELL in expected.values() else {}
+        expected = leaf_instances(cell, blocks)
+        known = {MIM_CELL: lambda: (mim.pattern(), spec.MIM_UNITS), PAIR_CELL: lambda: (mim.PAIR_PATTERN, spec.COMPARATOR_MIM_UNITS)}
+        arrays = {child: known[child]() for child in known if child in expected.values()}
         strings = {LADDER_CELL: spec.resistor_string(spec.LADDER.name)} if LADDER_CELL in expected.values() else {}
     except Exception as error:
         raise CheckError(f"{cell}: the block plan cannot be read: {type(error).__name__}: {error}") from None
     children = sorted(set(expected.values()) - set(arrays) - set(strings))
     plans, problems = load_plans(children) if children else ({}, [])
     return (expected, plans, arrays, strings), [f"{cell}: {problem}" for problem in problems]
+
+
+def array_patterns():
+    """The MiM pattern and units of each MiM cell of ours."""
+    spec = importlib.import_module("nitlay.spec")
+    mim = importlib.import_module("nitlay.mim")
+    return {MIM_CELL: (mim.pattern(), spec.MIM_UNITS), PAIR_CELL: (mim.PAIR_PATTERN, spec.COMPARATOR_MIM_UNITS)}
 
 
 def main(argv=None):
@@ -785,10 +897,10 @@ def main(argv=None):
 
     try:
         blocks = block_names()
-        arrays = [name for name in args.cells if name == MIM_CELL] or ([] if args.cells else [MIM_CELL])
+        arrays = [name for name in args.cells if name in (MIM_CELL, PAIR_CELL)] or ([] if args.cells else [MIM_CELL, PAIR_CELL])
         ladders = [name for name in args.cells if name == LADDER_CELL] or ([] if args.cells else [LADDER_CELL])
         chosen = [name for name in args.cells if name in blocks] or ([] if args.cells else blocks)
-        names = [name for name in args.cells if name not in (MIM_CELL, LADDER_CELL) and name not in blocks]
+        names = [name for name in args.cells if name not in (MIM_CELL, PAIR_CELL, LADDER_CELL) and name not in blocks]
         plans, problems = load_plans(names) if names or not args.cells else ({}, [])
         block_plans = {}
         for cell in chosen:
@@ -802,13 +914,13 @@ def main(argv=None):
     for cell, plan in plans.items():
         problems += check_cell(folder / f"{cell}.gds", cell, plan)
         structures += len(plan)
-    if arrays:
+    for cell in arrays:
         try:
-            spec = importlib.import_module("nitlay.spec")
-            mim = importlib.import_module("nitlay.mim")
-            problems += check_mim(folder / f"{MIM_CELL}.gds", MIM_CELL, mim.pattern(), spec.MIM_UNITS)
+            pattern, units = array_patterns()[cell]
         except Exception as error:
-            problems.append(f"{MIM_CELL}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
+            problems.append(f"{cell}: the MiM pattern cannot be read: {type(error).__name__}: {error}")
+            continue
+        problems += check_mim(folder / f"{cell}.gds", cell, pattern, units)
         structures += 1
     for cell in ladders:
         try:
@@ -821,7 +933,7 @@ def main(argv=None):
         structures += len(string.sections)
     for cell in chosen:
         expected, child_plans, child_arrays, child_strings = block_plans[cell]
-        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays, child_strings)
+        problems += check_block(folder / f"{cell}.gds", cell, expected, child_plans, child_arrays, child_strings, set(all_blocks()))
         structures += sum(len(child_plans.get(child, ())) + (child in child_arrays)
                           + (len(child_strings[child].sections) if child in child_strings else 0) for child in expected.values())
 

@@ -1,10 +1,11 @@
+import dataclasses
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from nitlay import block, layout_check, spec, trim_ladder
+from nitlay import block, cells, comparator, layout_check, spec, trim_ladder
 from nitlay.layout_check import Claim, Gate, Ring, check_block, check_cell, closest_ring, compare, differences, main
 from nitlay.spec import Device, Structure
 
@@ -370,23 +371,24 @@ def test_block_plan_that_cannot_be_imported_fails(monkeypatch, capsys):
 
 def test_built_cells(capsys):
     folder = ROOT / "build" / "gds"
-    blocks = (block, trim_ladder)
-    absent = [cell for cell in [*spec.CELLS, "mim_array", "res_ladder", *(module.CELL for module in blocks)] if not (folder / f"{cell}.gds").is_file()]
+    blocks = layout_check.all_blocks()
+    arrays = ("mim_array", "comparator_capacitors")
+    absent = [cell for cell in [*spec.CELLS, *arrays, "res_ladder", *blocks] if not (folder / f"{cell}.gds").is_file()]
     if absent:
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
 
     status = main(["--gds-folder", str(folder)])
     out = capsys.readouterr().out
     assert status == 0, out
-    # every structure of every instance, the MiM array as one and each section of a ladder
+    # every structure of every instance, each MiM cell as one and each section of a ladder
     def structures_of(cell):
         if cell in spec.CELLS:
             return len(spec.CELLS[cell])
         return len(spec.LADDER.sections) if cell == "res_ladder" else 1
 
-    in_blocks = sum(structures_of(instance.cell) for module in blocks for instance in module.INSTANCES)
-    structures = sum(map(len, spec.CELLS.values())) + 1 + len(spec.LADDER.sections) + in_blocks
-    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + 2 + len(blocks)} cells, rings closed and dummies in place\n"
+    in_blocks = sum(structures_of(child) for cell in blocks for child in layout_check.leaf_instances(cell, blocks).values())
+    structures = sum(map(len, spec.CELLS.values())) + len(arrays) + len(spec.LADDER.sections) + in_blocks
+    assert out == f"layout check: {structures} structures in {len(spec.CELLS) + len(arrays) + 1 + len(blocks)} cells, rings closed and dummies in place\n"
 
 
 def test_trim_ladder_is_checked_switch_by_switch():
@@ -399,7 +401,85 @@ def test_trim_ladder_is_checked_switch_by_switch():
 
 
 def test_every_block_is_checked():
-    assert layout_check.block_names() == [block.CELL, trim_ladder.CELL]
+    assert layout_check.block_names() == [block.CELL, trim_ladder.CELL, *comparator.BLOCKS]
+
+
+def test_window_comparator_is_checked_through_both_comparators():
+    expected = layout_check.leaf_instances(comparator.WINDOW, layout_check.all_blocks())
+    assert expected["upper/latch"] == "comparator_latch_rising"
+    assert expected["lower/latch"] == "comparator_latch_falling"
+    assert expected["lower/capacitors"] == "comparator_capacitors"
+    assert len(expected) == 2 * len(comparator.BLOCKS[comparator.RISING])
+
+
+def test_capacitor_pair_is_checked_as_a_mim_pattern():
+    (_, _, arrays, _), _ = layout_check.load_block(comparator.RISING)
+    assert arrays == {"comparator_capacitors": ((("cs", "cc"),), spec.COMPARATOR_MIM_UNITS)}
+
+
+def nested_gds(path, inner_name):
+    """A top cell holding a block cell, which holds one leaf cell 2 um to the right of its origin."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    leaf, middle, top = layout.create_cell("leaf"), layout.create_cell("middle"), layout.create_cell("top")
+    leaf.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+    child = middle.insert(db.CellInstArray(leaf.cell_index(), db.Trans(2000, 0)))
+    if inner_name is not None:
+        child.set_property(layout_check.INSTANCE_NAME, inner_name)
+    outer = top.insert(db.CellInstArray(middle.cell_index(), db.Trans(db.Trans.M90, 10000, 5000)))
+    outer.set_property(layout_check.INSTANCE_NAME, "half")
+    layout.write(str(path))
+
+
+def test_instances_of_an_inner_block_are_read_in_their_place(tmp_path):
+    nested_gds(tmp_path / "top.gds", "unit")
+    assert layout_check.read_instances(tmp_path / "top.gds", "top", {"middle"}) == [("half/unit", "leaf", (7000, 5000, 8000, 6000))]
+    assert layout_check.read_instances(tmp_path / "top.gds", "top") == [("half", "middle", (7000, 5000, 8000, 6000))]
+
+
+def test_unnamed_instance_inside_an_inner_block_fails(tmp_path):
+    nested_gds(tmp_path / "top.gds", None)
+    with pytest.raises(layout_check.CheckError, match="the instance of leaf at .* has no name"):
+        layout_check.read_instances(tmp_path / "top.gds", "top", {"middle"})
+
+
+COMPARATOR_CELLS = ["comparator_first_stage", "comparator_second_stage", "comparator_latch_rising", "comparator_latch_falling"]
+
+
+def test_comparator_cells_are_checked_structure_by_structure():
+    plans, problems = layout_check.load_plans(COMPARATOR_CELLS)
+    assert problems == []
+    assert {cell: [structure.name for structure, _ in plan] for cell, plan in plans.items()} == {
+        cell: list(spec.CELLS[cell]) for cell in COMPARATOR_CELLS}
+
+
+def falling_latch_rings(drop=None):
+    """Closed rings that hold the falling latch's gates, less the one of the given size."""
+    plan, _ = layout_check.load_plans(["comparator_latch_falling"])
+    rings = []
+    for number, (structure, rows) in enumerate(plan["comparator_latch_falling"]):
+        sizes = layout_check.expected_gates(structure, rows)
+        if drop in sizes:
+            sizes.remove(drop)
+        gates = tuple(Gate(w, l, polarity, number * 100000 + index * 1000, 0) for index, (w, l, polarity) in enumerate(sizes))
+        rings.append(Ring(True, structure.ring, gates, number * 100000, 0))
+    return plan["comparator_latch_falling"], [gate for ring in rings for gate in ring.gates], rings
+
+
+def test_falling_latch_has_a_dummy_at_each_end_of_both_nfet_rows():
+    structure = spec.structure("latch_falling_n")
+    rows = dict(cells.plan("comparator_latch_falling").structures)["latch_falling_n"]
+    sizes = layout_check.expected_gates(structure, rows)
+    assert (sizes.count((420, 500, "n")), sizes.count((840, 500, "n"))) == (6, 6)
+    assert layout_check.check_rings("comparator_latch_falling", *falling_latch_rings()) == []
+
+
+@pytest.mark.parametrize("size, count", [((420, 500, "n"), 6), ((840, 500, "n"), 6), ((840, 500, "p"), 10)])
+def test_falling_latch_short_of_one_gate_of_a_size_fails(size, count):
+    problems = layout_check.check_rings("comparator_latch_falling", *falling_latch_rings(size))
+    kind = "latch_falling_n" if size[2] == "n" else "latch_falling_p"
+    assert problems == [
+        f"comparator_latch_falling: {kind} lacks 1 of its {count} {size[2]}fet gates of W = {size[0] / 1000:g} um, L = 0.5 um, a dummy or finger is missing"]
 
 
 # MiM arrays, drawn by make_cases.py
@@ -449,6 +529,38 @@ def test_mim_missing_or_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
     assert "KLayout cannot read" in layout_check.check_mim(garbled, "garbled", MIM_PATTERN, MIM_UNITS)[0]
+
+
+def unequal_pair_gds(path):
+    """A 4 um plate left of a 3 um plate, inside a closed tap ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pair")
+    plates = top.shapes(layout.layer(*layout_check.CAPM))
+    plates.insert(db.Box(0, 0, 4000, 4000))
+    plates.insert(db.Box(6000, 500, 9000, 3500))
+    ring = db.Region(db.Box(-3000, -3000, 12000, 7000)) - db.Region(db.Box(-2000, -2000, 11000, 6000))
+    top.shapes(layout.layer(*layout_check.TAP)).insert(ring)
+    layout.write(str(path))
+
+
+PAIR_UNITS = {"large": spec.MimUnit(4.0, 4.0), "small": spec.MimUnit(3.0, 3.0)}
+
+
+def test_mirrored_mim_instance_is_read_from_right_to_left(tmp_path):
+    unequal_pair_gds(tmp_path / "pair.gds")
+    assert layout_check.check_mim(tmp_path / "pair.gds", "pair", (("large", "small"),), PAIR_UNITS) == []
+    assert layout_check.check_mim(tmp_path / "pair.gds", "pair", (("small", "large"),), PAIR_UNITS, mirrored=True) == []
+
+
+@pytest.mark.parametrize("pattern, mirrored", [((("small", "large"),), False), ((("large", "small"),), True)])
+def test_mim_pair_in_the_wrong_order_fails(tmp_path, pattern, mirrored):
+    unequal_pair_gds(tmp_path / "pair.gds")
+    problems = layout_check.check_mim(tmp_path / "pair.gds", "pair", pattern, PAIR_UNITS, mirrored=mirrored)
+    assert problems == [
+        "pair: row 0, column 0 holds 4 x 4 um where the small unit is 3 x 3 um",
+        "pair: row 0, column 1 holds 3 x 3 um where the large unit is 4 x 4 um",
+    ]
 
 
 def test_gds_without_mim_plates_fails(cases):
@@ -576,3 +688,121 @@ def test_ladder_spec_that_cannot_be_read_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(spec.RESISTOR_STRINGS, "ladder", broken)
     assert main(["--gds-folder", str(tmp_path), "res_ladder"]) == 1
     assert "res_ladder: the resistor string cannot be read from the spec: SpecError" in capsys.readouterr().out
+
+
+# T-switch dummy, drawn by make_cases.py
+
+CASE_T = spec.TSwitch(
+    name="case_t", ring="ntap", dummies=0, gate_dummy="inner", dummy_width=0.6,
+    devices=(Device("inner", "pfet_g5v0d10v5", 0.84, 0.5), Device("outer", "pfet_g5v0d10v5", 0.84, 0.5)),
+)
+T_SWITCH = [(CASE_T, (("inner", "outer"),))]
+
+
+def test_t_switch_with_its_dummy_at_the_spec_width_passes(cases):
+    assert run(cases, "t_switch", T_SWITCH) == []
+
+
+def test_t_switch_dummy_width_is_read_from_the_spec(cases):
+    wider = dataclasses.replace(CASE_T, dummy_width=0.7)
+    assert run(cases, "t_switch", [(wider, (("inner", "outer"),))]) == [
+        "t_switch: case_t.inner has a gate-side dummy of W = 0.6 um where the spec gives 0.7 um, not half the width"
+    ]
+
+
+def test_t_switch_without_its_dummy_fails(cases):
+    assert run(cases, "t_switch_missing_dummy", T_SWITCH) == [
+        "t_switch_missing_dummy: case_t.inner has no gate-side dummy, the spec gives one of W = 0.6 um, L = 0.5 um"
+    ]
+
+
+@pytest.mark.parametrize("case, width", [("t_switch_half_dummy", "0.42"), ("t_switch_wide_dummy", "0.606")])
+def test_t_switch_dummy_of_another_width_fails(cases, case, width):
+    assert run(cases, case, T_SWITCH) == [
+        f"{case}: case_t.inner has a gate-side dummy of W = {width} um where the spec gives 0.6 um, not half the width"
+    ]
+
+
+@pytest.mark.parametrize("case, x", [("t_switch_dummy_at_b", "4.75"), ("t_switch_dummy_at_m", "2.75")])
+def test_t_switch_dummy_away_from_the_gate_node_end_fails(cases, case, x):
+    assert run(cases, case, T_SWITCH) == [
+        f"{case}: the gate-side dummy of case_t.inner stands at ({x}, 0.3) um, "
+        "not at the left end of its row beside the source of inner"
+    ]
+
+
+@pytest.mark.parametrize("width, problems", [(605, 0), (606, 1), (595, 0), (594, 1)])
+def test_t_switch_dummy_just_past_the_size_tolerance(width, problems):
+    gates = (gate(width, polarity="p", x=0), gate(840, polarity="p", x=1), gate(840, polarity="p", x=2))
+    found = differences("t", CASE_T, layout_check.expected_gates(CASE_T, (("inner", "outer"),)), gates)
+    assert len(found) == problems
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_t_switch_dummy_nearest_the_spec_width_is_named_in_either_order(order):
+    odd = (gate(500, polarity="p", x=2000), gate(650, polarity="p", x=3000))[::order]
+    gates = (gate(840, polarity="p", x=0), gate(840, polarity="p", x=1000), *odd)
+    assert differences("t", CASE_T, layout_check.expected_gates(CASE_T, (("inner", "outer"),)), gates) == [
+        "t: case_t.inner has a gate-side dummy of W = 0.65 um where the spec gives 0.6 um, not half the width",
+        "t: case_t has 1 pfet gate of W = 0.5 um, L = 0.5 um that it should not, the first at (2, 0) um",
+    ]
+
+
+@pytest.mark.parametrize("offset, problems", [(-1, 0), (0, 1), (1, 1)])
+def test_t_switch_dummy_one_unit_right_of_its_row_start_fails(offset, problems):
+    gates = (Gate(600, 500, "p", 1000 + offset, 0), Gate(840, 500, "p", 1000, 0), Gate(840, 500, "p", 3000, 0))
+    assert len(layout_check.gate_dummy_side("t", CASE_T, gates)) == problems
+
+
+@pytest.mark.parametrize("height, problems", [(1000, 1), (1001, 0)])
+def test_gate_just_past_the_row_gap_is_in_another_row(height, problems):
+    gates = (Gate(600, 500, "p", 2000, 0), Gate(840, 500, "p", 1000, height))
+    assert len(layout_check.gate_dummy_side("t", CASE_T, gates)) == problems
+
+
+def test_t_switch_missing_or_garbled_gds_fails(tmp_path):
+    assert check_cell(tmp_path / "t.gds", "t", T_SWITCH) == [f"t: no GDS at {tmp_path / 't.gds'}, run `make layout` first"]
+    garbled = tmp_path / "t.gds"
+    garbled.write_text("a T-switch\n")
+    [problem] = check_cell(garbled, "t", T_SWITCH)
+    assert problem.startswith(f"t: KLayout cannot read {garbled}")
+
+
+def test_t_switch_spec_with_a_dummy_outside_the_model_bins_fails(tmp_path, monkeypatch, capsys):
+    broken = dataclasses.replace(spec.T_SWITCH_P, dummy_width=0.41)
+    monkeypatch.setitem(spec.STRUCTURES, "t_switch_p", broken)
+    assert main(["--gds-folder", str(tmp_path), "compensated_switch_t"]) == 1
+    assert "compensated_switch_t: t_switch_p.inner dummy: pfet_g5v0d10v5 W = 0.41 um is outside the model bins" in capsys.readouterr().out
+
+
+def test_t_switch_spec_with_a_dummy_of_no_device_fails(tmp_path, monkeypatch, capsys):
+    broken = dataclasses.replace(spec.T_SWITCH_P, gate_dummy="middle")
+    monkeypatch.setitem(spec.STRUCTURES, "t_switch_p", broken)
+    assert main(["--gds-folder", str(tmp_path), "compensated_switch_t"]) == 1
+    assert "compensated_switch_t: t_switch_p: the gate-side dummy belongs to 'middle'" in capsys.readouterr().out
+
+
+def test_built_t_switch_and_shifter(capsys):
+    folder = ROOT / "build" / "gds"
+    absent = [cell for cell in ("compensated_switch_t", "level_shifter") if not (folder / f"{cell}.gds").is_file()]
+    if absent:
+        pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
+    assert main(["--gds-folder", str(folder), "compensated_switch_t", "level_shifter"]) == 0, capsys.readouterr().out
+    gates, _ = layout_check.read_layout(folder / "compensated_switch_t.gds", "compensated_switch_t")
+    assert sorted(gate.size for gate in gates) == [(600, 500, "p"), (840, 500, "n"), (840, 500, "p"), (840, 500, "p")]
+
+
+@pytest.mark.parametrize("mirrored, dummy_x, problems", [(True, 3000, 0), (True, 0, 1), (False, 0, 0), (False, 3000, 1)])
+def test_t_switch_dummy_of_a_mirrored_instance_stands_at_the_right_end(mirrored, dummy_x, problems):
+    row = [gate(840, polarity="p", x=x) for x in (1000, 2000)] + [gate(600, polarity="p", x=dummy_x)]
+    found = layout_check.gate_dummy_side("t", CASE_T, row, mirrored=mirrored)
+    assert len(found) == problems
+    if found:
+        assert f"not at the {'right' if mirrored else 'left'} end of its row" in found[0]
+
+
+def test_mirrored_instance_inside_an_inner_block_is_named(tmp_path):
+    nested_gds(tmp_path / "top.gds", "unit")
+    mirrored = set()
+    layout_check.read_instances(tmp_path / "top.gds", "top", {"middle"}, mirrored)
+    assert mirrored == {"half/unit"}
