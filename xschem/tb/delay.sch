@@ -111,6 +111,9 @@ C {devices/code_shown.sym} -800 1000 0 0 {name=settings only_toplevel=false valu
 .param period=1.25u periods=6
 .option gmin=1e-15 abstol=1e-15"}
 C {devices/code_shown.sym} 0 1000 0 0 {name=control only_toplevel=false value=".control
+set num_threads=1
+
+* Steps of 0.5 ns hold the delays to about 0.5 ns.
 tran 0.1n 7.5u 0 0.5n
 
 meas tran dvdd_level find v(DVDD) at=400n

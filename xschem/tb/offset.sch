@@ -135,6 +135,8 @@ C {devices/code_shown.sym} -800 2000 0 0 {name=settings only_toplevel=false valu
 .param upper_from=-5m upper_to=5m lower_from=5m lower_to=-5m
 .option gmin=1e-15 abstol=1e-15"}
 C {devices/code_shown.sym} 0 2000 0 0 {name=control only_toplevel=false value=".control
+set num_threads=1
+
 * 0.01 mV of the ramp is 100 ns
 tran 20n 102.1u 0 20n
 
