@@ -50,7 +50,7 @@ def cell_script(name, device_folder, gds):
         script.save(name, gds)
         return script
     plan = cells.plan(name)
-    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, device_folder, plan.wells, plan.bodies, plan.open_ports)
+    layout = CellLayout(plan.name, plan.ports, plan.structures, plan.nets, device_folder, plan.wells, plan.bodies, plan.open_ports, plan.tracks)
     script = layout.build()
     script.save(plan.name, gds)
     return script

@@ -24,6 +24,8 @@ class CellPlan:
     bodies: dict = field(default_factory=dict)
     # ports that join no device, labelled on a stub of their trunk
     open_ports: tuple = ()
+    # metal2 tracks below a structure's row, nearest first, where first use would order them badly
+    tracks: dict = field(default_factory=dict)
 
 
 MIRROR = CellPlan(
@@ -176,7 +178,8 @@ TRIM_INVERTER = CellPlan(
 # Pfet T-switch. The inner pfet and its dummy face A, the comparator's gate
 # node, and the outer pfet faces B. The fourth net of the inner pfet is the
 # gate of its dummy. The ports give the order of the trunks, so that A stands
-# next to the ring and the phase trunks farthest from it.
+# next to the ring and the phase trunks farthest from it. M falls to VSS
+# after A is held, so its track stands behind B's, away from A's.
 COMPENSATED_SWITCH_T = CellPlan(
     name="compensated_switch_t",
     ports=("A", "AVDD", "B", "VSS", "INNERB", "DUMMY", "OUTERB", "SHUNT"),
@@ -186,6 +189,7 @@ COMPENSATED_SWITCH_T = CellPlan(
         "outer": ("B", "OUTERB", "M"),
         "shunt": ("M", "SHUNT", "VSS"),
     },
+    tracks={"t_switch_p": ("A", "B", "M")},
 )
 
 # Level shifter of one phase. Y follows A and YB is its complement, both

@@ -120,8 +120,9 @@ class Zone:
 
 
 class CellLayout:
-    def __init__(self, name, ports, structures, nets, device_folder, wells=None, bodies=None, open_ports=()):
+    def __init__(self, name, ports, structures, nets, device_folder, wells=None, bodies=None, open_ports=(), tracks=None):
         self.name = name
+        self.tracks = tracks or {}
         self.ports = ports
         self.structures = structures
         self.nets = nets
@@ -225,6 +226,10 @@ class CellLayout:
         for names in rows:
             y = self.place_row(self.fingers(structure, names), y) - ZONE_CLEARANCE
         zones = self.zones[-2 * len(rows):]
+        order = self.tracks.get(structure.name)
+        if order:
+            for zone in zones[1::2]:
+                zone.nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         inner = Box(self.devices_box.x1, y, self.devices_box.x2, top).grown(RING_MARGIN)
         self.rings.append((structure, inner, zones))
         return self.outline(structure, inner).y1

@@ -128,7 +128,7 @@ C {lab_pin.sym} 1200 530 0 0 {name=p98 sig_type=std_logic lab=0}
 C {vsource.sym} 1400 500 0 0 {name=vphi3b value="pwl(0 \{dvdd\} 2.03u \{dvdd\} 2.031u 0)" savecurrent=false}
 C {lab_pin.sym} 1400 470 0 0 {name=p99 sig_type=std_logic lab=PHI3B}
 C {lab_pin.sym} 1400 530 0 0 {name=p100 sig_type=std_logic lab=0}
-C {vsource.sym} 1600 500 0 0 {name=vblankb value="pwl(0 0 2.18u 0 2.181u \{dvdd\})" savecurrent=false}
+C {vsource.sym} 1600 500 0 0 {name=vblankb value="pwl(0 0 12u 0 12.001u \{dvdd\})" savecurrent=false}
 C {lab_pin.sym} 1600 470 0 0 {name=p101 sig_type=std_logic lab=BLANKB}
 C {lab_pin.sym} 1600 530 0 0 {name=p102 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -800 2000 0 0 {name=settings only_toplevel=false value=".param dvdd=\{vdd\}
@@ -144,11 +144,11 @@ meas tran dvdd_level find v(DVDD) at=2.031u
 let half = dvdd_level/2
 echo \\"dvdd_v = $&dvdd_level\\"
 
-* The latches are read 70 ns after blanking has ended, when the ramp has
-* moved 0.02 mV. A latch set by then did not trip on the ramp.
-meas tran upper_q_unblanked find v(Q_UPPER) at=2.25u
+* The latches are read 70 ns after blanking has ended. A latch set by
+* then did not trip on the ramp.
+meas tran upper_q_unblanked find v(Q_UPPER) at=12.07u
 meas tran upper_q_end find v(Q_UPPER) at=102.031u
-meas tran lower_q_unblanked find v(Q_LOWER) at=2.25u
+meas tran lower_q_unblanked find v(Q_LOWER) at=12.07u
 meas tran lower_q_end find v(Q_LOWER) at=102.031u
 echo \\"upper_q_unblanked_v = $&upper_q_unblanked\\"
 echo \\"upper_q_end_v = $&upper_q_end\\"

@@ -13,13 +13,13 @@ parameterised generators:
 |---|---|
 | `mirror` | bias mirror from IBIAS with dummies and a closed ring |
 | `cascode_inverter` | the integrator's cascoded inverter with dummies and rings |
-| `compensated_switch` | pfet, nfet or transmission gate with half-size dummies |
+| `compensated_switch` | pfet, nfet or transmission gate with half-size dummies, and the pfet T-switch with a bench-sized gate-side dummy |
 | `mim_array` | common-centroid MiM unit array with dummy units and a ring |
 | `res_ladder` | res_xhigh_po string with fine sections, dummy strips and a ring |
 
 The front-end blocks built from them are `headstage`, `comparator`,
 `window_comparator`, `reset_sequencer`, `trim_ladder`, `channel` and
-`frontend`. Built so far: `mirror`, `cascode_inverter`, `compensated_switch` (the pfet, nfet, transmission-gate and isolated p-well variants), `mim_array`, `res_ladder`, the compare-voltage followers, and the `headstage` and `trim_ladder` blocks.
+`frontend`. Built so far: `mirror`, `cascode_inverter`, `compensated_switch` (the pfet, nfet, transmission-gate, isolated p-well and T-switch variants), `mim_array`, `res_ladder`, the compare-voltage followers, the level shifter, the comparator's gain stages, latches and capacitors, and the `headstage`, `trim_ladder`, `comparator`, `comparator_falling` and `window_comparator` blocks.
 
 ## Use
 
