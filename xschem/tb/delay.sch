@@ -27,7 +27,7 @@ C {lab_pin.sym} -550 -80 0 0 {name=p13 sig_type=std_logic lab=AVDD_BIAS}
 C {lab_pin.sym} -550 80 0 0 {name=p14 sig_type=std_logic lab=0}
 C {lab_pin.sym} -650 0 0 0 {name=p15 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -450 0 0 1 {name=p16 sig_type=std_logic lab=VCP}
-C {vsource.sym} -250 300 0 0 {name=vout value="pwl(0 1.6 0.251u 1.6 1.250u 2.0995 1.270u 1.6 1.501u 1.6 2.500u 1.1005 2.520u 1.6 2.751u 1.6 3.750u 2.0995 3.770u 1.6 4.001u 1.6 5.000u 1.1005 5.020u 1.6 5.251u 1.6 6.250u 2.0995 6.270u 1.6 6.501u 1.6 7.500u 1.1005)" savecurrent=false}
+C {vsource.sym} -250 300 0 0 {name=vout value="pwl(0 1.6 0.251u 1.6 2.251u 2.6 3.02u 2.6 3.021u 1.6 3.251u 1.6 5.251u 0.6)" savecurrent=false}
 C {lab_pin.sym} -250 270 0 0 {name=p17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -250 330 0 0 {name=p18 sig_type=std_logic lab=0}
 C {window_comparator.sym} 400 300 0 0 {name=xdut}
@@ -101,44 +101,53 @@ C {lab_pin.sym} 1400 530 0 0 {name=p74 sig_type=std_logic lab=0}
 C {vsource.sym} 1600 500 0 0 {name=vphi3b value="pulse(\{dvdd\} 0 250n 1n 1n \{period-243n\} \{period\} \{periods\})" savecurrent=false}
 C {lab_pin.sym} 1600 470 0 0 {name=p75 sig_type=std_logic lab=PHI3B}
 C {lab_pin.sym} 1600 530 0 0 {name=p76 sig_type=std_logic lab=0}
-C {vsource.sym} 1800 500 0 0 {name=vblankb value="pulse(0 \{dvdd\} 400n 1n 1n \{period-401n\} \{period\} \{periods\})" savecurrent=false}
+C {vsource.sym} 1800 500 0 0 {name=vblankb value="pulse(0 \{dvdd\} \{blank\} 1n 1n \{period-blank-1n\} \{period\} \{periods\})" savecurrent=false}
 C {lab_pin.sym} 1800 470 0 0 {name=p77 sig_type=std_logic lab=BLANKB}
 C {lab_pin.sym} 1800 530 0 0 {name=p78 sig_type=std_logic lab=0}
-C {devices/code_shown.sym} -800 1000 0 0 {name=settings only_toplevel=false value="* The compare voltages stand 0.35 V from VREF, not 0.5 V, so that OUT
-* crosses them 300 ns before the next reset at 0.5 V/us, and the latch
-* edge is not cut off by it.
-.param dvdd=\{vdd\} vthp=1.95 vthn=1.25
-.param period=1.25u periods=6
+C {devices/code_shown.sym} -800 1000 0 0 {name=settings only_toplevel=false value="* OUT stands at VREF through each reset and then ramps at 0.5 V/us. In
+* the delay run each period lasts 3 us, so that a slow latch edge still
+* falls within it. The latches are blanked until 400 ns after PHI3, by
+* which time the second stage of the upper comparator has left its
+* auto-zero level for its idle side.
+.param dvdd=\{vdd\} vthp=2.1 vthn=1.1 blank=650n
+.param period=3u periods=2
 .option gmin=1e-15 abstol=1e-15"}
 C {devices/code_shown.sym} 0 1000 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 
 * Steps of 0.5 ns hold the delays to about 0.5 ns.
-tran 0.1n 7.5u 0 0.5n
+tran 0.1n 6u 0 0.5n
 
 meas tran dvdd_level find v(DVDD) at=400n
 let half = dvdd_level/2
 echo \\"dvdd_v = $&dvdd_level\\"
 
 meas tran up_crossing when v(OUT)=v(VTHP) rise=1
-meas tran up_edge when v(UP)=$&half rise=1 from=401n
+meas tran up_edge when v(UP)=$&half rise=1 from=651n
 meas tran dn_crossing when v(OUT)=v(VTHN) fall=1
-meas tran dn_edge when v(DN)=$&half rise=1 from=1.651u
+meas tran dn_edge when v(DN)=$&half rise=1 from=3.651u
 let up_delay = 1e9*(up_edge-up_crossing)
 let dn_delay = 1e9*(dn_edge-dn_crossing)
 echo \\"delay_ns = $&up_delay\\"
 echo \\"delay_ns = $&dn_delay\\"
 
+* six resets at 0.8 MHz, OUT ramping 0.4995 V up and down in turn
+alterparam period=1.25u
+alterparam periods=6
+reset
+alter @vout[pwl] = [ 0 1.6 0.251u 1.6 1.250u 2.0995 1.270u 1.6 1.501u 1.6 2.500u 1.1005 2.520u 1.6 2.751u 1.6 3.750u 2.0995 3.770u 1.6 4.001u 1.6 5.000u 1.1005 5.020u 1.6 5.251u 1.6 6.250u 2.0995 6.270u 1.6 6.501u 1.6 7.500u 1.1005 ]
+tran 0.1n 7.5u 0 2n
 meas tran avdd avg i(vavdd) from=2.5u to=7.5u
 let avdd_current = -1e6*avdd
 echo \\"avdd_ua = $&avdd_current\\"
 
-* slow ramps of 100 pA on 600 fF, one after each of two resets
-alterparam period=31.25u
+* a period at 100 pA on 600 fF each way, OUT ramping 0.51 V from VREF in
+* 3.06 ms after each of two resets
+alterparam period=3.4m
 alterparam periods=2
 reset
-alter @vout[pwl] = [ 0 1.948 251n 1.948 30.251u 1.953 31.27u 1.252 31.501u 1.252 61.501u 1.247 ]
-tran 10n 62.5u 0 20n
+alter @vout[pwl] = [ 0 1.6 0.251u 1.6 3.06025m 2.11 3.4m 2.11 3.40002m 1.6 3.40025m 1.6 6.46025m 1.09 ]
+tran 100n 6.8m 0 1u
 
 meas tran vthp_level find v(VTHP) at=1u
 meas tran vthn_level find v(VTHN) at=1u
