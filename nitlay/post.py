@@ -259,12 +259,13 @@ def repeated(text, name, count):
     return values
 
 
-# Offset bench. Both comparators are read in the order upper, lower. A latch
-# that is already set when blanking has ended, or that is still clear at the
-# end of the ramp, tripped outside the ramp, and the deck then prints no
-# offset for it. Its trip would be clipped at the ramp's end, so the run is
-# refused instead.
-COMPARATORS = ("upper", "lower")
+# Offset benches. One deck holds both comparators, because the level
+# shifters must carry the load of both, as they will in the front end. The
+# offset bench reads the upper comparator and the offset_falling bench the
+# lower one. A latch that is already set when blanking has ended, or that is
+# still clear at the end of the ramp, tripped outside the ramp, and the deck
+# then prints no offset for it. Its trip would be clipped at the ramp's end,
+# so the run is refused instead.
 
 # The plate steps 0.5 V from the compare voltage to its idle level, down for
 # the upper comparator and up for the lower. Through 200 fF against a few
@@ -292,24 +293,14 @@ def g1_followed_plate(values, name):
         raise BenchError(f"G1 of the {name} comparator moved {step:+.4f} V when its plate stepped {plate:+.1f} V")
 
 
-def offset(text):
-    """Offset and droop of each comparator under its own name, after the checks above."""
-    names = ["dvdd_v"] + [f"{name}_{kind}" for name in COMPARATORS
-                          for kind in ("q_unblanked_v", "q_end_v", "g1_step_v")]
-    values = figures(text, names)
+def offset(text, name):
+    """Offset and droop of the named comparator, after the checks above."""
+    values = figures(text, ["dvdd_v"] + [f"{name}_{kind}" for kind in ("q_unblanked_v", "q_end_v", "g1_step_v")])
     if values["dvdd_v"] <= 0:
         raise BenchError(f"dvdd_v = {values['dvdd_v']:g} is no supply")
-    for name in COMPARATORS:
-        latch_in_ramp(values, name)
-        g1_followed_plate(values, name)
-    offsets = repeated(text, "offset_mv", len(COMPARATORS))
-    droops = repeated(text, "droop_mv", len(COMPARATORS))
-    results = {}
-    for name, value in zip(COMPARATORS, offsets):
-        results[f"offset_{name}_mv"] = value
-    for name, value in zip(COMPARATORS, droops):
-        results[f"droop_{name}_mv"] = value
-    return results
+    latch_in_ramp(values, name)
+    g1_followed_plate(values, name)
+    return {"offset_mv": repeated(text, f"offset_{name}_mv", 1)[0], "droop_mv": repeated(text, f"droop_{name}_mv", 1)[0]}
 
 
 # Delay bench. The slow ramps are written by the deck as columns of time,
@@ -419,7 +410,8 @@ POSTS = {
     "leakage": leakage,
     "kick": kick,
     "trim": trim,
-    "offset": offset,
+    "offset": lambda text: offset(text, "upper"),
+    "offset_falling": lambda text: offset(text, "lower"),
     "delay": delay,
 }
 

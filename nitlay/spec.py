@@ -184,7 +184,7 @@ TRIM_INVERTER_N = Structure(name="trim_inverter_n", ring="ptap", devices=(Device
 # dummy stands beside the gate-node terminal of the inner pfet, and its width
 # was sized on the offset bench instead of being half the inner width
 # (changes to the plan, section "Comparator auto-zero switches").
-T_SWITCH_DUMMY_WIDTH = 0.6
+T_SWITCH_DUMMY_WIDTH = 0.62
 
 
 @dataclass(frozen=True)

@@ -789,7 +789,8 @@ def test_built_t_switch_and_shifter(capsys):
         pytest.fail(f"no GDS of {', '.join(absent)} in {folder}, run `make layout` first")
     assert main(["--gds-folder", str(folder), "compensated_switch_t", "level_shifter"]) == 0, capsys.readouterr().out
     gates, _ = layout_check.read_layout(folder / "compensated_switch_t.gds", "compensated_switch_t")
-    assert sorted(gate.size for gate in gates) == [(600, 500, "p"), (840, 500, "n"), (840, 500, "p"), (840, 500, "p")]
+    dummy = round(spec.T_SWITCH_DUMMY_WIDTH * 1000)
+    assert sorted(gate.size for gate in gates) == sorted([(dummy, 500, "p"), (840, 500, "n"), (840, 500, "p"), (840, 500, "p")])
 
 
 @pytest.mark.parametrize("mirrored, dummy_x, problems", [(True, 3000, 0), (True, 0, 1), (False, 0, 0), (False, 3000, 1)])

@@ -442,90 +442,102 @@ def test_trim_command_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert len(list((tmp_path / "build" / "calibration" / "trim").iterdir())) == 1
 
 
-# Offset bench. The default log is the pair of comparators as the deck prints
-# it, with the measure lines of ngspice among the figures.
+# Offset benches. The default log is the deck's, with both comparators and
+# the measure lines of ngspice among the figures.
 OFFSET = {
     "dvdd_v": 3.3,
     "upper_q_unblanked_v": -6.4e-05, "upper_q_end_v": 3.2997,
     "lower_q_unblanked_v": 2.1e-05, "lower_q_end_v": 3.3,
     "upper_g1_step_v": -0.4842, "lower_g1_step_v": 0.4863,
+    "offset_upper_mv": 0.412, "offset_lower_mv": -0.386,
+    "droop_upper_mv": 0.251, "droop_lower_mv": 0.173,
 }
+BENCHES = {"upper": "offset", "lower": "offset_falling"}
 
 
-def offset_log(offsets=(0.412, -0.386), droops=(0.251, 0.173), **changes):
+def offset_log(drop=(), **changes):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
              "upper_q_end          =  3.299660e+00"]
-    lines += [f"{name} = {value}" for name, value in {**OFFSET, **changes}.items()]
+    lines += [f"{name} = {value}" for name, value in {**OFFSET, **changes}.items() if name not in drop]
     lines += ["upper_trip           =  2.100412e+00"]
-    lines += [f"offset_mv = {value}" for value in offsets]
-    lines += [f"droop_mv = {value}" for value in droops]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("first, second", [(0.9, -1.3), (-1.3, 0.9)])
-def test_offsets_are_named_in_the_order_printed(first, second):
-    figures = post.offset(offset_log(offsets=(first, second), droops=(second, first)))
-    assert figures == {"offset_upper_mv": first, "offset_lower_mv": second,
-                       "droop_upper_mv": second, "droop_lower_mv": first}
+@pytest.mark.parametrize("side, first, second", [("upper", 0.9, -1.3), ("upper", -1.3, 0.9), ("lower", 0.9, -1.3), ("lower", -1.3, 0.9)])
+def test_each_bench_reads_its_own_comparator(side, first, second):
+    log = offset_log(offset_upper_mv=first, offset_lower_mv=second, droop_upper_mv=second, droop_lower_mv=first)
+    expected = {"upper": (first, second), "lower": (second, first)}[side]
+    assert post.offset(log, side) == {"offset_mv": expected[0], "droop_mv": expected[1]}
 
 
 @pytest.mark.parametrize("side", ["upper", "lower"])
 def test_comparator_that_fired_before_its_ramp_fails(side):
+    log = offset_log(drop=(f"offset_{side}_mv",), **{f"{side}_q_unblanked_v": 1.6501})
     with pytest.raises(post.BenchError, match=f"the {side} comparator had fired before its ramp"):
-        post.offset(offset_log(offsets=(0.4,), **{f"{side}_q_unblanked_v": 1.6501}))
+        post.offset(log, side)
 
 
 @pytest.mark.parametrize("side", ["upper", "lower"])
 def test_comparator_that_never_fired_fails(side):
+    log = offset_log(drop=(f"offset_{side}_mv",), **{f"{side}_q_end_v": 1.6499})
     with pytest.raises(post.BenchError, match=f"the {side} comparator did not fire in its ramp"):
-        post.offset(offset_log(offsets=(0.4,), **{f"{side}_q_end_v": 1.6499}))
+        post.offset(log, side)
 
 
-def test_latch_just_inside_the_logic_threshold_reads():
-    log = offset_log(upper_q_unblanked_v=1.6499, lower_q_unblanked_v=1.6499, upper_q_end_v=1.6501, lower_q_end_v=1.6501)
-    assert post.offset(log)["offset_upper_mv"] == 0.412
+@pytest.mark.parametrize("side, other", [("upper", "lower"), ("lower", "upper")])
+def test_other_comparator_that_fired_early_does_not_void_the_run(side, other):
+    log = offset_log(drop=(f"offset_{other}_mv",), **{f"{other}_q_unblanked_v": 3.3})
+    assert post.offset(log, side)["offset_mv"] == OFFSET[f"offset_{side}_mv"]
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_latch_just_inside_the_logic_threshold_reads(side):
+    log = offset_log(**{f"{side}_q_unblanked_v": 1.6499, f"{side}_q_end_v": 1.6501})
+    assert post.offset(log, side)["offset_mv"] == OFFSET[f"offset_{side}_mv"]
 
 
 def test_latch_threshold_follows_dvdd():
     with pytest.raises(post.BenchError, match="the upper comparator had fired"):
-        post.offset(offset_log(dvdd_v=3.135, upper_q_unblanked_v=1.5676))
+        post.offset(offset_log(dvdd_v=3.135, upper_q_unblanked_v=1.5676), "upper")
 
 
 @pytest.mark.parametrize("side, step", [("upper", -0.2499), ("lower", 0.2499), ("upper", 0.48), ("lower", -0.48)])
 def test_g1_that_did_not_follow_its_plate_fails(side, step):
     with pytest.raises(post.BenchError, match=f"G1 of the {side} comparator moved"):
-        post.offset(offset_log(**{f"{side}_g1_step_v": step}))
+        post.offset(offset_log(**{f"{side}_g1_step_v": step}), side)
 
 
-def test_g1_just_past_half_the_plate_step_reads():
-    assert post.offset(offset_log(upper_g1_step_v=-0.2501, lower_g1_step_v=0.2501))["droop_upper_mv"] == 0.251
+@pytest.mark.parametrize("side, step", [("upper", -0.2501), ("lower", 0.2501)])
+def test_g1_just_past_half_the_plate_step_reads(side, step):
+    assert post.offset(offset_log(**{f"{side}_g1_step_v": step}), side)["droop_mv"] == OFFSET[f"droop_{side}_mv"]
 
 
 @pytest.mark.parametrize(
     "text, message",
     [
         ("", "printed no dvdd_v"),
-        (offset_log(offsets=(0.4,)), "offset_mv was printed 1 times, not 2"),
-        (offset_log(offsets=(0.4, 0.1, 0.2)), "offset_mv was printed 3 times, not 2"),
-        (offset_log(droops=()), "droop_mv was printed 0 times, not 2"),
-        (offset_log(offsets=(0.4, "nan")), "not finite"),
-        (offset_log(droops=(0.2, "0.1mV")), "not a number"),
+        (offset_log(drop=("offset_upper_mv",)), "offset_upper_mv was printed 0 times, not 1"),
+        (offset_log() + "offset_upper_mv = 0.1\n", "offset_upper_mv was printed 2 times, not 1"),
+        (offset_log(drop=("droop_upper_mv",)), "droop_upper_mv was printed 0 times, not 1"),
+        (offset_log(offset_upper_mv="nan"), "not finite"),
+        (offset_log(droop_upper_mv="0.1mV"), "not a number"),
         (offset_log(upper_q_end_v="-"), "not a number"),
         (offset_log(dvdd_v=0), "no supply"),
-        (offset_log().replace("lower_g1_step_v", "lower_g1_stepv"), "printed no lower_g1_step_v"),
+        (offset_log().replace("upper_g1_step_v", "upper_g1_stepv"), "printed no upper_g1_step_v"),
     ],
 )
 def test_missing_or_garbled_offset_log_fails(text, message):
     with pytest.raises(post.BenchError, match=message):
-        post.offset(text)
+        post.offset(text, "upper")
 
 
-def test_offset_command_prints_both_comparators(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_offset_commands_print_their_comparator(side, tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(offset_log())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["offset"]) == 0
-    assert capsys.readouterr().out == ("offset_upper_mv = 0.412\noffset_lower_mv = -0.386\n"
-                                       "droop_upper_mv = 0.251\ndroop_lower_mv = 0.173\n")
+    assert post.main([BENCHES[side]]) == 0
+    assert capsys.readouterr().out == (f"offset_mv = {OFFSET[f'offset_{side}_mv']:.6g}\n"
+                                       f"droop_mv = {OFFSET[f'droop_{side}_mv']:.6g}\n")
 
 
 # Delay bench. The default waves are two slow ramps of 5 mV in 30 us, each

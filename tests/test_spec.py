@@ -217,7 +217,7 @@ def t_switch(**options):
 
 def test_t_switch_dummy_comes_from_the_spec_constant():
     assert t_switch().check().dummy() == Device("inner_dummy", "pfet_g5v0d10v5", spec.T_SWITCH_DUMMY_WIDTH, 0.5)
-    assert spec.T_SWITCH_P.dummy().w == spec.T_SWITCH_DUMMY_WIDTH == 0.6
+    assert spec.T_SWITCH_P.dummy().w == spec.T_SWITCH_DUMMY_WIDTH == 0.62
 
 
 def test_t_switch_dummy_at_and_below_the_smallest_bin():

@@ -144,8 +144,9 @@ meas tran dvdd_level find v(DVDD) at=2.031u
 let half = dvdd_level/2
 echo \\"dvdd_v = $&dvdd_level\\"
 
-* The latches are read 70 ns after blanking has ended. A latch set by
-* then did not trip on the ramp.
+* With 5 mV of overdrive the stages take microseconds to reach their idle
+* side after the release, so the latches stay blanked for 10 us and are read
+* 70 ns after that. A latch set by then did not trip on the ramp.
 meas tran upper_q_unblanked find v(Q_UPPER) at=12.07u
 meas tran upper_q_end find v(Q_UPPER) at=102.031u
 meas tran lower_q_unblanked find v(Q_LOWER) at=12.07u
@@ -158,12 +159,12 @@ echo \\"lower_q_end_v = $&lower_q_end\\"
 if upper_q_unblanked < half and upper_q_end > half
   meas tran upper_trip find v(SIG_UPPER) when v(Q_UPPER)=$&half rise=1 from=2.031u
   let upper_offset = 1000*(upper_trip-2.1)
-  echo \\"offset_mv = $&upper_offset\\"
+  echo \\"offset_upper_mv = $&upper_offset\\"
 end
 if lower_q_unblanked < half and lower_q_end > half
   meas tran lower_trip find v(SIG_LOWER) when v(Q_LOWER)=$&half rise=1 from=2.031u
   let lower_offset = 1000*(lower_trip-1.1)
-  echo \\"offset_mv = $&lower_offset\\"
+  echo \\"offset_lower_mv = $&lower_offset\\"
 end
 
 * droop with each plate at its idle level
@@ -192,6 +193,6 @@ echo \\"upper_g1_step_v = $&upper_step\\"
 echo \\"lower_g1_step_v = $&lower_step\\"
 echo \\"upper_g1_drift_mv = $&upper_drift\\"
 echo \\"lower_g1_drift_mv = $&lower_drift\\"
-echo \\"droop_mv = $&upper_droop\\"
-echo \\"droop_mv = $&lower_droop\\"
+echo \\"droop_upper_mv = $&upper_droop\\"
+echo \\"droop_lower_mv = $&lower_droop\\"
 .endc"}
