@@ -74,3 +74,15 @@ The auto-zero of each stage ends in the order of the changes to the plan. The ga
 | 7 | BLANKB rises, about 150 ns later | the latch may be set |
 
 Inside each shifter the falling output Y leads the rising output YB by 0.59 ns to 0.87 ns over the corners and supply pairings, so the dummy's edge leads the edge of its gate-side pfet without a phase of its own. A reset begins in the reverse order. SHUNT falls, DAZ1O, DAZ1 and DAZ2 rise, PHI3 falls and PHI2 rises, and CLRB pulses low while BLANKB is low.
+
+## Layout
+
+The three blocks are drawn by `nitlay/comparator.py`, which shares its placement and channel routing with the headstage generator through the `BlockLayout` class of `nitlay/block.py`. In each comparator the first stage, the capacitors, the second stage and the latch stand in one row, each T-switch stands beside the gate column of its stage with its ring side towards it, and the plate switches stand at the left. Every port is labelled at the left edge, and G1, Y1, G2, Y2 and PLATE are labelled in the top cell for the benches. In `window_comparator` the falling comparator is mirrored and set back to back with the rising one, so that they share every track but VTH and Q. The generator refuses a plan that brings a phase wire within 3 µm of G1 or G2.
+
+| Block | Area (µm²) | Wiring (fF) |
+|---|---|---|
+| `comparator` | 15,628 | 723 |
+| `comparator_falling` | 16,422 | 798 |
+| `window_comparator` | 32,049 | 1,520 |
+
+G1 and G2 are 42.2 µm long. In the extracted `comparator` G1 sees 0.23 fF to AZ1, 0.06 fF to AZ1B, 0.03 fF to SHUNT, 0.02 fF to AZ1OB, 0.19 fF to Y1 and none to the plate or latch phases. Inside the T-switch the track of M stands behind that of B, because M falls to VSS after the charge on A is fixed, and 0.67 fF from A to M moved the offset by several millivolts in the first extracted runs. With B's track between them A sees 0.37 fF of M.

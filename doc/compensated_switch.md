@@ -12,7 +12,7 @@ The generator takes the device, W and L from the primitive spec. Three variants 
 | `compensated_switch_tg` | pfet and nfet 0.84/0.5 µm, each with two dummies 0.42/0.5 µm | PHI is high and PHIB low | S2b and S3 |
 | `compensated_switch_pwell` | nfet 2/0.5 µm, two nfet dummies 1/0.5 µm, in a p-well on A inside a deep n-well on AVDD | PHI is high | S2a between IN (B) and VCMD (A), review finding 8 |
 
-The pfet T-switch of the comparators, from the changes to the plan, comes with the comparator.
+`compensated_switch_t` is the pfet T-switch of the comparators' auto-zero, from the changes to the plan. Its inner and outer pfets of 0.84/0.5 µm run from A, the gate node, to B through the inner net M, and an nfet of 0.84/0.5 µm pulls M to VSS while the switch is open. Instead of half-size dummies it has one dummy of bench-sized width (`T_SWITCH_DUMMY_WIDTH`, 0.62 µm) with both terminals on A. Its ports are A, AVDD, B, VSS, INNERB, DUMMY, OUTERB and SHUNT, and the comparator design note describes its phases.
 
 ## Ports
 
