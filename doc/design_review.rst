@@ -79,7 +79,7 @@ First review of the plan
      - minor
      - The first logic stage after a comparator sits at mid-rail in every auto-zero and draws 20 µA to 31 µA at 0.42/0.5.
      - It is on DVDD and current-starved or gated.
-     - The comparator and supply benches, build steps 5 and 6. Not built yet.
+     - The latches of build step 5 read Y2 with a NAND2 or NOR2 on DVDD whose nfet or pfet stack is open while BLANKB is low. Schematic runs of each latch with Y2 at 2.3 V and BLANKB low, made while the latches were built and not kept, drew at most 0.65 nA from DVDD, at ff_hot_high. The supply bench of build step 6 measures DVDD with the sequencer. Not built yet.
    * - 14
      - minor
      - The ladder draws about 2.8 µA at ff_hot_high because of the res_xhigh_po temperature coefficient.
@@ -94,7 +94,7 @@ First review of the plan
      - minor
      - dummy_removed catches only when the removed dummy is on the gate side of the comparator's auto-zero switch.
      - The patch names that dummy.
-     - The dummy_removed fault entry, build step 5. Not planted yet.
+     - ``tests/faults/dummy_removed.patch`` removes the gate-side dummy of ``compensated_switch_t``, in layout and schematic, so every T-switch loses it, the first-stage switch of the rising comparator among them. Its [[fault]] entry must fail comparator_offset, and the result of ``signoff run`` is in the comparator design note.
    * - 17
      - minor
      - The 60 fF range has a loop gain of about 10 with 5 pF at IN.
@@ -104,7 +104,7 @@ First review of the plan
      - minor
      - At 100 pA the comparator output crosses the logic threshold very slowly.
      - The output is a latch with hysteresis that only the sequencer clears.
-     - The offset bench and the fvi runs at ±100 pA, build steps 5 and 6. Not built yet.
+     - The delay bench on the extracted window comparator runs a whole period at 100 pA on 600 fF each way and counts one edge of UP and one of DN at every corner, held by the project's row comparator_single_edge. The fvi runs at ±100 pA are build step 6 and not built yet.
    * - 19
      - minor
      - The gain bench measured only at Vout = Vin.
@@ -124,7 +124,7 @@ First review of the plan
      - minor
      - The reviewers disagreed on whether 20 ns of comparator delay fits in about 0.6 µA per stage.
      - The comparator step measures it.
-     - The offset bench and the comparator's delay, build step 5. Not built yet.
+     - The delay bench on the extracted window comparator reads 236 ns to 251 ns for UP and 480 ns to 550 ns for DN at 0.5 V/µs, against the project's row comparator_delay of 20 ns, which is listed as unmet. Finding C1 below gives the cause.
 
 Second review of the plan
 -------------------------
@@ -144,7 +144,7 @@ The second review read the plan and the specification without simulating. Each c
      - serious
      - The comparator's 0.84/0.5 µm pfet auto-zero switch leaks into its 200 fF gate node at ff and 85 °C. With its gate at AVDD it draws 1.55 pA, and with its gate 0.33 V lower at DVDD 3.135 V it draws 630 pA, against a budget of 33 fA. At 100 pA that reads 4.7 % and about 1900 % high. The reviewer's estimate of 1 pA was far too low, and equal supplies do not help.
      - Every comparator auto-zero switch becomes a pfet T-switch, two pfets in series with an nfet that clamps their midpoint to VSS while open, which leaked 18 fA in the same run. The auto-zero phases swing to AVDD through level shifters. The review of the changed plan below added the order in which the T-switch opens.
-     - A single-device DC run at ff, 85 °C on the kit models. The project's row comparator_droop at ff_hot and ff_hot_high with DVDD at 3.135 V and 3.465 V, listed until the comparator of build step 5 exists.
+     - A single-device DC run at ff, 85 °C on the kit models. The droop bench on the extracted comparators reads the drift of G1 over 3 ms as 0.70 mV to 0.71 mV for the rising comparator and 0.58 mV for the falling one at ff_hot and ff_hot_high, at both DVDD levels, against the project's rows comparator_droop and comparator_falling_droop of 0.5 mV, which are listed as unmet (finding C4). At tt and ss_cold it reads 0.02 mV to 0.15 mV.
    * - S2
      - serious
      - A reversal in mid-period hides a compare voltage that a follower left off after its kick, because the mixed interval is not counted. With 20 mV left off the first full period reads within 0.08 % after a mid-period reversal, against 4.17 % after a reversal during a reset. The plan also reversed in one direction only.
@@ -174,7 +174,7 @@ The changes to the plan were then read by a reviewer who had only the specificat
      - serious
      - When both pfets of a T-switch open together, their floating midpoint rises towards AVDD (3.43 V at ff_hot_high) and part of that charge reaches the gate node, which no dummy on the outer terminals cancels. In a stand-in first stage with Cs of 200 fF this moved the offset by −4.6 mV at tt, −4.8 mV at ff_hot, −5.5 mV at ff_hot_high and −1.7 mV at ss_cold, against the ±2 mV row, and by up to +74 mV with the shunt on the pfet gate line.
      - The gate-side pfet opens first, the outer pfet about 5 ns later and the shunt after that, and the gate-side dummy is sized on the offset bench (0.52 µm in the stand-in, within ±0.4 mV). The layout check takes such a dummy width from the primitive spec. The T-switch is adopted only when the offset bench of the real comparator holds its mean well inside the row.
-     - The stand-in runs of the review. The offset bench and the comparator_droop row of build step 5, listed as plan:case:t_switch_charge.
+     - The stand-in runs of the review. The built T-switch opens in this order, and each dummy's edge leads its pfet's edge inside the level shifter by 0.59 ns to 0.87 ns. On the extracted comparators with a 0.62 µm dummy the offset bench reads the rising comparator at −1.85 mV to +0.90 mV and the falling one at −0.35 mV to +1.79 mV as mean ± 3σ over 40 samples at each corner, so comparator_offset and comparator_falling_offset are met. With nominal matching the means lie between −1.11 mV and +1.57 mV over the corners and both AVDD limits, which is inside the row but not well inside it, so plan:case:t_switch_charge stays open (finding C3).
    * - R2
      - minor
      - The level shifters now draw their switching charge from AVDD, which the supply row counts. At 0.8 MHz they take 0.52 µA to 0.90 µA, which raises the worst corner from 8.8 µA to about 9.7 µA against 10 µA.
@@ -272,3 +272,43 @@ Findings of the trim ladder step
      - This ngspice does not apply the temperature coefficient of the res_xhigh_po body, which the kit writes as a voltage-dependent resistor. A 1,000 µm strip reads the same at 25 °C and 85 °C, so the ladder draws 1.17 µA at res low and 85 °C in simulation against 1.34 µA by the kit model (1.41 µA at 3.465 V). No sign-off run would show the higher current.
      - The tap voltages are ratios and do not change. The supply budget takes the model's figure, which ``nitlay/ladder.py`` (``string_current``) computes from the drawn string.
      - Single-strip ngspice runs at 25 °C and 85 °C, and the trim ladder design note.
+
+Findings of the comparator step
+-------------------------------
+
+These were found while the comparators of build step 5 were built and measured on their extracted layouts. None of them was settled in this step, apart from the track order inside the T-switch in C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - serious
+     - After each reset the plate steps 0.5 V from its compare voltage, so each first stage idles at a rail. When OUT ramps through the compare voltage, the first stage's drive grows only as I·s·t/(n·U_T), and its output needs about √(2·n·U_T·C·ΔY/(I·s)) to swing back. The delay follows a square-root law in the ramp, so the two-point calibration leaves about 1 % of reading at 100 nA for 47 ns against 0.41 % for the plan's 20 ns. The extracted window comparator takes 236 ns to 251 ns for UP and 480 ns to 550 ns for DN, because the long Y1 and Y2 wires of the block add to C and the falling comparator's first stage must swing 2.2 V.
+     - Not settled. A schematic study of stand-in comparators found no front end within 20 ns and the 2.4 µA line. A pfet diode of 0.42/2 µm on the falling comparator's Y1, with its second stage at 0.5 µA, brought its delay from 117 ns to 141 ns down to 30 ns to 39 ns within ±0.74 mV of offset, but it set the latch twice in some slow ramps. Ideal clamps of 20 mV on each stage's idle side reach 18 ns to 21 ns and draw about 3 µA more. A compact layout and a front end whose input device is off while it idles are the next steps, and such a change of the plan needs a fresh review.
+     - The delay bench and the project's row comparator_delay, listed as unmet. The study's stand-in runs, not kept.
+   * - C2
+     - serious
+     - The comparator that did not fire swings its plate 1 V back to its compare voltage at each reset, and its first stage must then recharge the 200 fF gate node through its own gm. In the extracted window comparator G1 of the falling comparator still rose 2 mV in the last 24 ns before DAZ1 fell, and in the 100 pA period that followed an UP period DN fired 4.1 mV to 7.1 mV before OUT reached VTHN over the corners, 5.9 mV at tt, against 0.5 mV in a stand-alone run from rest.
+     - Not settled. A longer auto-zero for the comparators, an earlier return of the idle plate, or more gm in the first stage. The error appears in the first period after a reversal.
+     - The 100 pA periods of the delay bench (slow_delay_ns), and the reversal case of the fvi bench of build step 6, listed as plan:case:idle_autozero.
+   * - C3
+     - serious
+     - The offset of the extracted comparator is the sum of several charges of a few millivolts each. The fall of the T-switch's midpoint M to VSS reached A through 0.67 fF of adjacent track, the dummy's gate line couples 0.21 fF to A, and the same comparator read 3 mV to 4 mV higher with one comparator on the shifter lines than with two, which we take to come from the edge rate of the lines.
+     - The track of M now stands behind that of B inside the T-switch (0.37 fF to A), and the dummy was sized on the extracted offset bench with both comparators on the shifter lines, to 0.62 µm. The offset rows are met, but the nominal means reach −1.11 mV and +1.57 mV at the AVDD limits, and they hold only for shifters loaded as in the bench.
+     - The offset bench (``signoff sim signoff/nitlay.toml offset``) with 0.5, 0.6 and 0.62 µm dummies and with one or two comparators on the lines. Listed as plan:case:t_switch_charge and plan:case:shifter_load.
+   * - C4
+     - minor
+     - The gate node of each comparator carries three p+ regions of 0.59 µm² in all, the inner pfet's source and the dummy's two terminals, which leak about 38 fA at 85 °C, and the inner pfet adds about 9 fA because its gate stands 1.5 V above its source in the rising comparator. The droop reads 0.70 mV to 0.71 mV and 0.58 mV against 0.5 mV.
+     - Not settled. Letting the dummy share its diffusion with the inner pfet would save about a third of the junction current. The layout generator draws every finger as a device of its own and cannot share a diffusion today.
+     - The droop bench, held by comparator_droop and comparator_falling_droop, listed as unmet.
+   * - C5
+     - serious
+     - The window comparator is 32,049 µm² against the plan's 3,000 µm² for two comparators, so with the 20,986 µm² headstage the channel would already pass the 50,000 µm² of the area row before the sequencer. Its long lines also cost current: the window comparator and its shifters draw 2.81 µA to 3.01 µA at 0.8 MHz against the 2.4 µA line, 1.5 µA of it in the stages.
+     - Not settled. The blocks were routed in channels around rings of every structure, which the plan's estimate did not allow for. A compact layout of the comparators is needed before the channel of build step 6.
+     - ``signoff run`` (window_comparator.area_um2) and the delay bench (avdd_ua), held by the project's row comparator_supply, listed as unmet. The area row is build step 6.

@@ -259,13 +259,14 @@ def repeated(text, name, count):
     return values
 
 
-# Offset benches. One deck holds both comparators, because the level
-# shifters must carry the load of both, as they will in the front end. The
-# offset bench reads the upper comparator and the offset_falling bench the
-# lower one. A latch that is already set when blanking has ended, or that is
-# still clear at the end of the ramp, tripped outside the ramp, and the deck
-# then prints no offset for it. Its trip would be clipped at the ramp's end,
-# so the run is refused instead.
+# Offset and droop benches. Each deck holds one comparator of each kind,
+# because the level shifters must carry the load of both, as they will in the
+# front end. The rising comparator's figures keep the plain names and the
+# falling comparator's carry "falling". A latch that is already set when
+# blanking has ended, or that is still clear at the end of the ramp, tripped
+# outside the ramp, and the deck then prints no offset for it. Its trip would
+# be clipped at the ramp's end, so the run is refused instead.
+COMPARATORS = {"upper": "", "lower": "falling_"}
 
 # The plate steps 0.5 V from the compare voltage to its idle level, down for
 # the upper comparator and up for the lower. Through 200 fF against a few
@@ -293,14 +294,22 @@ def g1_followed_plate(values, name):
         raise BenchError(f"G1 of the {name} comparator moved {step:+.4f} V when its plate stepped {plate:+.1f} V")
 
 
-def offset(text, name):
-    """Offset and droop of the named comparator, after the checks above."""
-    values = figures(text, ["dvdd_v"] + [f"{name}_{kind}" for kind in ("q_unblanked_v", "q_end_v", "g1_step_v")])
+def offset(text):
+    """Offset of each comparator, after both latches are seen to trip in their ramps."""
+    values = figures(text, ["dvdd_v"] + [f"{name}_{kind}" for name in COMPARATORS for kind in ("q_unblanked_v", "q_end_v")])
     if values["dvdd_v"] <= 0:
         raise BenchError(f"dvdd_v = {values['dvdd_v']:g} is no supply")
-    latch_in_ramp(values, name)
-    g1_followed_plate(values, name)
-    return {"offset_mv": repeated(text, f"offset_{name}_mv", 1)[0], "droop_mv": repeated(text, f"droop_{name}_mv", 1)[0]}
+    for name in COMPARATORS:
+        latch_in_ramp(values, name)
+    return {f"offset_{prefix}mv": repeated(text, f"offset_{name}_mv", 1)[0] for name, prefix in COMPARATORS.items()}
+
+
+def droop(text):
+    """Droop of each comparator, after both gate nodes are seen to follow their plates."""
+    values = figures(text, [f"{name}_g1_step_v" for name in COMPARATORS])
+    for name in COMPARATORS:
+        g1_followed_plate(values, name)
+    return {f"droop_{prefix}mv": repeated(text, f"droop_{name}_mv", 1)[0] for name, prefix in COMPARATORS.items()}
 
 
 # Delay bench. The slow ramps are written by the deck as columns of time,
@@ -410,8 +419,8 @@ POSTS = {
     "leakage": leakage,
     "kick": kick,
     "trim": trim,
-    "offset": lambda text: offset(text, "upper"),
-    "offset_falling": lambda text: offset(text, "lower"),
+    "offset": offset,
+    "droop": droop,
     "delay": delay,
 }
 

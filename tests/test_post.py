@@ -442,102 +442,125 @@ def test_trim_command_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert len(list((tmp_path / "build" / "calibration" / "trim").iterdir())) == 1
 
 
-# Offset benches. The default log is the deck's, with both comparators and
-# the measure lines of ngspice among the figures.
+# Offset and droop benches. The default logs are the decks', with both
+# comparators and the measure lines of ngspice among the figures.
 OFFSET = {
     "dvdd_v": 3.3,
     "upper_q_unblanked_v": -6.4e-05, "upper_q_end_v": 3.2997,
     "lower_q_unblanked_v": 2.1e-05, "lower_q_end_v": 3.3,
-    "upper_g1_step_v": -0.4842, "lower_g1_step_v": 0.4863,
     "offset_upper_mv": 0.412, "offset_lower_mv": -0.386,
+}
+DROOP = {
+    "upper_g1_step_v": -0.4842, "lower_g1_step_v": 0.4863,
     "droop_upper_mv": 0.251, "droop_lower_mv": 0.173,
 }
-BENCHES = {"upper": "offset", "lower": "offset_falling"}
+PREFIX = {"upper": "", "lower": "falling_"}
 
 
-def offset_log(drop=(), **changes):
+def bench_log(defaults, drop=(), **changes):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
              "upper_q_end          =  3.299660e+00"]
-    lines += [f"{name} = {value}" for name, value in {**OFFSET, **changes}.items() if name not in drop]
+    lines += [f"{name} = {value}" for name, value in {**defaults, **changes}.items() if name not in drop]
     lines += ["upper_trip           =  2.100412e+00"]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("side, first, second", [("upper", 0.9, -1.3), ("upper", -1.3, 0.9), ("lower", 0.9, -1.3), ("lower", -1.3, 0.9)])
-def test_each_bench_reads_its_own_comparator(side, first, second):
-    log = offset_log(offset_upper_mv=first, offset_lower_mv=second, droop_upper_mv=second, droop_lower_mv=first)
-    expected = {"upper": (first, second), "lower": (second, first)}[side]
-    assert post.offset(log, side) == {"offset_mv": expected[0], "droop_mv": expected[1]}
+def offset_log(drop=(), **changes):
+    return bench_log(OFFSET, drop, **changes)
+
+
+def droop_log(drop=(), **changes):
+    return bench_log(DROOP, drop, **changes)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, -1.3), (-1.3, 0.9)])
+def test_offsets_are_named_for_their_comparators(first, second):
+    assert post.offset(offset_log(offset_upper_mv=first, offset_lower_mv=second)) == {
+        "offset_mv": first, "offset_falling_mv": second}
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.3), (0.3, 0.9)])
+def test_droops_are_named_for_their_comparators(first, second):
+    assert post.droop(droop_log(droop_upper_mv=first, droop_lower_mv=second)) == {
+        "droop_mv": first, "droop_falling_mv": second}
 
 
 @pytest.mark.parametrize("side", ["upper", "lower"])
 def test_comparator_that_fired_before_its_ramp_fails(side):
     log = offset_log(drop=(f"offset_{side}_mv",), **{f"{side}_q_unblanked_v": 1.6501})
     with pytest.raises(post.BenchError, match=f"the {side} comparator had fired before its ramp"):
-        post.offset(log, side)
+        post.offset(log)
 
 
 @pytest.mark.parametrize("side", ["upper", "lower"])
 def test_comparator_that_never_fired_fails(side):
     log = offset_log(drop=(f"offset_{side}_mv",), **{f"{side}_q_end_v": 1.6499})
     with pytest.raises(post.BenchError, match=f"the {side} comparator did not fire in its ramp"):
-        post.offset(log, side)
-
-
-@pytest.mark.parametrize("side, other", [("upper", "lower"), ("lower", "upper")])
-def test_other_comparator_that_fired_early_does_not_void_the_run(side, other):
-    log = offset_log(drop=(f"offset_{other}_mv",), **{f"{other}_q_unblanked_v": 3.3})
-    assert post.offset(log, side)["offset_mv"] == OFFSET[f"offset_{side}_mv"]
+        post.offset(log)
 
 
 @pytest.mark.parametrize("side", ["upper", "lower"])
 def test_latch_just_inside_the_logic_threshold_reads(side):
     log = offset_log(**{f"{side}_q_unblanked_v": 1.6499, f"{side}_q_end_v": 1.6501})
-    assert post.offset(log, side)["offset_mv"] == OFFSET[f"offset_{side}_mv"]
+    assert post.offset(log)[f"offset_{PREFIX[side]}mv"] == OFFSET[f"offset_{side}_mv"]
 
 
 def test_latch_threshold_follows_dvdd():
     with pytest.raises(post.BenchError, match="the upper comparator had fired"):
-        post.offset(offset_log(dvdd_v=3.135, upper_q_unblanked_v=1.5676), "upper")
+        post.offset(offset_log(dvdd_v=3.135, upper_q_unblanked_v=1.5676))
 
 
 @pytest.mark.parametrize("side, step", [("upper", -0.2499), ("lower", 0.2499), ("upper", 0.48), ("lower", -0.48)])
 def test_g1_that_did_not_follow_its_plate_fails(side, step):
     with pytest.raises(post.BenchError, match=f"G1 of the {side} comparator moved"):
-        post.offset(offset_log(**{f"{side}_g1_step_v": step}), side)
+        post.droop(droop_log(**{f"{side}_g1_step_v": step}))
 
 
 @pytest.mark.parametrize("side, step", [("upper", -0.2501), ("lower", 0.2501)])
 def test_g1_just_past_half_the_plate_step_reads(side, step):
-    assert post.offset(offset_log(**{f"{side}_g1_step_v": step}), side)["droop_mv"] == OFFSET[f"droop_{side}_mv"]
+    assert post.droop(droop_log(**{f"{side}_g1_step_v": step}))[f"droop_{PREFIX[side]}mv"] == DROOP[f"droop_{side}_mv"]
 
 
 @pytest.mark.parametrize(
     "text, message",
     [
         ("", "printed no dvdd_v"),
-        (offset_log(drop=("offset_upper_mv",)), "offset_upper_mv was printed 0 times, not 1"),
+        (offset_log(drop=("offset_lower_mv",)), "offset_lower_mv was printed 0 times, not 1"),
         (offset_log() + "offset_upper_mv = 0.1\n", "offset_upper_mv was printed 2 times, not 1"),
-        (offset_log(drop=("droop_upper_mv",)), "droop_upper_mv was printed 0 times, not 1"),
         (offset_log(offset_upper_mv="nan"), "not finite"),
-        (offset_log(droop_upper_mv="0.1mV"), "not a number"),
         (offset_log(upper_q_end_v="-"), "not a number"),
         (offset_log(dvdd_v=0), "no supply"),
-        (offset_log().replace("upper_g1_step_v", "upper_g1_stepv"), "printed no upper_g1_step_v"),
+        (offset_log().replace("lower_q_end_v", "lower_q_endv"), "printed no lower_q_end_v"),
     ],
 )
 def test_missing_or_garbled_offset_log_fails(text, message):
     with pytest.raises(post.BenchError, match=message):
-        post.offset(text, "upper")
+        post.offset(text)
 
 
-@pytest.mark.parametrize("side", ["upper", "lower"])
-def test_offset_commands_print_their_comparator(side, tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(offset_log())
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "printed no upper_g1_step_v"),
+        (droop_log(drop=("droop_upper_mv",)), "droop_upper_mv was printed 0 times, not 1"),
+        (droop_log(droop_lower_mv="0.1mV"), "not a number"),
+        (droop_log().replace("lower_g1_step_v", "lower_g1_stepv"), "printed no lower_g1_step_v"),
+    ],
+)
+def test_missing_or_garbled_droop_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.droop(text)
+
+
+@pytest.mark.parametrize("bench, log, printed", [
+    ("offset", offset_log(), "offset_mv = 0.412\noffset_falling_mv = -0.386\n"),
+    ("droop", droop_log(), "droop_mv = 0.251\ndroop_falling_mv = 0.173\n"),
+])
+def test_offset_and_droop_commands(bench, log, printed, tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main([BENCHES[side]]) == 0
-    assert capsys.readouterr().out == (f"offset_mv = {OFFSET[f'offset_{side}_mv']:.6g}\n"
-                                       f"droop_mv = {OFFSET[f'droop_{side}_mv']:.6g}\n")
+    assert post.main([bench]) == 0
+    assert capsys.readouterr().out == printed
 
 
 # Delay bench. The default waves are two slow ramps of 5 mV in 30 us, each

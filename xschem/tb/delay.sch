@@ -146,6 +146,10 @@ echo \\"avdd_ua = $&avdd_current\\"
 alterparam period=3.4m
 alterparam periods=2
 reset
+* The latch edges fall inside steps of a microsecond, where the trapezoidal
+* rule rings on Q and counts edges that are not there. The option must
+* follow the reset, which restores the netlist's own.
+option method=gear
 alter @vout[pwl] = [ 0 1.6 0.251u 1.6 3.06025m 2.11 3.4m 2.11 3.40002m 1.6 3.40025m 1.6 6.46025m 1.09 ]
 tran 100n 6.8m 0 1u
 

@@ -137,8 +137,8 @@ C {devices/code_shown.sym} -800 2000 0 0 {name=settings only_toplevel=false valu
 C {devices/code_shown.sym} 0 2000 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 
-* 0.01 mV of the ramp is 100 ns
-tran 20n 102.1u 0 20n
+* 0.005 mV of the ramp is 50 ns
+tran 50n 102.1u 0 50n
 
 meas tran dvdd_level find v(DVDD) at=2.031u
 let half = dvdd_level/2
@@ -166,33 +166,4 @@ if lower_q_unblanked < half and lower_q_end > half
   let lower_offset = 1000*(lower_trip-1.1)
   echo \\"offset_lower_mv = $&lower_offset\\"
 end
-
-* droop with each plate at its idle level
-alterparam upper_from=-0.5
-alterparam upper_to=-0.5
-alterparam lower_from=0.5
-alterparam lower_to=0.5
-reset
-tran 1u 3.015m
-
-* G1 is read before the release for its step, because the plate floats
-* between PHI2 and PHI3 and G1 dips by tens of millivolts meanwhile.
-meas tran upper_g1_before find v(xupper.G1) at=1.99u
-meas tran upper_g1_start find v(xupper.G1) at=12.031u
-meas tran upper_g1_end find v(xupper.G1) at=3.012031m
-meas tran lower_g1_before find v(xlower.G1) at=1.99u
-meas tran lower_g1_start find v(xlower.G1) at=12.031u
-meas tran lower_g1_end find v(xlower.G1) at=3.012031m
-let upper_step = upper_g1_start-upper_g1_before
-let lower_step = lower_g1_start-lower_g1_before
-let upper_drift = 1000*(upper_g1_end-upper_g1_start)
-let lower_drift = 1000*(lower_g1_end-lower_g1_start)
-let upper_droop = abs(upper_drift*0.5/upper_step)
-let lower_droop = abs(lower_drift*0.5/lower_step)
-echo \\"upper_g1_step_v = $&upper_step\\"
-echo \\"lower_g1_step_v = $&lower_step\\"
-echo \\"upper_g1_drift_mv = $&upper_drift\\"
-echo \\"lower_g1_drift_mv = $&lower_drift\\"
-echo \\"droop_upper_mv = $&upper_droop\\"
-echo \\"droop_lower_mv = $&lower_droop\\"
 .endc"}

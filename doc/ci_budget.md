@@ -87,3 +87,15 @@ The trim ladder brings the largest cost so far. Its bench solves 33 operating po
 The default search let the first Newton step carry a res_xhigh_po body out of range in 2 of 124 runs, which is an ngspice error that voids a run, so the bench starts each operating point with gmin stepping. The spec check of the whole run then took 1,038 s on 8 cores, most of it the 124 trim runs (about 85 min of one core), and the fault check 904 s, most of it the 44 trim runs of the two ladder_tap_short faults.
 
 On two cores the trim runs alone would take about 60 minutes, so CI no longer fits on a machine of two cores. The trim bench has to become several times faster before the front end's benches of build step 6 are added. The places to look are a good starting point for each operating point (the nominal tap voltages as node sets), the simulation of the string from its own extracted netlist rather than inside the whole block, and fewer fault runs, since the threshold entry of ladder_tap_short repeats the 40 samples of the threshold row.
+
+## Build step 5
+
+The comparators add three benches. The times are single ngspice runs of the decks that `signoff sim` wrote for the extracted netlists, rerun with `/usr/bin/time ngspice -b run.sp` on the same 8-core machine, three at a time and with nothing else running.
+
+| What | Runs in `signoff run` | Time of one run (s) |
+|---|---|---|
+| offset bench, a 100 µs ramp for both comparators | 168, and 160 more in the dummy_removed fault | 5.2 |
+| droop bench, 3 ms with both plates idle | 4 | 6.1 |
+| delay bench, two 3 µs periods, six resets at 0.8 MHz and a 3.4 ms period at 100 pA each way | 4 | 36 |
+
+The first form of the offset bench ran the 3 ms droop in every sample, with 20 ns steps through the ramp, and it was read by two benches, one for each comparator, because a row with a statistic takes one value a sample. Its runs took 30 s to 35 s each under the load of a whole `signoff run`, and the spec check took 2,649 s, most of it these 344 runs and the 124 trim runs. One deck now prints the rising comparator's offset as offset_mv and the falling one's as offset_falling_mv, the droop has a bench of its own, and the ramp is resolved with 50 ns steps, which is 0.005 mV. The offset runs then cost about 15 min of one core and the dummy_removed fault about as much again. The trim bench remains the largest item, at about 150 min of one core with its faults, so CI still does not fit on a machine of two cores, as the step 4 section says.

@@ -86,3 +86,61 @@ The three blocks are drawn by `nitlay/comparator.py`, which shares its placement
 | `window_comparator` | 32,049 | 1,520 |
 
 G1 and G2 are 42.2 µm long. In the extracted `comparator` G1 sees 0.23 fF to AZ1, 0.06 fF to AZ1B, 0.03 fF to SHUNT, 0.02 fF to AZ1OB, 0.19 fF to Y1 and none to the plate or latch phases. Inside the T-switch the track of M stands behind that of B, because M falls to VSS after the charge on A is fixed, and 0.67 fF from A to M moved the offset by several millivolts in the first extracted runs. With B's track between them A sees 0.37 fF of M.
+
+## Figures
+
+All figures below are from `signoff sim signoff/nitlay.toml BENCH --samples 40` for the offset bench and `signoff sim signoff/nitlay.toml BENCH` for the droop and delay benches, on the extracted netlists at the corners and supplies that the rows name, as `signoff run` runs them. The offset bench (`xschem/tb/offset.sch`) holds one comparator of each kind, each on its own `mirror`, with the three level shifters driving both, as the reset sequencer will. After the release each plate ramps 10 mV in 100 µs through its compare voltage, the rising comparator upwards and the falling one downwards, and the trip is read at the latch's edge. The rising comparator's figures keep the plain names, such as offset_mv, and the falling one's carry "falling", such as offset_falling_mv. The droop bench (`xschem/tb/droop.sch`) is the same circuit with each plate held 0.5 V on its idle side for 3 ms, and it reads the drift of G1 referred to the plate through G1's own step. The delay bench (`xschem/tb/delay.sch`) drives `window_comparator` from an ideal OUT.
+
+### Offset
+
+| Corner | Rising, mean ± 3σ of 40 samples (mV) | Falling, mean ± 3σ of 40 samples (mV) |
+|---|---|---|
+| tt | −0.51 ± 0.60 | +0.76 ± 0.47 |
+| ss_cold | +0.30 ± 0.60 | +1.01 ± 0.47 |
+| ff_hot | −1.13 ± 0.71 | +0.27 ± 0.62 |
+| ff_hot_high | −0.09 ± 0.67 | +1.18 ± 0.62 |
+
+The locked row comparator_offset holds the rising comparator within ±2 mV, and the project's row comparator_falling_offset the falling one. Both are met, at −1.85 mV and +1.79 mV at worst. The twin rows at both AVDD limits with nominal matching read the following.
+
+| Corner | AVDD (V) | Rising (mV) | Falling (mV) |
+|---|---|---|---|
+| tt | 3.135 | −0.64 | +0.52 |
+| tt | 3.465 | +0.14 | +1.18 |
+| ss_cold | 3.135 | +0.33 | +1.03 |
+| ss_cold | 3.465 | +0.46 | +1.57 |
+| ff_hot, ff_hot_high | 3.135 | −1.11 | +0.23 |
+| ff_hot, ff_hot_high | 3.465 | −0.06 | +1.14 |
+
+The two kinds differ by about 1 mV, which is mostly the delay at this slow ramp, since a latch trips late in the direction of its ramp. The dummy was set to the width that centres the rising and falling comparators together over the corners. The offset moves by about 1 mV for each 0.1 µm of dummy width, and by 3 mV to 4 mV when one comparator instead of two loads the shifter lines. The load sets the edge rate of the lines and with it how the dummy's edge meets its pfet's edge, which we take to be the cause, although it was not separated from other effects of the load (design review finding C3).
+
+### Droop
+
+| Corner | DVDD (V) | Rising (mV) | Falling (mV) |
+|---|---|---|---|
+| ff_hot | 3.135 | 0.70 | 0.58 |
+| ff_hot | 3.465 | 0.71 | 0.58 |
+| ff_hot_high | 3.135 | 0.70 | 0.58 |
+| ff_hot_high | 3.465 | 0.71 | 0.58 |
+
+The rows comparator_droop and comparator_falling_droop of 0.5 mV are not met. At tt and ss_cold the drift is 0.02 mV to 0.15 mV. At 85 °C the three p+ regions on G1 leak about 38 fA, and in the rising comparator the gate-side pfet adds about 9 fA, because its gate stands 1.5 V above its source. DVDD does not matter, since every pfet on the gate node is driven from AVDD.
+
+### Delay, supply and the slow ramp
+
+| Corner | UP delay (ns) | DN delay (ns) | AVDD at 0.8 MHz (µA) | Edges at 100 pA, UP and DN | UP at 100 pA (mV before VTHP) | DN at 100 pA (mV before VTHN) |
+|---|---|---|---|---|---|---|
+| tt | 244.8 | 515.3 | 2.91 | 1 and 1 | 0.26 | 5.93 |
+| ss_cold | 251.4 | 480.1 | 2.83 | 1 and 1 | −0.56 | 4.06 |
+| ff_hot | 236.4 | 506.9 | 2.81 | 1 and 1 | 1.27 | 6.24 |
+| ff_hot_high | 238.2 | 549.2 | 3.02 | 1 and 1 | 0.19 | 7.11 |
+
+The delay runs from OUT crossing the compare voltage at 0.5 V/µs to the latch's edge, in periods of 3 µs. The supply is the average AVDD current of the window comparator and its three shifters over four of six resets at 0.8 MHz, with the mirror on a source of its own. The project's rows comparator_delay of 20 ns and comparator_supply of 2.4 µA are not met, and comparator_single_edge is met. After a whole period at 100 pA the rising comparator trips within 1.3 mV of VTHP, which is its offset and its slow-ramp delay. The falling comparator, whose period follows an UP period, trips 4.1 mV to 7.1 mV early, because its auto-zero has not settled from the 1 V swing of its plate at the reset (design review finding C2). The bench counts latch edges with Gear integration in that run, since the trapezoidal rule rang on Q in steps of a microsecond and showed a second edge that was not there.
+
+The first stage of each comparator idles at a rail, and after the crossing its drive grows only as fast as the ramp brings G1 past the trip point. The first stage's output therefore needs about √(2·n·U_T·C·ΔY/(I·s)) to come back, with C the load at Y1, ΔY its swing and s the ramp at G1. For the stand-in comparator at tt, with n·U_T = 70 mV from the input pfet's gm of 7.18 µS at 0.50 µA, 15 fF to 18 fF at Y1, ΔY = 0.88 V and s = 0.484 V/µs, this gives 87 ns to 95 ns, against 54.5 ns simulated from the crossing to Y1's trip point. The law overestimates, because Y1 leaves the rail about 100 ns before the crossing, but it shows the cause and the square-root dependence on the ramp. The extracted blocks are several times slower again, because Y1 and Y2 run 157 µm and 161 µm through the channels. Design review finding C1 records the study that looked for a faster front end.
+
+### Offset against a hand calculation
+
+For the stand-in comparator at tt, G1's capacitance is 200 fF / 0.968 ≈ 206.6 fF from the measured step of G1 against the plate. When the switch opened, G1 moved by −1.375 mV with the dummy and by +5.52 mV without it, which is −0.28 fC and +1.14 fC left on G1, and by hand +1.42 mV and −5.70 mV of offset. The offset ramp of the same stand-in printed +1.83 mV and −4.91 mV. The remaining 0.4 mV to 0.8 mV come from later events, the outer pfet's opening, the second stage and the plate switch. The dummy took 1.42 fC, against 1.05 fC of channel charge by hand (2.98 fF/µm² × 0.3 µm² × (2.25 V − 1.08 V)) and 1.24 fC of gate charge from the kit model. These stand-in runs were made while the benches were written and are not kept.
+
+## Known weaknesses
+
+The comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. They do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C5 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV, and the dummy's width holds only for shifters loaded as in the bench. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.
