@@ -99,3 +99,5 @@ The comparators add three benches. The times are single ngspice runs of the deck
 | delay bench, two 3 µs periods, six resets at 0.8 MHz and a 3.4 ms period at 100 pA each way | 4 | 36 |
 
 The first form of the offset bench ran the 3 ms droop in every sample, with 20 ns steps through the ramp, and it was read by two benches, one for each comparator, because a row with a statistic takes one value a sample. Its runs took 30 s to 35 s each under the load of a whole `signoff run`, and the spec check took 2,649 s, most of it these 344 runs and the 124 trim runs. One deck now prints the rising comparator's offset as offset_mv and the falling one's as offset_falling_mv, the droop has a bench of its own, and the ramp is resolved with 50 ns steps, which is 0.005 mV. The offset runs then cost about 15 min of one core and the dummy_removed fault about as much again. The trim bench remains the largest item, at about 150 min of one core with its faults, so CI still does not fit on a machine of two cores, as the step 4 section says.
+
+The whole `bash .ci/run` on a clean clone at the last commit of this step took 3,870 s on this machine, over the 60 minutes. The spec check took 1,516 s and the fault check 2,237 s. Signoff runs the five faults side by side with one core each, so the 40 trim runs of the ladder_tap_short fault ran one after another for about 37 minutes and set the length of the fault check. With four faults each had two cores, which is why the fault check of step 4 took 904 s. The trim bench must become faster before anything else is added, as the step 4 section already asked.
