@@ -85,10 +85,15 @@ check-layout: layout | $(VENV_READY)
 	$(PYTHON) -m nitlay.layout_check --gds-folder $(GDS)
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit code.
+# Signoff shares its cores among the faults, one each when there are more
+# faults than half the cores, so the faults with long benches would run their
+# samples one after another. Twice the cores keeps every core busy.
+SIGNOFF_JOBS = $(shell echo $$(( $$(nproc) * 2 )))
+
 test: all
 	$(PYTHON) -m pytest -q -rP
 	$(MAKE) --no-print-directory check-layout
-	@status=0; signoff run signoff/nitlay.toml || status=$$?; \
+	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/nitlay.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: | $(VENV_READY)
