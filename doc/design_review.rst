@@ -309,6 +309,6 @@ These were found while the comparators of build step 5 were built and measured o
      - The droop bench, held by comparator_droop and comparator_falling_droop, listed as unmet.
    * - C5
      - serious
-     - The window comparator is 32,049 µm² against the plan's 3,000 µm² for two comparators, so with the 20,986 µm² headstage the channel would already pass the 50,000 µm² of the area row before the sequencer. Its long lines also cost current: the window comparator and its shifters draw 2.81 µA to 3.01 µA at 0.8 MHz against the 2.4 µA line, 1.5 µA of it in the stages.
+     - The window comparator is 32,049 µm² against the plan's 3,000 µm² for two comparators, so with the 20,986 µm² headstage the channel would already pass the 50,000 µm² of the area row before the sequencer. Its long lines also cost current: the window comparator and its shifters draw 2.81 µA to 3.02 µA at 0.8 MHz against the 2.4 µA line, 1.5 µA of it in the stages.
      - Not settled. The blocks were routed in channels around rings of every structure, which the plan's estimate did not allow for. A compact layout of the comparators is needed before the channel of build step 6.
      - ``signoff run`` (window_comparator.area_um2) and the delay bench (avdd_ua), held by the project's row comparator_supply, listed as unmet. The area row is build step 6.
