@@ -94,7 +94,7 @@ First review of the plan
      - minor
      - dummy_removed catches only when the removed dummy is on the gate side of the comparator's auto-zero switch.
      - The patch names that dummy.
-     - ``tests/faults/dummy_removed.patch`` removes the gate-side dummy of ``compensated_switch_t``, in layout and schematic, so every T-switch loses it, the first-stage switch of the rising comparator among them. Its [[fault]] entry must fail comparator_offset, and the result of ``signoff run`` is in the comparator design note.
+     - ``tests/faults/dummy_removed.patch`` removes the gate-side dummy of ``compensated_switch_t``, in layout and schematic, so every T-switch loses it, the first-stage switch of the rising comparator among them. Its [[fault]] entry must fail comparator_offset. The offset bench reads trips up to 20 mV away, and a patched copy fails the row at −7.35 mV at tt in ``signoff sim`` (comparator design note).
    * - 17
      - minor
      - The 60 fF range has a loop gain of about 10 with 5 pF at IN.

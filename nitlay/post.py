@@ -264,8 +264,9 @@ def repeated(text, name, count):
 # front end. The rising comparator's figures keep the plain names and the
 # falling comparator's carry "falling". A latch that is already set when
 # blanking has ended, or that is still clear at the end of the ramp, tripped
-# outside the ramp, and the deck then prints no offset for it. Its trip would
-# be clipped at the ramp's end, so the run is refused instead.
+# outside the ramp, more than 20 mV away, and the deck then prints no offset
+# for it. Its trip would be clipped at the ramp's end, so the run is refused
+# instead.
 COMPARATORS = {"upper": "", "lower": "falling_"}
 
 # The plate steps 0.5 V from the compare voltage to its idle level, down for

@@ -24,7 +24,7 @@ C {lab_pin.sym} -550 -80 0 0 {name=p11 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -550 80 0 0 {name=p12 sig_type=std_logic lab=0}
 C {lab_pin.sym} -650 0 0 0 {name=p13 sig_type=std_logic lab=VBN_UPPER}
 C {lab_pin.sym} -450 0 0 1 {name=p14 sig_type=std_logic lab=VCP_UPPER}
-C {vsource.sym} -250 200 0 0 {name=vsig_upper value="pwl(0 \{upper_from\} 2.031u \{upper_from\} 102.031u \{upper_to\})" savecurrent=false}
+C {vsource.sym} -250 200 0 0 {name=vsig_upper value="pwl(0 \{-far\} 12u \{-far\} 28u \{-near\} 108u \{near\} 124u \{far\})" savecurrent=false}
 C {lab_pin.sym} -250 170 0 0 {name=p15 sig_type=std_logic lab=SIG_UPPER}
 C {lab_pin.sym} -250 230 0 0 {name=p16 sig_type=std_logic lab=VTHP}
 C {comparator.sym} 400 200 0 0 {name=xupper}
@@ -56,7 +56,7 @@ C {lab_pin.sym} -550 1020 0 0 {name=p39 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -550 1180 0 0 {name=p40 sig_type=std_logic lab=0}
 C {lab_pin.sym} -650 1100 0 0 {name=p41 sig_type=std_logic lab=VBN_LOWER}
 C {lab_pin.sym} -450 1100 0 1 {name=p42 sig_type=std_logic lab=VCP_LOWER}
-C {vsource.sym} -250 1300 0 0 {name=vsig_lower value="pwl(0 \{lower_from\} 2.031u \{lower_from\} 102.031u \{lower_to\})" savecurrent=false}
+C {vsource.sym} -250 1300 0 0 {name=vsig_lower value="pwl(0 \{far\} 12u \{far\} 28u \{near\} 108u \{-near\} 124u \{-far\})" savecurrent=false}
 C {lab_pin.sym} -250 1270 0 0 {name=p43 sig_type=std_logic lab=SIG_LOWER}
 C {lab_pin.sym} -250 1330 0 0 {name=p44 sig_type=std_logic lab=VTHN}
 C {comparator_falling.sym} 400 1300 0 0 {name=xlower}
@@ -132,25 +132,30 @@ C {vsource.sym} 1600 500 0 0 {name=vblankb value="pwl(0 0 12u 0 12.001u \{dvdd\}
 C {lab_pin.sym} 1600 470 0 0 {name=p101 sig_type=std_logic lab=BLANKB}
 C {lab_pin.sym} 1600 530 0 0 {name=p102 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -800 2000 0 0 {name=settings only_toplevel=false value=".param dvdd=\{vdd\}
-.param upper_from=-5m upper_to=5m lower_from=5m lower_to=-5m
+.param far=20m near=4m
 .option gmin=1e-15 abstol=1e-15"}
 C {devices/code_shown.sym} 0 2000 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 
-* 0.005 mV of the ramp is 50 ns
-tran 50n 102.1u 0 50n
+* Each plate waits 20 mV on its idle side until blanking ends, then ramps
+* at 1 mV/us to 4 mV, at 0.1 mV/us through its compare voltage, and at
+* 1 mV/us again to 20 mV on the other side. Within 4 mV, 50 ns of the ramp
+* is 0.005 mV. A trip in a fast part is late by the latch's delay, but it
+* still reads more than 2 mV away.
+tran 50n 124.1u 0 50n
 
 meas tran dvdd_level find v(DVDD) at=2.031u
 let half = dvdd_level/2
 echo \\"dvdd_v = $&dvdd_level\\"
 
-* With 5 mV of overdrive the stages take microseconds to reach their idle
-* side after the release, so the latches stay blanked for 10 us and are read
-* 70 ns after that. A latch set by then did not trip on the ramp.
+* With a few millivolts of overdrive the stages take microseconds to reach
+* their idle side after the release, so the latches stay blanked for 10 us
+* and are read 70 ns after that. A latch set by then tripped more than
+* 20 mV away, outside the ramp.
 meas tran upper_q_unblanked find v(Q_UPPER) at=12.07u
-meas tran upper_q_end find v(Q_UPPER) at=102.031u
+meas tran upper_q_end find v(Q_UPPER) at=124u
 meas tran lower_q_unblanked find v(Q_LOWER) at=12.07u
-meas tran lower_q_end find v(Q_LOWER) at=102.031u
+meas tran lower_q_end find v(Q_LOWER) at=124u
 echo \\"upper_q_unblanked_v = $&upper_q_unblanked\\"
 echo \\"upper_q_end_v = $&upper_q_end\\"
 echo \\"lower_q_unblanked_v = $&lower_q_unblanked\\"

@@ -94,7 +94,7 @@ The comparators add three benches. The times are single ngspice runs of the deck
 
 | What | Runs in `signoff run` | Time of one run (s) |
 |---|---|---|
-| offset bench, a 100 µs ramp for both comparators | 168, and 160 more in the dummy_removed fault | 5.2 |
+| offset bench, a 122 µs ramp for both comparators | 168, and 160 more in the dummy_removed fault | 5.2 (with the 100 µs ramp of the first form) |
 | droop bench, 3 ms with both plates idle | 4 | 6.1 |
 | delay bench, two 3 µs periods, six resets at 0.8 MHz and a 3.4 ms period at 100 pA each way | 4 | 36 |
 

@@ -30,7 +30,7 @@ The first stage trips at 2.25 V at tt, 1.92 V at ss_cold, 2.23 V at ff_hot and 2
 
 ### T-switch
 
-Every auto-zero switch is a `compensated_switch_t`. Two pfets of 0.84/0.5 µm in series run from the gate node A to the stage output B through the inner net M, and an nfet of 0.84/0.5 µm pulls M to VSS while the switch is open. The pfet on A has a dummy of 0.6/0.5 µm with both terminals on A. Its width was set on the offset bench of the stand-in comparator, at the middle of the range over the corners and both AVDD limits, and it is `T_SWITCH_DUMMY_WIDTH` in the primitive spec, from which the generator and the layout check take it. A carries only p+ diffusion, 0.59 µm² in three regions, and the first stage's gate.
+Every auto-zero switch is a `compensated_switch_t`. Two pfets of 0.84/0.5 µm in series run from the gate node A to the stage output B through the inner net M, and an nfet of 0.84/0.5 µm pulls M to VSS while the switch is open. The pfet on A has a dummy of 0.62/0.5 µm with both terminals on A. Its width was first set to 0.6 µm on the offset bench of the stand-in comparator, at the middle of the range over the corners and both AVDD limits, and then to 0.62 µm on the extracted offset bench, and it is `T_SWITCH_DUMMY_WIDTH` in the primitive spec, from which the generator and the layout check take it. A carries only p+ diffusion, 0.59 µm² in three regions, and the first stage's gate.
 
 ### Latches
 
@@ -89,7 +89,7 @@ G1 and G2 are 42.2 µm long. In the extracted `comparator` G1 sees 0.23 fF to AZ
 
 ## Figures
 
-All figures below are from `signoff sim signoff/nitlay.toml BENCH --samples 40` for the offset bench and `signoff sim signoff/nitlay.toml BENCH` for the droop and delay benches, on the extracted netlists at the corners and supplies that the rows name, as `signoff run` runs them. The offset bench (`xschem/tb/offset.sch`) holds one comparator of each kind, each on its own `mirror`, with the three level shifters driving both, as the reset sequencer will. After the release each plate ramps 10 mV in 100 µs through its compare voltage, the rising comparator upwards and the falling one downwards, and the trip is read at the latch's edge. The rising comparator's figures keep the plain names, such as offset_mv, and the falling one's carry "falling", such as offset_falling_mv. The droop bench (`xschem/tb/droop.sch`) is the same circuit with each plate held 0.5 V on its idle side for 3 ms, and it reads the drift of G1 referred to the plate through G1's own step. The delay bench (`xschem/tb/delay.sch`) drives `window_comparator` from an ideal OUT.
+All figures below are from `signoff sim signoff/nitlay.toml BENCH --samples 40` for the offset bench and `signoff sim signoff/nitlay.toml BENCH` for the droop and delay benches, on the extracted netlists at the corners and supplies that the rows name, as `signoff run` runs them. The offset bench (`xschem/tb/offset.sch`) holds one comparator of each kind, each on its own `mirror`, with the three level shifters driving both, as the reset sequencer will. After the release each plate waits 20 mV on its idle side until the latch's blanking ends 10 µs later. It then ramps at 1 mV/µs to 4 mV from its compare voltage, at 0.1 mV/µs through it, and at 1 mV/µs again to 20 mV on the other side, the rising comparator upwards and the falling one downwards, and the trip is read at the latch's edge. The fast parts let the bench read a trip of up to 20 mV, such as that of the dummy_removed fault, while the 8 mV in the middle are resolved to 0.005 mV. A trip in a fast part reads late by the latch's delay, but still more than 2 mV away. A latch that is set when blanking ends or clear at the end of the ramp has tripped more than 20 mV away, and the run is refused. The rising comparator's figures keep the plain names, such as offset_mv, and the falling one's carry "falling", such as offset_falling_mv. The droop bench (`xschem/tb/droop.sch`) is the same circuit with each plate held 0.5 V on its idle side for 3 ms, and it reads the drift of G1 referred to the plate through G1's own step. The delay bench (`xschem/tb/delay.sch`) drives `window_comparator` from an ideal OUT.
 
 ### Offset
 
@@ -112,6 +112,8 @@ The locked row comparator_offset holds the rising comparator within ±2 mV, and 
 | ff_hot, ff_hot_high | 3.465 | −0.06 | +1.14 |
 
 The two kinds differ by about 1 mV, which is mostly the delay at this slow ramp, since a latch trips late in the direction of its ramp. The dummy was set to the width that centres the rising and falling comparators together over the corners. The offset moves by about 1 mV for each 0.1 µm of dummy width, and by 3 mV to 4 mV when one comparator instead of two loads the shifter lines. The load sets the edge rate of the lines and with it how the dummy's edge meets its pfet's edge, which we take to be the cause, although it was not separated from other effects of the load (design review finding C3).
+
+The dummy_removed fault removes the gate-side dummy of every T-switch. On a patched copy at tt, `signoff sim signoff/nitlay.toml offset --corner tt` read the rising comparator at −7.35 mV and the falling one at −11.43 mV as mean − 3σ of 40 samples, and −6.45 mV to −7.46 mV and −10.65 mV to −11.55 mV at the AVDD limits, so comparator_offset fails as its [[fault]] entry asks. The earlier form of the bench began its ramps 5 mV away, and every run of this fault was refused there, because the latches had tripped before blanking ended.
 
 ### Droop
 
