@@ -140,8 +140,8 @@ set num_threads=1
 * Each plate waits 20 mV on its idle side until blanking ends, then ramps
 * at 1 mV/us to 4 mV, at 0.1 mV/us through its compare voltage, and at
 * 1 mV/us again to 20 mV on the other side. Within 4 mV, 50 ns of the ramp
-* is 0.005 mV. A trip in a fast part is late by the latch's delay, but it
-* still reads more than 2 mV away.
+* is 0.005 mV. A trip in a fast part reads late by the latch's delay times
+* 1 mV/us.
 tran 50n 124.1u 0 50n
 
 meas tran dvdd_level find v(DVDD) at=2.031u

@@ -89,7 +89,7 @@ G1 and G2 are 42.2 µm long. In the extracted `comparator` G1 sees 0.23 fF to AZ
 
 ## Figures
 
-All figures below are from `signoff sim signoff/nitlay.toml BENCH --samples 40` for the offset bench and `signoff sim signoff/nitlay.toml BENCH` for the droop and delay benches, on the extracted netlists at the corners and supplies that the rows name, as `signoff run` runs them. The offset bench (`xschem/tb/offset.sch`) holds one comparator of each kind, each on its own `mirror`, with the three level shifters driving both, as the reset sequencer will. After the release each plate waits 20 mV on its idle side until the latch's blanking ends 10 µs later. It then ramps at 1 mV/µs to 4 mV from its compare voltage, at 0.1 mV/µs through it, and at 1 mV/µs again to 20 mV on the other side, the rising comparator upwards and the falling one downwards, and the trip is read at the latch's edge. The fast parts let the bench read a trip of up to 20 mV, such as that of the dummy_removed fault, while the 8 mV in the middle are resolved to 0.005 mV. A trip in a fast part reads late by the latch's delay, but still more than 2 mV away. A latch that is set when blanking ends or clear at the end of the ramp has tripped more than 20 mV away, and the run is refused. The rising comparator's figures keep the plain names, such as offset_mv, and the falling one's carry "falling", such as offset_falling_mv. The droop bench (`xschem/tb/droop.sch`) is the same circuit with each plate held 0.5 V on its idle side for 3 ms, and it reads the drift of G1 referred to the plate through G1's own step. The delay bench (`xschem/tb/delay.sch`) drives `window_comparator` from an ideal OUT.
+All figures below are from `signoff sim signoff/nitlay.toml BENCH --samples 40` for the offset bench and `signoff sim signoff/nitlay.toml BENCH` for the droop and delay benches, on the extracted netlists at the corners and supplies that the rows name, as `signoff run` runs them. The offset bench (`xschem/tb/offset.sch`) holds one comparator of each kind, each on its own `mirror`, with the three level shifters driving both, as the reset sequencer will. After the release each plate waits 20 mV on its idle side until the latch's blanking ends 10 µs later. It then ramps at 1 mV/µs to 4 mV from its compare voltage, at 0.1 mV/µs through it, and at 1 mV/µs again to 20 mV on the other side, the rising comparator upwards and the falling one downwards, and the trip is read at the latch's edge. The fast parts let the bench read a trip of up to 20 mV, such as that of the dummy_removed fault, while the 8 mV in the middle are resolved to 0.005 mV. A trip in a fast part reads late by the latch's delay times 1 mV/µs, which was not measured for the fault's trips. A latch that is set when blanking ends or clear at the end of the ramp has tripped more than 20 mV away, and the run is refused. The rising comparator's figures keep the plain names, such as offset_mv, and the falling one's carry "falling", such as offset_falling_mv. The droop bench (`xschem/tb/droop.sch`) is the same circuit with each plate held 0.5 V on its idle side for 3 ms, and it reads the drift of G1 referred to the plate through G1's own step. The delay bench (`xschem/tb/delay.sch`) drives `window_comparator` from an ideal OUT.
 
 ### Offset
 
