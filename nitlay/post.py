@@ -305,6 +305,18 @@ def offset(text):
     return {f"offset_{prefix}mv": repeated(text, f"offset_{name}_mv", 1)[0] for name, prefix in COMPARATORS.items()}
 
 
+# In the ladder-driven offset bench the falling comparator waits on its idle
+# side, blanked, until the rising one has passed its ramp, and its latch must
+# still be clear when that blanking ends.
+def offset_ladder(text):
+    """Offset of each comparator with its compare voltage from the trim ladder."""
+    values = figures(text, ["dvdd_v", "lower_q_waiting_v"])
+    if values["lower_q_waiting_v"] > values["dvdd_v"] / 2:
+        raise BenchError(f"the lower comparator had fired while it waited for its ramp "
+                         f"(Q = {values['lower_q_waiting_v']:.3g} V)")
+    return offset(text)
+
+
 def droop(text):
     """Droop of each comparator, after both gate nodes are seen to follow their plates."""
     values = figures(text, [f"{name}_g1_step_v" for name in COMPARATORS])
@@ -421,6 +433,7 @@ POSTS = {
     "kick": kick,
     "trim": trim,
     "offset": offset,
+    "offset_ladder": offset_ladder,
     "droop": droop,
     "delay": delay,
 }

@@ -538,6 +538,37 @@ def test_missing_or_garbled_offset_log_fails(text, message):
         post.offset(text)
 
 
+def offset_ladder_log(drop=(), **changes):
+    return bench_log({**OFFSET, "lower_q_waiting_v": 3.1e-05}, drop, **changes)
+
+
+def test_ladder_offsets_are_named_for_their_comparators():
+    assert post.offset_ladder(offset_ladder_log()) == {"offset_mv": 0.412, "offset_falling_mv": -0.386}
+
+
+def test_falling_comparator_that_fired_while_it_waited_fails():
+    log = offset_ladder_log(drop=("offset_lower_mv",), lower_q_waiting_v=1.6501)
+    with pytest.raises(post.BenchError, match="the lower comparator had fired while it waited"):
+        post.offset_ladder(log)
+
+
+def test_falling_comparator_just_clear_after_its_wait_reads():
+    assert post.offset_ladder(offset_ladder_log(lower_q_waiting_v=1.6499))["offset_falling_mv"] == -0.386
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (offset_ladder_log(drop=("lower_q_waiting_v",)), "printed no lower_q_waiting_v"),
+        (offset_ladder_log(lower_q_waiting_v="x"), "not a number"),
+        (offset_ladder_log(upper_q_end_v=1.6499), "the upper comparator did not fire"),
+    ],
+)
+def test_missing_or_garbled_ladder_offset_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.offset_ladder(text)
+
+
 @pytest.mark.parametrize(
     "text, message",
     [
@@ -554,6 +585,7 @@ def test_missing_or_garbled_droop_log_fails(text, message):
 
 @pytest.mark.parametrize("bench, log, printed", [
     ("offset", offset_log(), "offset_mv = 0.412\noffset_falling_mv = -0.386\n"),
+    ("offset_ladder", offset_ladder_log(), "offset_mv = 0.412\noffset_falling_mv = -0.386\n"),
     ("droop", droop_log(), "droop_mv = 0.251\ndroop_falling_mv = 0.173\n"),
 ])
 def test_offset_and_droop_commands(bench, log, printed, tmp_path, monkeypatch, capsys):

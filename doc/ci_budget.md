@@ -101,3 +101,9 @@ The comparators add three benches. The times are single ngspice runs of the deck
 The first form of the offset bench ran the 3 ms droop in every sample, with 20 ns steps through the ramp, and it was read by two benches, one for each comparator, because a row with a statistic takes one value a sample. Its runs took 30 s to 35 s each under the load of a whole `signoff run`, and the spec check took 2,649 s, most of it these 344 runs and the 124 trim runs. One deck now prints the rising comparator's offset as offset_mv and the falling one's as offset_falling_mv, the droop has a bench of its own, and the ramp is resolved with 50 ns steps, which is 0.005 mV. The offset runs then cost about 15 min of one core and the dummy_removed fault about as much again. The trim bench remains the largest item, at about 150 min of one core with its faults, so CI still does not fit on a machine of two cores, as the step 4 section says.
 
 The whole `bash .ci/run` on a clean clone at the last commit of this step took 3,870 s on this machine, over the 60 minutes. The spec check took 1,516 s and the fault check 2,237 s. Signoff runs the five faults side by side with one core each, so the 40 trim runs of the ladder_tap_short fault ran one after another for about 37 minutes and set the length of the fault check. With four faults each had two cores, which is why the fault check of step 4 took 904 s. The trim bench must become faster before anything else is added, as the step 4 section already asked.
+
+## Offset bench with the trim ladder
+
+The rows of the comparators as the front end drives them add the bench `offset_ladder`, which holds the extracted trim ladder, both comparators, the mirror and the three level shifters. One run of it took 23 s on one core of this machine, against about 5 s for the offset bench, most of it in the ladder's 4,100 equations and in reading its netlist. The rows run its 40 samples at tt and its nominal runs at every corner and both AVDD limits, 48 runs or about 18 minutes of one core, and the full form with the samples at every corner would take 168 runs, about 64 minutes of one core.
+
+`bash .ci/run` on a clean clone of main before this change, run with `taskset -c 6,7` while other work loaded the remaining six cores, took 4,347 s. Its spec check took 2,799 s and its fault check 1,468 s, and the trim bench's runs were about three quarters of the simulation time, so CI on two cores was already past the 60 minutes before these rows. A DC sweep of the code in place of the trim bench's 32 operating points read the same compare voltages within 20 µV in 14 s at tt, but without gmin stepping its first point voided the ss_cold run with the res_xhigh_po range error, and with gmin stepping every point took as long as before, so the trim bench was left as it is.

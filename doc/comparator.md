@@ -61,19 +61,19 @@ The pfet gate lines swing from VSS to AVDD, so that no auto-zero pfet has its ga
 
 ## Phase timing
 
-The auto-zero of each stage ends in the order of the changes to the plan. The gate-side pfet opens first, the outer pfet after it and the shunt closes last. The second stage is released first, so that the disturbance of its release has settled in the first stage's loop before the first stage's charge is fixed.
+The auto-zero of each stage ends in the order of the changes to the plan, and the table gives the one end-of-reset timing that every comparator bench uses. Times run from the fall of DAZ2, and every edge is a linear ramp of 1 ns from one rail to the other. The second stage is released first, so that the disturbance of its release has settled in the first stage's loop before the first stage's charge is fixed.
 
-| Step | Edge | Action |
-|---|---|---|
-| 1 | DAZ2 falls | the second stage's dummy turns on and its gate-side pfet opens |
-| 2 | DAZ1 falls, at least 20 ns later | the first stage's dummy turns on and its gate-side pfet opens, and the second stage's outer pfet opens. The charge on G1 is fixed |
-| 3 | PHI2 falls, 3 ns later | the plate leaves VTH |
-| 4 | DAZ1O falls, 5 ns after DAZ1 | the first stage's outer pfet opens |
-| 5 | SHUNT rises, 3 ns later | both midpoints are pulled to VSS |
-| 6 | PHI3 rises | the plate follows SIG |
-| 7 | BLANKB rises, about 150 ns later | the latch may be set |
+| Step | Time (ns) | Edge | Action |
+|---|---|---|---|
+| 1 | 0 | DAZ2 falls | the second stage's dummy turns on, and its gate-side pfet starts to open |
+| 2 | 20 | DAZ1 falls | AZ1 turns the first stage's dummy on within about a nanosecond, and AZ1B starts to rise towards the gate-side pfet's off level |
+| 3 | 23 | PHI2 falls | the plate leaves VTH |
+| 4 | 25 | DAZ1O falls | the first stage's outer pfet starts to open |
+| 5 | 28 | SHUNT rises | both midpoints are pulled to VSS |
+| 6 | 30 | PHI3 rises | the plate follows SIG |
+| 7 | 430 | BLANKB rises | the latch may be set |
 
-Inside each shifter the falling output Y leads the rising output YB by 0.59 ns to 0.87 ns over the corners and supply pairings, so the dummy's edge leads the edge of its gate-side pfet without a phase of its own. A reset begins in the reverse order. SHUNT falls, DAZ1O, DAZ1 and DAZ2 rise, PHI3 falls and PHI2 rises, and CLRB pulses low while BLANKB is low.
+Loaded by the lines of both comparators, AZ1B rises through half of AVDD 5.5 ns to 6.5 ns after AZ1 falls through it, over the corners, both AVDD limits and the samples of the ladder-driven offset bench below, which is after PHI2 has fallen. So the plate leaves VTH before the gate-side pfet of the first stage has opened, and the dummy draws its charge while that pfet still conducts. A reset begins in the reverse order. From its start SHUNT falls at 0 ns, DAZ1O, DAZ1 and DAZ2 rise at 2 ns, 4 ns and 6 ns, PHI3 falls at 8 ns and PHI2 rises at 10 ns, CLRB is low from 20 ns to 120 ns while BLANKB is low, and DAZ2 falls again 220 ns after the start.
 
 ## Layout
 
@@ -100,7 +100,7 @@ All figures below are from `signoff sim signoff/nitlay.toml BENCH --samples 40` 
 | ff_hot | −1.13 ± 0.71 | +0.27 ± 0.62 |
 | ff_hot_high | −0.09 ± 0.67 | +1.18 ± 0.62 |
 
-The locked row comparator_offset holds the rising comparator within ±2 mV, and the project's row comparator_falling_offset the falling one. Both are met, at −1.85 mV and +1.79 mV at worst. The twin rows at both AVDD limits with nominal matching read the following.
+On this bench, whose compare voltages are ideal sources, the rising comparator stays within ±2 mV with −1.85 mV at worst, and the falling one with +1.79 mV, which meets the locked row comparator_offset and the project's row comparator_falling_offset. The comparators do not meet the offset specification as the front end connects them, which the next section shows. The twin rows at both AVDD limits with nominal matching read the following.
 
 | Corner | AVDD (V) | Rising (mV) | Falling (mV) |
 |---|---|---|---|
@@ -114,6 +114,30 @@ The locked row comparator_offset holds the rising comparator within ±2 mV, and 
 The two kinds differ by about 1 mV, which is mostly the delay at this slow ramp, since a latch trips late in the direction of its ramp. The dummy was set to the width that centres the rising and falling comparators together over the corners. The offset moves by about 1 mV for each 0.1 µm of dummy width, and by 3 mV to 4 mV when one comparator instead of two loads the shifter lines. The load sets the edge rate of the lines and with it how the dummy's edge meets its pfet's edge, which we take to be the cause, although it was not separated from other effects of the load (design review finding C3).
 
 The dummy_removed fault removes the gate-side dummy of every T-switch. On a patched copy at tt, `signoff sim signoff/nitlay.toml offset --corner tt` read the rising comparator at −7.35 mV and the falling one at −11.43 mV as mean − 3σ of 40 samples, and −6.45 mV to −7.46 mV and −10.65 mV to −11.55 mV at the AVDD limits, so comparator_offset fails as its [[fault]] entry asks. The earlier form of the bench began its ramps 5 mV away, and every run of this fault was refused there, because the latches had tripped before blanking ended.
+
+### Offset with the compare voltages from the trim ladder
+
+In the front end each compare voltage comes from a follower of the trim ladder, and the offset bench `xschem/tb/offset_ladder.sch` drives the comparators in that way. The extracted `trim_ladder`, both comparators and the mirror share one bias from 250 nA, and the ladder stands at the codes that the trim pick gives with nominal devices at the corner and supply of each run. The upper and lower codes are 15 and 15 at 3.3 V, 30 and 23 at 3.135 V (29 and 23 at 85 °C), and 1 and 8 at 3.465 V. The phases are those of the offset bench. Each SIG ramps as in the offset bench, against the compare voltage that the operating point leaves on an ideal hold, and the falling comparator waits on its idle side with its latch blanked until the rising comparator has passed its ramp. The offset is SIG at the latch's edge less the compare voltage on its pin averaged over the 20 µs before. The run takes steps of at most 0.2 µs with Gear integration, which resolves the slow part of the ramp to 0.02 mV, and edited copies of two runs with steps of 0.1 µs read within 0.05 mV of it.
+
+The figures are from `signoff sim signoff/nitlay.toml offset_ladder --samples 40 --corner tt,ss_cold,ff_hot,ff_hot_high`, which runs the samples at every corner. `signoff run` runs the samples of the rows at tt only, since the bench takes about 23 s a run against 5 s for the offset bench (CI budget).
+
+| Corner | Rising, mean ± 3σ of 40 samples (mV) | Falling, mean ± 3σ of 40 samples (mV) |
+|---|---|---|
+| tt | −1.99 ± 0.62 | −0.56 ± 0.48 |
+| ss_cold | −0.64 ± 0.66 | +0.08 ± 0.56 |
+| ff_hot | −2.85 ± 0.71 | −1.22 ± 0.60 |
+| ff_hot_high | −2.76 ± 0.70 | −0.72 ± 0.58 |
+
+| Corner | AVDD (V) | Rising (mV) | Falling (mV) |
+|---|---|---|---|
+| tt | 3.135 | −1.91 | −0.65 |
+| tt | 3.465 | −1.90 | −0.31 |
+| ss_cold | 3.135 | −0.65 | +0.04 |
+| ss_cold | 3.465 | −0.79 | +0.30 |
+| ff_hot, ff_hot_high | 3.135 | −2.84 | −1.21 |
+| ff_hot, ff_hot_high | 3.465 | −2.77 | −0.77 |
+
+The rising comparator misses ±2 mV at tt, ff_hot and ff_hot_high, by −3.56 mV at worst, while the falling one stays within it with −1.82 mV at worst. Both read more negative than on the offset bench, the rising one by 0.9 mV to 2.7 mV and the falling one by 0.9 mV to 1.9 mV in the means. When DAZ1 falls, AZ1 turns the first stage's dummy on within about a nanosecond, while the loaded AZ1B opens the gate-side pfet only 5.5 ns to 6.5 ns later. The dummy's charge is therefore drawn through Cs from the compare voltage as well as from the stage, and VTHP dips 14 mV to 19 mV. PHI2 lets the plate float 3 ns after DAZ1, before the gate-side pfet has opened, so G1 keeps the level of the dipped plate. With an ideal source the dummy's charge comes from the source at once, and the bench-sized dummy was set for that. At ff_hot and ff_hot_high VTHP also stands 0.54 mV above its settled level when the rising comparator trips, which adds to the error against the trimmed compare voltage but not to the offset on the pin. Design review finding C6 records the repairs that were tried.
 
 ### Droop
 
@@ -145,4 +169,4 @@ For the stand-in comparator at tt, G1's capacitance is 200 fF / 0.968 ≈ 206.6 
 
 ## Known weaknesses
 
-The comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. They do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C5 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV, and the dummy's width holds only for shifters loaded as in the bench. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.
+On the offset bench, whose compare voltages are ideal sources, the comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. With the compare voltages from the trim ladder, as the front end connects them, the rising comparator misses the ±2 mV of the offset rows at tt, ff_hot and ff_hot_high (finding C6), and the falling one meets them. The comparators do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C6 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV with ideal compare voltages, and the dummy's width holds only for shifters loaded as in the bench and for a compare voltage that supplies the dummy's charge. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.
