@@ -174,7 +174,7 @@ The changes to the plan were then read by a reviewer who had only the specificat
      - serious
      - When both pfets of a T-switch open together, their floating midpoint rises towards AVDD (3.43 V at ff_hot_high) and part of that charge reaches the gate node, which no dummy on the outer terminals cancels. In a stand-in first stage with Cs of 200 fF this moved the offset by −4.6 mV at tt, −4.8 mV at ff_hot, −5.5 mV at ff_hot_high and −1.7 mV at ss_cold, against the ±2 mV row, and by up to +74 mV with the shunt on the pfet gate line.
      - The gate-side pfet opens first, the outer pfet about 5 ns later and the shunt after that, and the gate-side dummy is sized on the offset bench (0.52 µm in the stand-in, within ±0.4 mV). The layout check takes such a dummy width from the primitive spec. The T-switch is adopted only when the offset bench of the real comparator holds its mean well inside the row.
-     - The stand-in runs of the review. The built T-switch opens in this order, and each dummy's edge leads its pfet's edge inside the level shifter by 0.59 ns to 0.87 ns. On the extracted comparators with a 0.62 µm dummy the offset bench reads the rising comparator at −1.85 mV to +0.90 mV and the falling one at −0.35 mV to +1.79 mV as mean ± 3σ over 40 samples at each corner, so comparator_offset and comparator_falling_offset are met. With nominal matching the means lie between −1.11 mV and +1.57 mV over the corners and both AVDD limits, which is inside the row but not well inside it, so plan:case:t_switch_charge stays open (finding C3).
+     - The stand-in runs of the review. The built T-switch opens in this order. Each dummy's edge leads its pfet's edge by 0.59 ns to 0.87 ns inside a level shifter without load, and by 5.5 ns to 6.5 ns at the 50 % points with the lines of both comparators on it (finding C6). On the extracted comparators with a 0.62 µm dummy the offset bench reads the rising comparator at −1.85 mV to +0.90 mV and the falling one at −0.35 mV to +1.79 mV as mean ± 3σ over 40 samples at each corner, so comparator_offset and comparator_falling_offset are met. With nominal matching the means lie between −1.11 mV and +1.57 mV over the corners and both AVDD limits, which is inside the row but not well inside it, so plan:case:t_switch_charge stays open (finding C3).
    * - R2
      - minor
      - The level shifters now draw their switching charge from AVDD, which the supply row counts. At 0.8 MHz they take 0.52 µA to 0.90 µA, which raises the worst corner from 8.8 µA to about 9.7 µA against 10 µA.

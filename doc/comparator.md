@@ -73,7 +73,7 @@ The auto-zero of each stage ends in the order of the changes to the plan, and th
 | 6 | 30 | PHI3 rises | the plate follows SIG |
 | 7 | 430 | BLANKB rises | the latch may be set |
 
-Loaded by the lines of both comparators, AZ1B rises through half of AVDD 5.5 ns to 6.5 ns after AZ1 falls through it, over the corners, both AVDD limits and the samples of the ladder-driven offset bench below, which is after PHI2 has fallen. So the plate leaves VTH before the gate-side pfet of the first stage has opened, and the dummy draws its charge while that pfet still conducts. A reset begins in the reverse order. From its start SHUNT falls at 0 ns, DAZ1O, DAZ1 and DAZ2 rise at 2 ns, 4 ns and 6 ns, PHI3 falls at 8 ns and PHI2 rises at 10 ns, CLRB is low from 20 ns to 120 ns while BLANKB is low, and DAZ2 falls again 220 ns after the start.
+Inside a shifter without load the falling output Y leads the rising output YB by 0.59 ns to 0.87 ns over the corners and supply pairings. Loaded by the lines of both comparators, AZ1B rises through half of AVDD 5.5 ns to 6.5 ns after AZ1 falls through it, over the corners, both AVDD limits and the samples of the ladder-driven offset bench below, which is after PHI2 has fallen. So the plate leaves VTH before the gate-side pfet of the first stage has opened, and the dummy draws its charge while that pfet still conducts. BLANKB rises 400 ns after PHI3, as in the delay bench, where each latch sets once. With BLANKB 150 ns after PHI3 the rising comparator sets its latch as blanking ends. In `signoff sim signoff/nitlay.toml delay --at blank=400n` UP had risen before OUT left VREF at ss_cold, and in the 100 pA periods at tt, ff_hot and ff_hot_high it rose about 3 ms before OUT reached VTHP. A reset begins in the reverse order. From its start SHUNT falls at 0 ns, DAZ1O, DAZ1 and DAZ2 rise at 2 ns, 4 ns and 6 ns, PHI3 falls at 8 ns and PHI2 rises at 10 ns, CLRB is low from 20 ns to 120 ns while BLANKB is low, and DAZ2 falls again 220 ns after the start.
 
 ## Layout
 
