@@ -254,6 +254,11 @@ These were found while the headstage of build step 3 was built and measured. The
      - The tracking-lag budget of 0.3 % at 2.5 µA does not hold for the built loop. Its settled subthreshold lag is 0.44 % at ff_hot and 0.33 % at tt, because the 99 fF on G counts 6.6 times (6.3 pF in effect at IN), the inverter delivers 1.33 times the input current for the load at Y and OUT, and I/gm is 63 mV at 85 °C. After S3 closes, Y's step disturbs VBN and VCP, and the loop settles with about 200 ns, which takes the bench's figure to 1.44 % at ff_hot and 1.86 % at ff_hot_high.
      - Not settled in this step. The native cascode gates on a filtered net of their own halve the figure at no current (0.66 % at ff_hot). Meeting 0.3 % takes about 5 µA in the inverter, which the supply row of 10 µA cannot carry beside the plan's 9.7 µA worst case, so either budget must change at plan level. The project's row headstage_lag stays unmet and listed.
      - A study on edited copies of the extracted integrate decks (headstage design note, section on the lag).
+   * - H5
+     - serious
+     - On the comparators' and followers' VBN and VCP, Y's step at S3 moves the trip point for microseconds, and on 60 fF OUT peaked 6.9 mV from VTHP.
+     - The headstage takes a mirror of its own.
+     - range60 bench.
 
 Findings of the trim ladder step
 --------------------------------

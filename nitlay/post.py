@@ -325,6 +325,51 @@ def droop(text):
     return {f"droop_{prefix}mv": repeated(text, f"droop_{name}_mv", 1)[0] for name, prefix in COMPARATORS.items()}
 
 
+# The 60 fF range bench runs one integration from a reset for each case. The
+# input current decides which latch has to set first: UP for current drawn
+# out of IN, DN for current into it, and neither without input.
+RANGE60_CASES = {"none": (0.0, None), "p100p": (100e-12, "dn"), "n100p": (-100e-12, "up"),
+                 "p3n": (3e-9, "dn"), "n3n": (-3e-9, "up")}
+RANGE60_CF = 60.06e-15
+
+
+def latch_set(values, name):
+    value = values[name]
+    if value not in (0.0, 1.0):
+        raise BenchError(f"{name} = {value:g} is neither 0 nor 1")
+    return value == 1.0
+
+
+def range60(text):
+    """Cases in which the wrong latch set, or the right one did not, and OUT's least margin from a
+    compare voltage that its current does not drive it to, in mV."""
+    names = ["settled_mv_none"]
+    for tag in RANGE60_CASES:
+        names += [f"{name}_{tag}" for name in ("up_set", "dn_set", "up_us", "dn_us", "vthp_v", "vthn_v",
+                                               "vref_v", "peak_above_vthp_mv", "dip_above_vthn_mv")]
+    values = figures(text, names)
+    misfires, margins, ratios = 0, [], []
+    for tag, (current, right) in RANGE60_CASES.items():
+        fired = {side: latch_set(values, f"{side}_set_{tag}") for side in ("up", "dn")}
+        times = {side: values[f"{side}_us_{tag}"] for side in ("up", "dn")}
+        above_vthp = values[f"peak_above_vthp_mv_{tag}"]
+        above_vthn = values[f"dip_above_vthn_mv_{tag}"]
+        if right is None:
+            misfires += fired["up"] or fired["dn"]
+            margins += [-above_vthp, above_vthn]
+            continue
+        wrong = "dn" if right == "up" else "up"
+        first = fired[right] and not (fired[wrong] and times[wrong] <= times[right])
+        misfires += not first
+        margins.append(above_vthn if right == "up" else -above_vthp)
+        if first:
+            compare = values[f"vthp_v_{tag}"] if right == "up" else values[f"vthn_v_{tag}"]
+            half_window = abs(compare - values[f"vref_v_{tag}"])
+            ratios.append(abs(current) * times[right] * 1e-6 / (RANGE60_CF * half_window))
+    return {"misfires": misfires, "margin_mv": min(margins), "settled_mv": values["settled_mv_none"],
+            "charge_ratio": ratios}
+
+
 # Delay bench. The slow ramps are written by the deck as columns of time,
 # OUT, UP, DN and BLANKB. Each ramp is the span in which BLANKB is high: the
 # first rises through VTHP and is watched on UP, the second falls through
@@ -436,6 +481,7 @@ POSTS = {
     "offset_ladder": offset_ladder,
     "droop": droop,
     "delay": delay,
+    "range60": range60,
 }
 
 

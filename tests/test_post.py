@@ -720,3 +720,94 @@ def test_delay_command_prints_both_polarities(tmp_path, monkeypatch, capsys):
     assert post.main(["delay"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in printed] == ["slow_edges", "slow_edges", "slow_delay_ns", "slow_delay_ns"]
+
+
+# 60 fF range bench. The default log is a run in which every case behaves:
+# nothing sets without input, DN sets first for current into IN and UP for
+# current drawn out of it.
+RANGE60 = {
+    "none": {"up_set": 0, "dn_set": 0, "up_us": 98.0, "dn_us": 98.0,
+             "peak_above_vthp_mv": -302.6, "dip_above_vthn_mv": 602.1},
+    "p100p": {"up_set": 0, "dn_set": 1, "up_us": 640.0, "dn_us": 640.0,
+              "peak_above_vthp_mv": -301.9, "dip_above_vthn_mv": -4.1},
+    "n100p": {"up_set": 1, "dn_set": 0, "up_us": 160.0, "dn_us": 160.0,
+              "peak_above_vthp_mv": 1.2, "dip_above_vthn_mv": 603.0},
+    "p3n": {"up_set": 0, "dn_set": 1, "up_us": 20.0, "dn_us": 20.0,
+            "peak_above_vthp_mv": -300.5, "dip_above_vthn_mv": -20.2},
+    "n3n": {"up_set": 1, "dn_set": 0, "up_us": 10.0, "dn_us": 10.0,
+            "peak_above_vthp_mv": 25.0, "dip_above_vthn_mv": 598.7},
+}
+
+
+def range60_log(drop=(), **changes):
+    lines = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000", "settled_mv_none = 195.1"]
+    for tag, values in RANGE60.items():
+        values = {"vthp_v": 2.1, "vthn_v": 1.1, "vref_v": 1.6, **values}
+        for name, value in values.items():
+            key = f"{name}_{tag}"
+            if key not in drop:
+                lines.append(f"{key} = {changes.get(key, value)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_range60_figures():
+    figures = post.range60(range60_log())
+    assert figures["misfires"] == 0
+    assert figures["margin_mv"] == pytest.approx(300.5)
+    assert figures["settled_mv"] == 195.1
+    assert len(figures["charge_ratio"]) == 4
+
+
+def test_range60_charge_ratio_by_hand():
+    # 3 nA for 10 us is 30 fC, and 60.06 fF times the 0.5 V from VREF to VTHP is 30.03 fC
+    assert post.range60(range60_log())["charge_ratio"][3] == pytest.approx(0.999, abs=0.001)
+
+
+@pytest.mark.parametrize("peak, margin", [(-0.01, 0.01), (0.01, -0.01)])
+def test_range60_margin_either_side_of_the_compare_voltage(peak, margin):
+    assert post.range60(range60_log(peak_above_vthp_mv_none=peak))["margin_mv"] == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("changes, least", [
+    ({"peak_above_vthp_mv_p100p": -50.0, "dip_above_vthn_mv_n3n": 60.0}, 50.0),
+    ({"peak_above_vthp_mv_p100p": -60.0, "dip_above_vthn_mv_n3n": 50.0}, 50.0),
+])
+def test_range60_takes_the_least_margin_in_either_order(changes, least):
+    assert post.range60(range60_log(**changes))["margin_mv"] == least
+
+
+def test_range60_margin_ignores_the_threshold_that_the_current_drives_to():
+    assert post.range60(range60_log(dip_above_vthn_mv_p3n=-400.0))["margin_mv"] == pytest.approx(300.5)
+
+
+@pytest.mark.parametrize("changes, misfires", [
+    ({"up_set_none": 1}, 1),
+    ({"dn_set_p100p": 0}, 1),
+    ({"up_set_p3n": 1, "up_us_p3n": 19.9}, 1),
+    ({"up_set_p3n": 1, "up_us_p3n": 20.1}, 0),
+    ({"dn_set_n3n": 1, "dn_us_n3n": 9.9}, 1),
+    ({"dn_set_n3n": 1, "dn_us_n3n": 10.1}, 0),
+    ({"up_set_none": 1, "dn_set_n100p": 1, "dn_us_n100p": 1.0}, 2),
+])
+def test_range60_counts_cases_in_which_the_wrong_latch_set_first(changes, misfires):
+    assert post.range60(range60_log(**changes))["misfires"] == misfires
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "printed no settled_mv_none"),
+    (range60_log(drop=("dip_above_vthn_mv_p3n",)), "printed no dip_above_vthn_mv_p3n"),
+    (range60_log(up_set_n100p=0.5), "up_set_n100p = 0.5 is neither 0 nor 1"),
+    (range60_log(up_us_n3n="nan"), "not finite"),
+    (range60_log(vthp_v_n3n="2.1V"), "not a number"),
+])
+def test_missing_or_garbled_range60_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.range60(text)
+
+
+
+def test_range60_command(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(range60_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["range60"]) == 0
+    assert capsys.readouterr().out.startswith("misfires = 0\nmargin_mv = 300.5\nsettled_mv = 195.1\ncharge_ratio = ")

@@ -107,3 +107,7 @@ The whole `bash .ci/run` on a clean clone at the last commit of this step took 3
 The rows of the comparators as the front end drives them add the bench `offset_ladder`, which holds the extracted trim ladder, both comparators, the mirror and the three level shifters. One run of it took 23 s on one core of this machine, against about 5 s for the offset bench, most of it in the ladder's 4,100 equations and in reading its netlist. The rows run its 40 samples at tt and its nominal runs at every corner and both AVDD limits, 48 runs or about 18 minutes of one core, and the full form with the samples at every corner would take 168 runs, about 64 minutes of one core.
 
 `bash .ci/run` on a clean clone of main before this change, run with `taskset -c 6,7` while other work loaded the remaining six cores, took 4,347 s. Its spec check took 2,799 s and its fault check 1,468 s, and the trim bench's runs were about three quarters of the simulation time, so CI on two cores was already past the 60 minutes before these rows. A DC sweep of the code in place of the trim bench's 32 operating points read the same compare voltages within 20 µV in 14 s at tt, but without gmin stepping its first point voided the ss_cold run with the res_xhigh_po range error, and with gmin stepping every point took as long as before, so the trim bench was left as it is.
+
+## 60 fF range bench
+
+The bench `range60` holds the extracted headstage, window comparator, trim ladder, two mirrors and the three level shifters, and runs five integrations a corner, the two at ±100 pA for 200 µs to 470 µs each. One run of the deck took about 96 s on one core, so the four corners add about 6.5 minutes of one core to the spec check.

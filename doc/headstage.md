@@ -15,7 +15,7 @@ The headstage integrates the input current on a feedback capacitor with a cascod
 | range_out | `compensated_switch_tg` | OUT540 to OUT while RANGE is high |
 | range_vref | `compensated_switch_tg` | OUT540 to VREF while RANGE is low |
 
-With RANGE high Cf is 600 fF, and with RANGE low Cf540 keeps one plate on IN and the other on VREF, so Cf is 60 fF and no switch diffusion is added at IN. The bias mirror belongs to the front end, which shares it between channels, so VBN and VCP are pins. Every switch has half-size dummies on the complementary phase, so both phases of each switch are pins as well.
+With RANGE high Cf is 600 fF, and with RANGE low Cf540 keeps one plate on IN and the other on VREF, so Cf is 60 fF and no switch diffusion is added at IN. VBN and VCP are pins. The front end feeds them from a mirror that serves the headstage alone, as the section on the 60 fF range explains. Every switch has half-size dummies on the complementary phase, so both phases of each switch are pins as well.
 
 The schematic `xschem/headstage.sch` is drawn with the signal flowing from IN through Cs to the inverter and through S3 to OUT, with Cf above the inverter and each switch where it acts.
 
@@ -85,7 +85,7 @@ The benches drive the phases and the input current from ideal sources, with 5 pF
 | tau_ns | time for IN to reach 63.2 % of the VCMD step |
 | leak_pa | −Cf60 · dOUT/dt over the last 1.5 ms, with Cf60 = 60.06 fF, positive into IN as an input current would be |
 
-The 60 fF runs are characterised only. Where the charge steps carry OUT out of the 1.1 V to 2.1 V window over the fit, their slope is not given.
+The integrate bench's runs at ±30 nA on 60 fF are characterised only. Where the charge steps carry OUT out of the 1.1 V to 2.1 V window over the fit, their slope is not given. The range60 bench of the next section holds the 60 fF range to its job.
 
 ## Results
 
@@ -113,6 +113,33 @@ The integrate bench was also run at ss_cold with VCMD at 1.4 V and 1.8 V (`signo
 | 1.8 V | 4.14 | 8.33 | −0.471 | 0.372 | 1.07 |
 
 The clamp potential barely moves the figures, as expected with S2a in a p-well that follows VCMD.
+
+## The 60 fF range
+
+On 60 fF a move of G is seen at OUT multiplied by (5 pF + Cs + Cf)/Cf, about 100, against about 11 on 600 fF. When S3 closes, Y steps from the trip point to OUT, about 1 V at ff_hot_high, and through the current source and the cascode of the inverter the step moves VBN and VCP. Each moves the trip point until its line recovers, and OUT follows the trip point a hundredfold. With the comparators and the ladder's followers on the same lines, which answer with their own currents, the lines recover over microseconds. With no input the bench below then reads OUT's peak within 6.9 mV of VTHP about 0.85 µs after PHI3 at ff_hot_high, and OUT settles about 0.3 V lower. On a mirror of its own the headstage brings OUT within 15 mV of its settled level 0.2 µs after PHI3, without overshoot.
+
+The front end therefore feeds the headstage from a mirror that serves it alone, and no other block connects to its VBN or VCP. IBIAS sets one reference, from which a pfet mirror sources 250 nA into the headstage's `mirror` cell, and the window comparator and the trim ladder share a second leg. The extra mirror draws about 0.5 µA and the pfet reference branch 0.25 µA, which the supply budget of build step 6 must carry. The benches stand in for each leg with an ideal 250 nA source into its own extracted `mirror`.
+
+The bench `xschem/tb/range60.sch` holds the range to its job. It runs the extracted headstage with RANGE low, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes (15/15 at tt, 30/23 at ss_cold, 29/23 at ff_hot and 1/8 at ff_hot_high), biased as above. IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The phases come from ideal sources with 2 ns edges. DAZ2 falls 13 ns and DAZ1 7 ns before PHI1 falls, and PHI2 falls 10 ns, DAZ1O 12 ns, SHUNT 15 ns and PHI3 20 ns after it. BLANKB rises 600 ns after PHI3. Each case is one integration from a reset, with no input, ±100 pA or ±3 nA, and ends when a latch sets.
+
+| Figure | Definition | Row (own) | Limit |
+|---|---|---|---|
+| misfires | cases in which a latch set without input, the latch of the other side set first, or the right latch did not set | range60_misfires | 0 |
+| margin_mv | least distance of OUT from a compare voltage that the current does not drive it to, from the fall of PHI2 to the first latch edge | range60_margin | 7 mV |
+| settled_mv | OUT − VREF 20 µs after PHI3, with no input | | |
+| charge_ratio | \|I\| times the time from PHI3 to the latch's edge, over 60.06 fF times the compare voltage's distance from VREF | | |
+
+The limit of 7 mV is the threshold row's 5 mV, by which a compare voltage may lie nearer, and the comparator offset row's 2 mV, by which its comparator may fire early, since the runs have nominal devices. The figures below are from `signoff sim signoff/nitlay.toml range60 --samples 0` on the commit that added this section.
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_high |
+|---|---|---|---|---|
+| misfires | 0 | 0 | 0 | 0 |
+| margin_mv | 78.5 | 114.9 | 74.9 | 41.0 |
+| settled_mv | 124.0 | 69.8 | 149.8 | 195.1 |
+| charge_ratio at +100 pA, −100 pA | 1.55, 0.95 | 1.57, 1.20 | 1.46, 0.80 | 1.56, 0.70 |
+| charge_ratio at +3 nA, −3 nA | 1.73, 1.08 | 1.72, 1.32 | 1.66, 0.95 | 1.77, 0.84 |
+
+The least margin falls at the fall of PHI2 at every corner. OUT floats until S3 closes 10 ns later, and the edge of PHI2 pulls it down by 0.39 V to 0.46 V, to 41 mV above VTHN at ff_hot_high. The latches are blanked at that time and S3 brings OUT back within 2 ns. OUT then settles 70 mV to 195 mV above VREF. This is the start offset of the 600 fF range, from G's coupling to Y and S1's charge, multiplied by the ratio of the two factors, about nine. The period of each polarity is therefore far from Cf·ΔV/I, and it also carries the slope error of the integrate bench's 60 fF runs. The range is held to fire on the right side only, and the calibration of build step 6 must fit it on its own.
 
 ## Feedback capacitance from G
 
