@@ -13,7 +13,7 @@ HEADSTAGE_CELLS = cascode_inverter compensated_switch_p compensated_switch_tg co
 # both latches, since each comparator takes the taller one into its track heights
 COMPARATOR_CELLS = compensated_switch_tg comparator_capacitors comparator_first_stage comparator_second_stage compensated_switch_t comparator_latch_rising comparator_latch_falling
 TRIM_LADDER_CELLS = res_ladder compensated_switch_p compensated_switch_n trim_inverter follower_upper follower_lower
-BENCHES = gain integrate settle leakage kick trim offset offset_ladder droop delay range60
+BENCHES = gain integrate settle leakage kick trim offset offset_ladder droop delay range60 offset_headstage
 
 BUILD = build
 

@@ -281,7 +281,7 @@ Findings of the trim ladder step
 Findings of the comparator step
 -------------------------------
 
-These were found while the comparators of build step 5 were built and measured on their extracted layouts, and C6 when they were driven from the trim ladder. None of them is settled, apart from the track order inside the T-switch in C3.
+These were found while the comparators of build step 5 were built and measured on their extracted layouts, C6 when they were driven from the trim ladder, and C7 when they were driven by the headstage. None of them is settled, apart from the track order inside the T-switch in C3.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,8 @@ These were found while the comparators of build step 5 were built and measured o
      - With each compare voltage from its follower of the trim ladder at its trimmed code, and one mirror for the ladder and both comparators, the rising comparator reads −1.99 ± 0.62 mV at tt, −2.85 ± 0.71 mV at ff_hot and −2.76 ± 0.70 mV at ff_hot_high over 40 samples, against ±2 mV, and the falling one −1.82 mV at worst. When DAZ1 falls, the dummy turns on 5.5 ns to 6.5 ns before the loaded AZ1B opens the gate-side pfet, its charge is drawn through Cs from the follower's output, VTHP dips 14 mV to 19 mV, and PHI2 lets the plate float at the dipped level before G1 is fixed. The bench-sized dummy works only while an ideal compare voltage supplies its charge.
      - Not settled. Stand-in decks of the same extracted cells with nominal devices, not kept, tried five repairs. The dummy turned on after the gate-side pfet had opened (from the DAZ1O shifter, 10 ns later) made the offset independent of the source within 0.2 mV, but the dummy then takes all its charge from G1, +8.2 mV to +11.9 mV with 0.62 µm and +7.4 mV to +9.0 mV with 0.42 µm, the narrowest that the kit models. The outer pfet opened first (DAZ1O 8 ns before DAZ1) held the source's share within 0.7 mV, but no dummy from 0.52 µm to 0.84 µm kept both comparators within ±1.3 mV over the corners and both AVDD limits. The plate released first (PHI2 5 ns or 25 ns before DAZ1) read −6.0 mV to −11.5 mV. A capacitor of 0.5 pF on each compare voltage left 1.8 mV to 5.9 mV of kick after 250 ns against the 0.5 mV of follower_kick. A hold capacitor switched onto each compare voltage only for the release, with ideal switches, read −1.4 mV to +0.2 mV at 2 pF through 2 kΩ and −1.6 mV to +0.1 mV at 4 pF through 5 kΩ, which the spread of the samples takes past −2 mV at ff_hot, and it needs a phase of its own. A front end that meets the row needs a compare voltage that is stiff while G1 is fixed, or a T-switch whose gate-side charge balances without the source, and either is a change of the plan for a fresh review.
      - The offset_ladder bench, held by the project's rows comparator_offset_ladder, comparator_falling_offset_ladder and their supply-limit twins. The rising rows are listed as unmet.
+   * - C7
+     - serious
+     - Driven by the headstage on the split bias, the falling comparator reads −1.96 ± 0.55 mV over 40 samples at ff_hot.
+     - Not settled. Decoupling the comparators' bias lines or a third mirror did not help.
+     - offset_headstage bench.

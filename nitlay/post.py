@@ -370,6 +370,28 @@ def range60(text):
             "charge_ratio": ratios}
 
 
+# The offset bench on the headstage runs one integration from a reset for
+# each comparator, and the latch of the other comparator must stay clear.
+HEADSTAGE_RAMPS = (("rising", "UP", "DN", ""), ("falling", "DN", "UP", "falling_"))
+
+
+def offset_headstage(text):
+    """Offset of each comparator against the headstage's OUT, and OUT's greatest distance from its line
+    over the fit before each latch's edge, rising first, in mV."""
+    names = [f"{name}_{tag}" for tag, *_ in HEADSTAGE_RAMPS
+             for name in ("latch_set", "other_set", "offset_mv", "deviation_mv")]
+    values = figures(text, names)
+    results = {"deviation_mv": []}
+    for tag, latch, other, prefix in HEADSTAGE_RAMPS:
+        if not latch_set(values, f"latch_set_{tag}"):
+            raise BenchError(f"{latch} did not set in the {tag} run")
+        if latch_set(values, f"other_set_{tag}"):
+            raise BenchError(f"{other} set in the {tag} run")
+        results[f"offset_{prefix}mv"] = values[f"offset_mv_{tag}"]
+        results["deviation_mv"].append(values[f"deviation_mv_{tag}"])
+    return results
+
+
 # Delay bench. The slow ramps are written by the deck as columns of time,
 # OUT, UP, DN and BLANKB. Each ramp is the span in which BLANKB is high: the
 # first rises through VTHP and is watched on UP, the second falls through
@@ -482,6 +504,7 @@ POSTS = {
     "droop": droop,
     "delay": delay,
     "range60": range60,
+    "offset_headstage": offset_headstage,
 }
 
 

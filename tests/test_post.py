@@ -805,9 +805,56 @@ def test_missing_or_garbled_range60_log_fails(text, message):
         post.range60(text)
 
 
+# Offset bench on the headstage. The default log has each latch set in its
+# own run and the other clear.
+HEADSTAGE_OFFSET = {
+    "rising": {"latch_set": 1, "other_set": 0, "offset_mv": -2.93, "deviation_mv": 0.14},
+    "falling": {"latch_set": 1, "other_set": 0, "offset_mv": -1.21, "deviation_mv": 0.34},
+}
 
-def test_range60_command(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(range60_log())
+
+def offset_headstage_log(drop=(), **changes):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "edge                 =  1.611400e-04"]
+    for tag, values in HEADSTAGE_OFFSET.items():
+        for name, value in values.items():
+            key = f"{name}_{tag}"
+            if key not in drop:
+                lines.append(f"{key} = {changes.get(key, value)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_headstage_offsets_are_named_for_their_comparators():
+    assert post.offset_headstage(offset_headstage_log()) == {
+        "offset_mv": -2.93, "offset_falling_mv": -1.21, "deviation_mv": [0.14, 0.34]}
+
+
+@pytest.mark.parametrize("rising, falling", [(2.01, 1.99), (1.99, 2.01)])
+def test_headstage_deviations_keep_their_order(rising, falling):
+    log = offset_headstage_log(deviation_mv_rising=rising, deviation_mv_falling=falling)
+    assert post.offset_headstage(log)["deviation_mv"] == [rising, falling]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "printed no latch_set_rising"),
+    (offset_headstage_log(latch_set_falling=0), "DN did not set in the falling run"),
+    (offset_headstage_log(other_set_rising=1), "DN set in the rising run"),
+    (offset_headstage_log(other_set_falling=1), "UP set in the falling run"),
+    (offset_headstage_log(latch_set_rising=3.3), "latch_set_rising = 3.3 is neither 0 nor 1"),
+    (offset_headstage_log(drop=("offset_mv_falling",)), "printed no offset_mv_falling"),
+    (offset_headstage_log(deviation_mv_rising="-"), "not a number"),
+])
+def test_missing_or_garbled_headstage_offset_log_fails(text, message):
+    with pytest.raises(post.BenchError, match=message):
+        post.offset_headstage(text)
+
+
+@pytest.mark.parametrize("bench, log, printed", [
+    ("range60", range60_log(), "misfires = 0\nmargin_mv = 300.5\nsettled_mv = 195.1\n"),
+    ("offset_headstage", offset_headstage_log(),
+     "deviation_mv = 0.14\ndeviation_mv = 0.34\noffset_mv = -2.93\noffset_falling_mv = -1.21\n"),
+])
+def test_front_end_bench_commands(bench, log, printed, tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["range60"]) == 0
-    assert capsys.readouterr().out.startswith("misfires = 0\nmargin_mv = 300.5\nsettled_mv = 195.1\ncharge_ratio = ")
+    assert post.main([bench]) == 0
+    assert capsys.readouterr().out.startswith(printed)

@@ -111,3 +111,7 @@ The rows of the comparators as the front end drives them add the bench `offset_l
 ## 60 fF range bench
 
 The bench `range60` holds the extracted headstage, window comparator, trim ladder, two mirrors and the three level shifters, and runs five integrations a corner, the two at ±100 pA for 200 µs to 470 µs each. One run of the deck took about 96 s on one core, so the four corners add about 6.5 minutes of one core to the spec check.
+
+## Offset bench on the headstage
+
+The bench `offset_headstage` holds the same blocks as `range60` with RANGE high and runs two integrations a corner, each to one latch's edge at about 0.1 mV/µs. One run of the deck took about 50 s on one core, so the four corners add about 3.3 minutes of one core to the spec check. Its 40 samples at ff_hot took 26 minutes of one core outside CI, and the rows run with nominal devices only.

@@ -139,6 +139,23 @@ The figures are from `signoff sim signoff/nitlay.toml offset_ladder --samples 40
 
 The rising comparator misses ±2 mV at tt, ff_hot and ff_hot_high, by −3.56 mV at worst, while the falling one stays within it with −1.82 mV at worst. Both read more negative than on the offset bench, the rising one by 0.9 mV to 2.7 mV and the falling one by 0.9 mV to 1.9 mV in the means. When DAZ1 falls, AZ1 turns the first stage's dummy on within about a nanosecond, while the loaded AZ1B opens the gate-side pfet only 5.5 ns to 6.5 ns later. The dummy's charge is therefore drawn through Cs from the compare voltage as well as from the stage, and VTHP dips 14 mV to 19 mV. PHI2 lets the plate float 3 ns after DAZ1, before the gate-side pfet has opened, so G1 keeps the level of the dipped plate. With an ideal source the dummy's charge comes from the source at once, and the bench-sized dummy was set for that. At ff_hot and ff_hot_high VTHP also stands 0.54 mV above its settled level when the rising comparator trips, which adds to the error against the trimmed compare voltage but not to the offset on the pin. Design review finding C6 records the repairs that were tried.
 
+### Offset driven by the headstage
+
+In the front end SIG is the headstage's OUT. The bench `xschem/tb/offset_headstage.sch` runs the extracted headstage with RANGE high, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes. The window comparator and the ladder share one mirror, and the headstage has a mirror of its own, as the front end must bias them (headstage design note, section on the 60 fF range). IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The phases have the timing of the phase table, and PHI1 falls 10 ns before PHI2. From rest, 2 nA into or out of IN brings OUT within 8 mV of the compare voltage, and then 55 pA moves it at about 0.1 mV/µs through it. The offset is OUT's line over the 23 µs before the latch's edge, at that edge, less the compare voltage on its pin averaged over the same time. The deviation is OUT's greatest distance from that line.
+
+The figures are from `signoff sim signoff/nitlay.toml offset_headstage --samples 0`, with nominal devices.
+
+| Corner | Rising (mV) | Falling (mV) | Deviation, rising and falling (mV) |
+|---|---|---|---|
+| tt | −2.93 | −1.21 | 0.14, 0.34 |
+| ss_cold | −1.53 | −0.68 | 0.15, 0.30 |
+| ff_hot | −3.82 | −1.99 | 0.15, 0.37 |
+| ff_hot_high | −3.76 | −1.48 | 0.12, 0.44 |
+
+`signoff sim signoff/nitlay.toml offset_headstage --samples 40 --corner ff_hot`, which CI does not run, read the rising comparator at −3.82 ± 0.66 mV and the falling one at −1.96 ± 0.55 mV (mean ± 3σ). These are 39 of the 40 samples. In sample 34 both latches set within the same solver step of 0.2 µs while the falling comparator's stages stood at their idle rails, and the bench's post-processing refuses such a run.
+
+The falling comparator meets ±2 mV with nominal devices by 0.01 mV at ff_hot, and misses it over the samples. The rising comparator misses it as it does with the ladder alone. Both read 0.65 mV to 1 mV more negative than the sample means of the offset bench with the ladder, which drives SIG from an ideal source. We have not found the mechanism by which the trip depends on SIG's source. If the headstage shares the comparators' mirror, the falling comparator's first stage draws a current from VBN and VCP that follows OUT as OUT nears VTHN, the headstage's trip point follows the lines, and OUT swings about its ramp by up to 30 mV in the same bench. The bias of the front end is therefore split as above.
+
 ### Droop
 
 | Corner | DVDD (V) | Rising (mV) | Falling (mV) |
@@ -169,4 +186,4 @@ For the stand-in comparator at tt, G1's capacitance is 200 fF / 0.968 ≈ 206.6 
 
 ## Known weaknesses
 
-On the offset bench, whose compare voltages are ideal sources, the comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. With the compare voltages from the trim ladder, as the front end connects them, the rising comparator misses the ±2 mV of the offset rows at tt, ff_hot and ff_hot_high (finding C6), and the falling one meets them. The comparators do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C6 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV with ideal compare voltages, and the dummy's width holds only for shifters loaded as in the bench and for a compare voltage that supplies the dummy's charge. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.
+On the offset bench, whose compare voltages are ideal sources, the comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. With the compare voltages from the trim ladder the rising comparator misses the ±2 mV of the offset rows at tt, ff_hot and ff_hot_high (finding C6). Driven by the headstage, as the front end connects them, the rising comparator misses them at tt, ff_hot and ff_hot_high, and the falling one misses them over the samples at ff_hot (finding C7). The comparators do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C6 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV with ideal compare voltages, and the dummy's width holds only for shifters loaded as in the bench and for a compare voltage that supplies the dummy's charge. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.

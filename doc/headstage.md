@@ -118,7 +118,7 @@ The clamp potential barely moves the figures, as expected with S2a in a p-well t
 
 On 60 fF a move of G is seen at OUT multiplied by (5 pF + Cs + Cf)/Cf, about 100, against about 11 on 600 fF. When S3 closes, Y steps from the trip point to OUT, about 1 V at ff_hot_high, and through the current source and the cascode of the inverter the step moves VBN and VCP. Each moves the trip point until its line recovers, and OUT follows the trip point a hundredfold. With the comparators and the ladder's followers on the same lines, which answer with their own currents, the lines recover over microseconds. With no input the bench below then reads OUT's peak within 6.9 mV of VTHP about 0.85 µs after PHI3 at ff_hot_high, and OUT settles about 0.3 V lower. On a mirror of its own the headstage brings OUT within 15 mV of its settled level 0.2 µs after PHI3, without overshoot.
 
-The front end therefore feeds the headstage from a mirror that serves it alone, and no other block connects to its VBN or VCP. IBIAS sets one reference, from which a pfet mirror sources 250 nA into the headstage's `mirror` cell, and the window comparator and the trim ladder share a second leg. The extra mirror draws about 0.5 µA and the pfet reference branch 0.25 µA, which the supply budget of build step 6 must carry. The benches stand in for each leg with an ideal 250 nA source into its own extracted `mirror`.
+The front end therefore feeds the headstage from a mirror that serves it alone, and no other block connects to its VBN or VCP. IBIAS sets one reference, from which a pfet mirror sources 250 nA into the headstage's `mirror` cell, and the window comparator and the trim ladder share a second leg. The extra mirror draws about 0.5 µA and the pfet reference branch 0.25 µA, which the supply budget of build step 6 must carry. The benches stand in for each leg with an ideal 250 nA source into its own extracted `mirror`. The split also keeps the comparators' first stages, whose currents follow OUT near a compare voltage, from moving the headstage's trip point, which on one mirror made OUT swing about its ramp by up to 30 mV on 600 fF (comparator design note).
 
 The bench `xschem/tb/range60.sch` holds the range to its job. It runs the extracted headstage with RANGE low, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes (15/15 at tt, 30/23 at ss_cold, 29/23 at ff_hot and 1/8 at ff_hot_high), biased as above. IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The phases come from ideal sources with 2 ns edges. DAZ2 falls 13 ns and DAZ1 7 ns before PHI1 falls, and PHI2 falls 10 ns, DAZ1O 12 ns, SHUNT 15 ns and PHI3 20 ns after it. BLANKB rises 600 ns after PHI3. Each case is one integration from a reset, with no input, ±100 pA or ±3 nA, and ends when a latch sets.
 
