@@ -281,7 +281,7 @@ Findings of the trim ladder step
 Findings of the comparator step
 -------------------------------
 
-These were found while the comparators of build step 5 were built and measured on their extracted layouts, C6 when they were driven from the trim ladder, and C7 when they were driven by the headstage. None of them is settled, apart from the track order inside the T-switch in C3.
+These were found while the comparators of build step 5 were built and measured on their extracted layouts, C6 when they were driven from the trim ladder, and C7 when they were driven by the headstage. None of them is settled, apart from the track order inside the T-switch in C3 and the timing of C7.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +324,6 @@ These were found while the comparators of build step 5 were built and measured o
      - The offset_ladder bench, held by the project's rows comparator_offset_ladder, comparator_falling_offset_ladder and their supply-limit twins. The rising rows are listed as unmet.
    * - C7
      - serious
-     - Driven by the headstage on the split bias, the falling comparator reads −1.96 ± 0.55 mV over 40 samples at ff_hot.
-     - Not settled. Decoupling the comparators' bias lines or a third mirror did not help.
-     - offset_headstage bench.
+     - OUT, released on the comparators' PHI2 edge, kicked the plates before AZ1B opened the gate-side pfets. The falling comparator read −1.96 ± 0.55 mV at ff_hot.
+     - The headstage's PHI2 falls 4 ns later.
+     - offset_headstage, −1.25 ± 0.53 mV.

@@ -51,8 +51,8 @@ C {lab_pin.sym} -180 1020 0 0 {name=p33 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 180 780 0 1 {name=p34 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 860 0 1 {name=p35 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 180 900 0 1 {name=p36 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 180 940 0 1 {name=p37 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 180 980 0 1 {name=p38 sig_type=std_logic lab=PHI2B}
+C {lab_pin.sym} 180 940 0 1 {name=p37 sig_type=std_logic lab=PHI2_HEAD}
+C {lab_pin.sym} 180 980 0 1 {name=p38 sig_type=std_logic lab=PHI2B_HEAD}
 C {lab_pin.sym} 180 1020 0 1 {name=p39 sig_type=std_logic lab=PHI3}
 C {lab_pin.sym} 180 1060 0 1 {name=p40 sig_type=std_logic lab=PHI3B}
 C {capa.sym} -400 900 0 0 {name=csource m=1 value=5p footprint=1206 device="ceramic capacitor"}
@@ -168,6 +168,7 @@ C {lab_pin.sym} -350 -1070 0 0 {name=p129 sig_type=std_logic lab=0}
 C {bsource.sym} -200 -1100 0 0 {name=btrimn4 VAR=V FUNC="\{dvdd\}*floor((v(CODE_LOWER) + 0.5)/16)" m=1}
 C {lab_pin.sym} -200 -1130 0 0 {name=p130 sig_type=std_logic lab=TRIMN4}
 C {lab_pin.sym} -200 -1070 0 0 {name=p131 sig_type=std_logic lab=0}
+T {The headstage releases IN and OUT 4 ns after the comparators release their plates, once each gate-side pfet of the auto-zero switches has opened, so that OUT is still clamped to VREF when PHI2 falls.} 1500 800 0 0 0.3 0.3 {}
 T {Trim codes that the trim pick gives with nominal devices at each corner, as in the offset bench with the trim ladder. Each bit is taken from the code plus one half, so that no floor() falls on a whole number.} -800 -1650 0 0 0.3 0.3 {}
 C {vsource.sym} 1500 200 0 0 {name=vclrb value="pwl(0 0 1u 0 1.001u \{dvdd\})" savecurrent=false}
 C {lab_pin.sym} 1500 170 0 0 {name=p132 sig_type=std_logic lab=CLRB}
@@ -187,24 +188,30 @@ C {lab_pin.sym} 2300 230 0 0 {name=p141 sig_type=std_logic lab=0}
 C {vsource.sym} 2500 200 0 0 {name=vphi2 value="pwl(0 \{vdd\} 2.023u \{vdd\} 2.024u 0)" savecurrent=false}
 C {lab_pin.sym} 2500 170 0 0 {name=p142 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 2500 230 0 0 {name=p143 sig_type=std_logic lab=0}
-C {vsource.sym} 1500 500 0 0 {name=vphi2b value="pwl(0 0 2.023u 0 2.024u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 1500 470 0 0 {name=p144 sig_type=std_logic lab=PHI2B}
+C {vsource.sym} 1500 500 0 0 {name=vphi2_head value="pwl(0 \{vdd\} 2.027u \{vdd\} 2.028u 0)" savecurrent=false}
+C {lab_pin.sym} 1500 470 0 0 {name=p144 sig_type=std_logic lab=PHI2_HEAD}
 C {lab_pin.sym} 1500 530 0 0 {name=p145 sig_type=std_logic lab=0}
-C {vsource.sym} 1700 500 0 0 {name=vdaz1o value="pwl(0 \{dvdd\} 2.025u \{dvdd\} 2.026u 0)" savecurrent=false}
-C {lab_pin.sym} 1700 470 0 0 {name=p146 sig_type=std_logic lab=DAZ1O}
+C {vsource.sym} 1700 500 0 0 {name=vphi2b_head value="pwl(0 0 2.027u 0 2.028u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 1700 470 0 0 {name=p146 sig_type=std_logic lab=PHI2B_HEAD}
 C {lab_pin.sym} 1700 530 0 0 {name=p147 sig_type=std_logic lab=0}
-C {vsource.sym} 1900 500 0 0 {name=vshunt value="pwl(0 0 2.028u 0 2.029u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 1900 470 0 0 {name=p148 sig_type=std_logic lab=SHUNT}
+C {vsource.sym} 1900 500 0 0 {name=vphi2b value="pwl(0 0 2.023u 0 2.024u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 1900 470 0 0 {name=p148 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 1900 530 0 0 {name=p149 sig_type=std_logic lab=0}
-C {vsource.sym} 2100 500 0 0 {name=vphi3 value="pwl(0 0 2.03u 0 2.031u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 2100 470 0 0 {name=p150 sig_type=std_logic lab=PHI3}
+C {vsource.sym} 2100 500 0 0 {name=vdaz1o value="pwl(0 \{dvdd\} 2.025u \{dvdd\} 2.026u 0)" savecurrent=false}
+C {lab_pin.sym} 2100 470 0 0 {name=p150 sig_type=std_logic lab=DAZ1O}
 C {lab_pin.sym} 2100 530 0 0 {name=p151 sig_type=std_logic lab=0}
-C {vsource.sym} 2300 500 0 0 {name=vphi3b value="pwl(0 \{vdd\} 2.03u \{vdd\} 2.031u 0)" savecurrent=false}
-C {lab_pin.sym} 2300 470 0 0 {name=p152 sig_type=std_logic lab=PHI3B}
+C {vsource.sym} 2300 500 0 0 {name=vshunt value="pwl(0 0 2.028u 0 2.029u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 2300 470 0 0 {name=p152 sig_type=std_logic lab=SHUNT}
 C {lab_pin.sym} 2300 530 0 0 {name=p153 sig_type=std_logic lab=0}
-C {vsource.sym} 2500 500 0 0 {name=vblankb value="pwl(0 0 2.43u 0 2.431u \{dvdd\})" savecurrent=false}
-C {lab_pin.sym} 2500 470 0 0 {name=p154 sig_type=std_logic lab=BLANKB}
+C {vsource.sym} 2500 500 0 0 {name=vphi3 value="pwl(0 0 2.03u 0 2.031u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 2500 470 0 0 {name=p154 sig_type=std_logic lab=PHI3}
 C {lab_pin.sym} 2500 530 0 0 {name=p155 sig_type=std_logic lab=0}
+C {vsource.sym} 1500 800 0 0 {name=vphi3b value="pwl(0 \{vdd\} 2.03u \{vdd\} 2.031u 0)" savecurrent=false}
+C {lab_pin.sym} 1500 770 0 0 {name=p156 sig_type=std_logic lab=PHI3B}
+C {lab_pin.sym} 1500 830 0 0 {name=p157 sig_type=std_logic lab=0}
+C {vsource.sym} 1700 800 0 0 {name=vblankb value="pwl(0 0 2.43u 0 2.431u \{dvdd\})" savecurrent=false}
+C {lab_pin.sym} 1700 770 0 0 {name=p158 sig_type=std_logic lab=BLANKB}
+C {lab_pin.sym} 1700 830 0 0 {name=p159 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -800 2000 0 0 {name=settings only_toplevel=false value=".param dvdd=\{vdd\} vcmd=1.6 vref=1.6
 .param polarity=-1 fast=2n slow=55p near=8m
 .option gmin=1e-15 abstol=1e-15

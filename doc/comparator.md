@@ -73,7 +73,7 @@ The auto-zero of each stage ends in the order of the changes to the plan, and th
 | 6 | 30 | PHI3 rises | the plate follows SIG |
 | 7 | 430 | BLANKB rises | the latch may be set |
 
-Inside a shifter without load the falling output Y leads the rising output YB by 0.59 ns to 0.87 ns over the corners and supply pairings. Loaded by the lines of both comparators, AZ1B rises through half of AVDD 5.5 ns to 6.5 ns after AZ1 falls through it, over the corners, both AVDD limits and the samples of the ladder-driven offset bench below, which is after PHI2 has fallen. So the plate leaves VTH before the gate-side pfet of the first stage has opened, and the dummy draws its charge while that pfet still conducts. BLANKB rises 400 ns after PHI3, as in the delay bench, where each latch sets once. With BLANKB 150 ns after PHI3 the rising comparator sets its latch as blanking ends. In `signoff sim signoff/nitlay.toml delay --at blank=400n` UP had risen before OUT left VREF at ss_cold, and in the 100 pA periods at tt, ff_hot and ff_hot_high it rose about 3 ms before OUT reached VTHP. A reset begins in the reverse order. From its start SHUNT falls at 0 ns, DAZ1O, DAZ1 and DAZ2 rise at 2 ns, 4 ns and 6 ns, PHI3 falls at 8 ns and PHI2 rises at 10 ns, CLRB is low from 20 ns to 120 ns while BLANKB is low, and DAZ2 falls again 220 ns after the start.
+Inside a shifter without load the falling output Y leads the rising output YB by 0.59 ns to 0.87 ns over the corners and supply pairings. Loaded by the lines of both comparators, AZ1B rises through half of AVDD 5.5 ns to 6.5 ns after AZ1 falls through it, over the corners, both AVDD limits and the samples of the ladder-driven offset bench below, which is after PHI2 has fallen. So the plate leaves VTH before the gate-side pfet of the first stage has opened, and the dummy draws its charge while that pfet still conducts. BLANKB rises 400 ns after PHI3, as in the delay bench, where each latch sets once. With BLANKB 150 ns after PHI3 the rising comparator sets its latch as blanking ends. In `signoff sim signoff/nitlay.toml delay --at blank=400n` UP had risen before OUT left VREF at ss_cold, and in the 100 pA periods at tt, ff_hot and ff_hot_high it rose about 3 ms before OUT reached VTHP. In the front end the headstage's PHI1 falls at 13 ns and its own PHI2 at 27 ns, and S3 closes with PHI3 at 30 ns (section on the offset driven by the headstage). A reset begins in the reverse order. From its start SHUNT falls at 0 ns, DAZ1O, DAZ1 and DAZ2 rise at 2 ns, 4 ns and 6 ns, PHI3 falls at 8 ns and PHI2 rises at 10 ns, CLRB is low from 20 ns to 120 ns while BLANKB is low, and DAZ2 falls again 220 ns after the start.
 
 ## Layout
 
@@ -141,20 +141,22 @@ The rising comparator misses ±2 mV at tt, ff_hot and ff_hot_high, by −3.56 mV
 
 ### Offset driven by the headstage
 
-In the front end SIG is the headstage's OUT. The bench `xschem/tb/offset_headstage.sch` runs the extracted headstage with RANGE high, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes. The window comparator and the ladder share one mirror, and the headstage has a mirror of its own, as the front end must bias them (headstage design note, section on the 60 fF range). IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The phases have the timing of the phase table, and PHI1 falls 10 ns before PHI2. From rest, 2 nA into or out of IN brings OUT within 8 mV of the compare voltage, and then 55 pA moves it at about 0.1 mV/µs through it. The offset is OUT's line over the 23 µs before the latch's edge, at that edge, less the compare voltage on its pin averaged over the same time. The deviation is OUT's greatest distance from that line.
+In the front end SIG is the headstage's OUT. The bench `xschem/tb/offset_headstage.sch` runs the extracted headstage with RANGE high, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes. The window comparator and the ladder share one mirror, and the headstage has a mirror of its own, as the front end must bias them (headstage design note, section on the 60 fF range). IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The comparators' phases have the timing of the phase table. The headstage's PHI1 falls at 13 ns, its PHI2 at 27 ns and its PHI3 with the comparators' at 30 ns, as the next paragraph explains. From rest, 2 nA into or out of IN brings OUT within 8 mV of the compare voltage, and then 55 pA moves it at about 0.1 mV/µs through it. The offset is OUT's line over the 23 µs before the latch's edge, at that edge, less the compare voltage on its pin averaged over the same time. The deviation is OUT's greatest distance from that line.
+
+When PHI2 falls, each comparator's plate switch couples charge into SIG. With an ideal SIG this charge does no harm, but a source of some impedance lets SIG dip, and the dip reaches the floating plate through the open PHI3 switch while the loaded AZ1B still holds the gate-side pfet partly on (finding C6), so G1 keeps part of it. In the offset bench with the ladder, 200 kΩ between the ramp source and the falling comparator's SIG let SIG dip to −0.04 V at the fall of PHI2, left 4.6 mV more across Cs and moved the offset from −1.23 mV to −8.79 mV at ff_hot, and 20 kΩ moved it to −1.51 mV. If the headstage released OUT with the same edge, OUT would float until S3 closed and take the whole kick. The headstage's PHI2 therefore falls 4 ns after the comparators' PHI2, when AZ1B has risen to about half of AVDD (26.8 ns to 27.7 ns over the corners in this bench), and OUT is still held at VREF by S2b when the plates are released. A fall at 28 ns read within 0.1 mV of these figures. The reset sequencer of build step 6 gives the headstage this PHI2 of its own.
 
 The figures are from `signoff sim signoff/nitlay.toml offset_headstage --samples 0`, with nominal devices.
 
 | Corner | Rising (mV) | Falling (mV) | Deviation, rising and falling (mV) |
 |---|---|---|---|
-| tt | −2.93 | −1.21 | 0.14, 0.34 |
-| ss_cold | −1.53 | −0.68 | 0.15, 0.30 |
-| ff_hot | −3.82 | −1.99 | 0.15, 0.37 |
-| ff_hot_high | −3.76 | −1.48 | 0.12, 0.44 |
+| tt | −2.40 | −0.69 | 0.68, 0.13 |
+| ss_cold | −1.22 | −0.34 | 0.15, 0.33 |
+| ff_hot | −3.11 | −1.28 | 0.24, 0.43 |
+| ff_hot_high | −3.00 | −0.74 | 0.17, 0.46 |
 
-`signoff sim signoff/nitlay.toml offset_headstage --samples 40 --corner ff_hot`, which CI does not run, read the rising comparator at −3.82 ± 0.66 mV and the falling one at −1.96 ± 0.55 mV (mean ± 3σ). These are 39 of the 40 samples. In sample 34 both latches set within the same solver step of 0.2 µs while the falling comparator's stages stood at their idle rails, and the bench's post-processing refuses such a run.
+`signoff sim signoff/nitlay.toml offset_headstage --samples 40 --corner ff_hot`, which CI does not run, read the rising comparator at −3.11 ± 0.64 mV and the falling one at −1.25 ± 0.53 mV (mean ± 3σ) at the corner where both read worst with nominal devices. The falling comparator meets ±2 mV, and the rising one misses it by about as much as with the ladder alone (finding C6).
 
-The falling comparator meets ±2 mV with nominal devices by 0.01 mV at ff_hot, and misses it over the samples. The rising comparator misses it as it does with the ladder alone. Both read 0.65 mV to 1 mV more negative than the sample means of the offset bench with the ladder, which drives SIG from an ideal source. We have not found the mechanism by which the trip depends on SIG's source. If the headstage shares the comparators' mirror, the falling comparator's first stage draws a current from VBN and VCP that follows OUT as OUT nears VTHN, the headstage's trip point follows the lines, and OUT swings about its ramp by up to 30 mV in the same bench. The bias of the front end is therefore split as above.
+If the headstage shares the comparators' mirror, the falling comparator's first stage draws a current from VBN and VCP that follows OUT as OUT nears VTHN, the headstage's trip point follows the lines, and OUT swings about its ramp by up to 30 mV in the same bench with one PHI2 for all blocks. The bias of the front end is therefore split as the headstage note says.
 
 ### Droop
 
@@ -186,4 +188,4 @@ For the stand-in comparator at tt, G1's capacitance is 200 fF / 0.968 ≈ 206.6 
 
 ## Known weaknesses
 
-On the offset bench, whose compare voltages are ideal sources, the comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. With the compare voltages from the trim ladder the rising comparator misses the ±2 mV of the offset rows at tt, ff_hot and ff_hot_high (finding C6). Driven by the headstage, as the front end connects them, the rising comparator misses them at tt, ff_hot and ff_hot_high, and the falling one misses them over the samples at ff_hot (finding C7). The comparators do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C6 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV with ideal compare voltages, and the dummy's width holds only for shifters loaded as in the bench and for a compare voltage that supplies the dummy's charge. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.
+On the offset bench, whose compare voltages are ideal sources, the comparators meet the locked offset row and the project's rows for the falling comparator's offset, both supply limits and the single edge. With the compare voltages from the trim ladder the rising comparator misses the ±2 mV of the offset rows at tt, ff_hot and ff_hot_high (finding C6). Driven by the headstage, as the front end connects them, the rising comparator misses them at tt, ff_hot and ff_hot_high, and the falling one meets them. The comparators do not meet the project's rows for droop, delay and supply, and the design review lists the causes as findings C1 to C6 of the comparator step. The T-switch's adoption condition in the changes to the plan is not met either, because the nominal offsets reach −1.11 mV and +1.57 mV with ideal compare voltages, and the dummy's width holds only for shifters loaded as in the bench and for a compare voltage that supplies the dummy's charge. The window comparator is 32,049 µm², far above the plan's estimate, and needs a compact layout before the channel of build step 6.

@@ -43,7 +43,7 @@ The schematic `xschem/headstage.sch` is drawn with the signal flowing from IN th
 | second step | low | falls | low | IN and OUT are released |
 | integration | low | low | rises | the loop is closed through Cf |
 
-The benches use 10 ns between the three edges, with 2 ns edges, after a reset of 250 ns. The input current flows on through the reset, and whatever reaches IN while S2a is closed goes into VCMD.
+The benches use 10 ns between the three edges, with 2 ns edges, after a reset of 250 ns. In the front end the headstage's PHI2 is a phase of its own, which falls 4 ns after the comparators' PHI2 and 3 ns before PHI3, so that OUT is held at VREF while the comparators release their plates (comparator design note). The input current flows on through the reset, and whatever reaches IN while S2a is closed goes into VCMD.
 
 ## Layout
 
