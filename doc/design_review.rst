@@ -327,3 +327,54 @@ These were found while the comparators of build step 5 were built and measured o
      - OUT, released on the comparators' PHI2 edge, kicked the plates before AZ1B opened the gate-side pfets. The falling comparator read −1.96 ± 0.55 mV at ff_hot.
      - The headstage's PHI2 falls 4 ns later.
      - offset_headstage, −1.25 ± 0.53 mV.
+
+Review of the split bias and the headstage's clamp phase
+--------------------------------------------------------
+
+The change of the bias and of the headstage's φ2 in the changes to the plan was read by a reviewer who had only the specification, the architecture and the changes. It worked its cases by hand and with three short runs of single copy chains and one auto-zero pfet on the kit's models. It did not examine the sequencer's edge skew, the size of S2b's kick, mismatch away from tt, the comparator chain, area or layout. The first form of the change fed both mirrors from a copy of IBIAS, and its fixes went into the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - B1
+     - serious
+     - With both mirrors fed from a copy, the bias branches drew 1.5 µA against 0.5 µA, and with the copy's error of 3.1 % to 4.7 % the worst corner of the supply budget came to about 10.2 µA against the 10 µA row.
+     - The headstage's mirror takes IBIAS itself, and only the comparators' and followers' mirror is fed from a copy. The worst corner then comes to about 9.8 µA, or about 10.0 µA with the level shifters at 0.9 µA, so the budget keeps no margin. Not settled.
+     - The reviewer's count of the branches and its run of the copy chain. The supply bench of build step 6, listed as plan:bench:supply.
+   * - B2
+     - minor
+     - A copy of 2/8 µm devices spreads each copied current by 4.9 % σ, which no budget carries. On the headstage it would raise the lag line from 0.3 % to about 0.39 %.
+     - Fixed by B1 for the headstage. The copy's sizes and its mismatch line in the supply budget come with the bias cell of build step 6.
+     - The reviewer's 30 mismatch samples of the copy chain at tt.
+   * - B3
+     - minor
+     - AZ1B at half of AVDD leaves the gate-side pfet at about 67 kΩ at ff and 85 °C with its node at 2.8 V, so the headstage's φ2 edge may still reach the gate node.
+     - Not settled. On the extracted blocks the headstage's φ2 at 27 ns and 28 ns read within 0.1 mV, and the sequencer of build step 6 may time it from AZ1B instead.
+     - The reviewer's run of one pfet. The offset_headstage bench.
+   * - B4
+     - minor
+     - The range60 bench ran one φ2 for all blocks on a timing that the sequencer does not have.
+     - The bench now runs the front end's phases, with the headstage's own φ2.
+     - The range60 bench.
+   * - B5
+     - minor
+     - The second mirror's unit was not stated. Followers with 1/4 µm sinks on the 4/1 µm units of the revised inverter would carry about 15 nA.
+     - The second mirror has the units of the stages and followers that it biases.
+     - The changes to the plan.
+   * - B6
+     - minor
+     - The eight-channel tile of the next release shares one bias, so each channel's S3 step would reach the other seven.
+     - Each channel of the tile takes its own pair of mirrors from the tile's reference. Listed with the tile as plan:next:recording_tile.
+     - None before the next release.
+   * - B7
+     - minor
+     - With both mirrors on copies, about six shot-noise sources would feed the headstage's VBN.
+     - Fixed by B1, since the headstage's mirror takes IBIAS itself.
+     - The reviewer's hand calculation.
+

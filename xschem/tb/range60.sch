@@ -51,8 +51,8 @@ C {lab_pin.sym} -180 1020 0 0 {name=p33 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 180 780 0 1 {name=p34 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 860 0 1 {name=p35 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 180 900 0 1 {name=p36 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 180 940 0 1 {name=p37 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 180 980 0 1 {name=p38 sig_type=std_logic lab=PHI2B}
+C {lab_pin.sym} 180 940 0 1 {name=p37 sig_type=std_logic lab=PHI2_HEAD}
+C {lab_pin.sym} 180 980 0 1 {name=p38 sig_type=std_logic lab=PHI2B_HEAD}
 C {lab_pin.sym} 180 1020 0 1 {name=p39 sig_type=std_logic lab=PHI3}
 C {lab_pin.sym} 180 1060 0 1 {name=p40 sig_type=std_logic lab=PHI3B}
 C {capa.sym} -400 900 0 0 {name=csource m=1 value=5p footprint=1206 device="ceramic capacitor"}
@@ -159,43 +159,50 @@ C {lab_pin.sym} -350 -1070 0 0 {name=p123 sig_type=std_logic lab=0}
 C {bsource.sym} -200 -1100 0 0 {name=btrimn4 VAR=V FUNC="\{dvdd\}*floor((v(CODE_LOWER) + 0.5)/16)" m=1}
 C {lab_pin.sym} -200 -1130 0 0 {name=p124 sig_type=std_logic lab=TRIMN4}
 C {lab_pin.sym} -200 -1070 0 0 {name=p125 sig_type=std_logic lab=0}
+T {The phases are those of the front end, with the comparators' end-of-reset timing and the headstage's own PHI2 4 ns after the comparators' PHI2.} 1500 1000 0 0 0.3 0.3 {}
 T {Trim codes that the trim pick gives with nominal devices at each corner, as in the offset bench with the trim ladder. Each bit is taken from the code plus one half, so that no floor() falls on a whole number.} -800 -1650 0 0 0.3 0.3 {}
-C {vsource.sym} 1500 200 0 0 {name=vclrb value="pwl(0 0 1u 0 1.002u \{dvdd\})" savecurrent=false}
+C {vsource.sym} 1500 200 0 0 {name=vclrb value="pwl(0 0 1u 0 1.001u \{dvdd\})" savecurrent=false}
 C {lab_pin.sym} 1500 170 0 0 {name=p126 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 1500 230 0 0 {name=p127 sig_type=std_logic lab=0}
-C {vsource.sym} 1700 200 0 0 {name=vdaz2 value="pwl(0 \{dvdd\} 1.987u \{dvdd\} 1.989u 0)" savecurrent=false}
+C {vsource.sym} 1700 200 0 0 {name=vdaz2 value="pwl(0 \{dvdd\} 2u \{dvdd\} 2.001u 0)" savecurrent=false}
 C {lab_pin.sym} 1700 170 0 0 {name=p128 sig_type=std_logic lab=DAZ2}
 C {lab_pin.sym} 1700 230 0 0 {name=p129 sig_type=std_logic lab=0}
-C {vsource.sym} 1900 200 0 0 {name=vdaz1 value="pwl(0 \{dvdd\} 1.993u \{dvdd\} 1.995u 0)" savecurrent=false}
-C {lab_pin.sym} 1900 170 0 0 {name=p130 sig_type=std_logic lab=DAZ1}
+C {vsource.sym} 1900 200 0 0 {name=vphi1 value="pwl(0 \{vdd\} 2.013u \{vdd\} 2.014u 0)" savecurrent=false}
+C {lab_pin.sym} 1900 170 0 0 {name=p130 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 1900 230 0 0 {name=p131 sig_type=std_logic lab=0}
-C {vsource.sym} 2100 200 0 0 {name=vphi1 value="pwl(0 \{vdd\} 2u \{vdd\} 2.002u 0)" savecurrent=false}
-C {lab_pin.sym} 2100 170 0 0 {name=p132 sig_type=std_logic lab=PHI1}
+C {vsource.sym} 2100 200 0 0 {name=vphi1b value="pwl(0 0 2.013u 0 2.014u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 2100 170 0 0 {name=p132 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 2100 230 0 0 {name=p133 sig_type=std_logic lab=0}
-C {vsource.sym} 2300 200 0 0 {name=vphi1b value="pwl(0 0 2u 0 2.002u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 2300 170 0 0 {name=p134 sig_type=std_logic lab=PHI1B}
+C {vsource.sym} 2300 200 0 0 {name=vdaz1 value="pwl(0 \{dvdd\} 2.02u \{dvdd\} 2.021u 0)" savecurrent=false}
+C {lab_pin.sym} 2300 170 0 0 {name=p134 sig_type=std_logic lab=DAZ1}
 C {lab_pin.sym} 2300 230 0 0 {name=p135 sig_type=std_logic lab=0}
-C {vsource.sym} 2500 200 0 0 {name=vphi2 value="pwl(0 \{vdd\} 2.01u \{vdd\} 2.012u 0)" savecurrent=false}
+C {vsource.sym} 2500 200 0 0 {name=vphi2 value="pwl(0 \{vdd\} 2.023u \{vdd\} 2.024u 0)" savecurrent=false}
 C {lab_pin.sym} 2500 170 0 0 {name=p136 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 2500 230 0 0 {name=p137 sig_type=std_logic lab=0}
-C {vsource.sym} 1500 500 0 0 {name=vphi2b value="pwl(0 0 2.01u 0 2.012u \{vdd\})" savecurrent=false}
+C {vsource.sym} 1500 500 0 0 {name=vphi2b value="pwl(0 0 2.023u 0 2.024u \{vdd\})" savecurrent=false}
 C {lab_pin.sym} 1500 470 0 0 {name=p138 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 1500 530 0 0 {name=p139 sig_type=std_logic lab=0}
-C {vsource.sym} 1700 500 0 0 {name=vdaz1o value="pwl(0 \{dvdd\} 2.012u \{dvdd\} 2.014u 0)" savecurrent=false}
+C {vsource.sym} 1700 500 0 0 {name=vdaz1o value="pwl(0 \{dvdd\} 2.025u \{dvdd\} 2.026u 0)" savecurrent=false}
 C {lab_pin.sym} 1700 470 0 0 {name=p140 sig_type=std_logic lab=DAZ1O}
 C {lab_pin.sym} 1700 530 0 0 {name=p141 sig_type=std_logic lab=0}
-C {vsource.sym} 1900 500 0 0 {name=vshunt value="pwl(0 0 2.015u 0 2.017u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 1900 470 0 0 {name=p142 sig_type=std_logic lab=SHUNT}
+C {vsource.sym} 1900 500 0 0 {name=vphi2_head value="pwl(0 \{vdd\} 2.027u \{vdd\} 2.028u 0)" savecurrent=false}
+C {lab_pin.sym} 1900 470 0 0 {name=p142 sig_type=std_logic lab=PHI2_HEAD}
 C {lab_pin.sym} 1900 530 0 0 {name=p143 sig_type=std_logic lab=0}
-C {vsource.sym} 2100 500 0 0 {name=vphi3 value="pwl(0 0 2.02u 0 2.022u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 2100 470 0 0 {name=p144 sig_type=std_logic lab=PHI3}
+C {vsource.sym} 2100 500 0 0 {name=vphi2b_head value="pwl(0 0 2.027u 0 2.028u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 2100 470 0 0 {name=p144 sig_type=std_logic lab=PHI2B_HEAD}
 C {lab_pin.sym} 2100 530 0 0 {name=p145 sig_type=std_logic lab=0}
-C {vsource.sym} 2300 500 0 0 {name=vphi3b value="pwl(0 \{vdd\} 2.02u \{vdd\} 2.022u 0)" savecurrent=false}
-C {lab_pin.sym} 2300 470 0 0 {name=p146 sig_type=std_logic lab=PHI3B}
+C {vsource.sym} 2300 500 0 0 {name=vshunt value="pwl(0 0 2.028u 0 2.029u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 2300 470 0 0 {name=p146 sig_type=std_logic lab=SHUNT}
 C {lab_pin.sym} 2300 530 0 0 {name=p147 sig_type=std_logic lab=0}
-C {vsource.sym} 2500 500 0 0 {name=vblankb value="pwl(0 0 2.62u 0 2.622u \{dvdd\})" savecurrent=false}
-C {lab_pin.sym} 2500 470 0 0 {name=p148 sig_type=std_logic lab=BLANKB}
+C {vsource.sym} 2500 500 0 0 {name=vphi3 value="pwl(0 0 2.03u 0 2.031u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} 2500 470 0 0 {name=p148 sig_type=std_logic lab=PHI3}
 C {lab_pin.sym} 2500 530 0 0 {name=p149 sig_type=std_logic lab=0}
+C {vsource.sym} 1500 800 0 0 {name=vphi3b value="pwl(0 \{vdd\} 2.03u \{vdd\} 2.031u 0)" savecurrent=false}
+C {lab_pin.sym} 1500 770 0 0 {name=p150 sig_type=std_logic lab=PHI3B}
+C {lab_pin.sym} 1500 830 0 0 {name=p151 sig_type=std_logic lab=0}
+C {vsource.sym} 1700 800 0 0 {name=vblankb value="pwl(0 0 2.43u 0 2.431u \{dvdd\})" savecurrent=false}
+C {lab_pin.sym} 1700 770 0 0 {name=p152 sig_type=std_logic lab=BLANKB}
+C {lab_pin.sym} 1700 830 0 0 {name=p153 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -800 2000 0 0 {name=settings only_toplevel=false value=".param dvdd=\{vdd\} vcmd=1.6 vref=1.6 iin=0
 .option gmin=1e-15 abstol=1e-15
 * The first Newton attempt from the zero guess can carry a res_xhigh_po body
@@ -235,7 +242,7 @@ foreach n 1 2 3 4 5
   let half = dvdd_level/2
   let last = length(time) - 1
   let end_time = time[last]
-  let end_after = 1e6*(end_time - 2.021u)
+  let end_after = 1e6*(end_time - 2.0305u)
   let up_last = v(UP)[last]
   let dn_last = v(DN)[last]
   echo \\"vthp_v_$tag = $&vthp_level\\"
@@ -247,15 +254,15 @@ foreach n 1 2 3 4 5
   let up_time = end_time
   let dn_time = end_time
   if up_last gt half
-    meas tran up_edge when v(UP)=$&half rise=1 from=2.02u
+    meas tran up_edge when v(UP)=$&half rise=1 from=2.03u
     let up_time = up_edge
   end
   if dn_last gt half
-    meas tran dn_edge when v(DN)=$&half rise=1 from=2.02u
+    meas tran dn_edge when v(DN)=$&half rise=1 from=2.03u
     let dn_time = dn_edge
   end
-  let up_after = 1e6*(up_time - 2.021u)
-  let dn_after = 1e6*(dn_time - 2.021u)
+  let up_after = 1e6*(up_time - 2.0305u)
+  let dn_after = 1e6*(dn_time - 2.0305u)
   let up_set = up_last gt half
   let dn_set = dn_last gt half
   echo \\"up_set_$tag = $&up_set\\"
@@ -263,20 +270,20 @@ foreach n 1 2 3 4 5
   echo \\"up_us_$tag = $&up_after\\"
   echo \\"dn_us_$tag = $&dn_after\\"
 
-* OUT's extremes against the compare voltages on their pins, from the fall
-* of PHI2 to the first latch edge. OUT floats until S3 closes, and the
-* phase edges move it most in that time.
+* OUT's extremes against the compare voltages on their pins, from the
+* comparators' PHI2 to the first latch edge. OUT floats from the headstage's
+* PHI2 until S3 closes, and the phase edges move it most in that time.
   let first = up_time
   if dn_time lt up_time
     let first = dn_time
   end
-  let inside = (time ge 2.01u) and (time le first)
+  let inside = (time ge 2.023u) and (time le first)
   let above_vthp = 1000*vecmax(inside*(v(OUT) - v(VTHP)) - 10*(1 - inside))
   let above_vthn = 1000*vecmin(inside*(v(OUT) - v(VTHN)) + 10*(1 - inside))
   echo \\"peak_above_vthp_mv_$tag = $&above_vthp\\"
   echo \\"dip_above_vthn_mv_$tag = $&above_vthn\\"
   if $n eq 1
-    meas tran out_settled find v(OUT) at=22.021u
+    meas tran out_settled find v(OUT) at=22.0305u
     let settled = 1000*(out_settled - vref_level)
     echo \\"settled_mv_$tag = $&settled\\"
   end

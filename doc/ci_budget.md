@@ -110,7 +110,7 @@ The rows of the comparators as the front end drives them add the bench `offset_l
 
 ## 60 fF range bench
 
-The bench `range60` holds the extracted headstage, window comparator, trim ladder, two mirrors and the three level shifters, and runs five integrations a corner, the two at ±100 pA for 200 µs to 470 µs each. One run of the deck took about 96 s on one core, so the four corners add about 6.5 minutes of one core to the spec check.
+The bench `range60` holds the extracted headstage, window comparator, trim ladder, two mirrors and the three level shifters, and runs five integrations a corner, the two at ±100 pA for 200 µs to 470 µs each. One run of the deck took about 130 s on one core, so the four corners add about 8.5 minutes of one core to the spec check.
 
 ## Offset bench on the headstage
 

@@ -116,16 +116,16 @@ The clamp potential barely moves the figures, as expected with S2a in a p-well t
 
 ## The 60 fF range
 
-On 60 fF a move of G is seen at OUT multiplied by (5 pF + Cs + Cf)/Cf, about 100, against about 11 on 600 fF. When S3 closes, Y steps from the trip point to OUT, about 1 V at ff_hot_high, and through the current source and the cascode of the inverter the step moves VBN and VCP. Each moves the trip point until its line recovers, and OUT follows the trip point a hundredfold. With the comparators and the ladder's followers on the same lines, which answer with their own currents, the lines recover over microseconds. With no input the bench below then reads OUT's peak within 6.9 mV of VTHP about 0.85 µs after PHI3 at ff_hot_high, and OUT settles about 0.3 V lower. On a mirror of its own the headstage brings OUT within 15 mV of its settled level 0.2 µs after PHI3, without overshoot.
+On 60 fF a move of G is seen at OUT multiplied by (5 pF + Cs + Cf)/Cf, about 100, against about 11 on 600 fF. When S3 closes, Y steps from the trip point to OUT, about 1 V at ff_hot_high, and through the current source and the cascode of the inverter the step moves VBN and VCP. Each moves the trip point until its line recovers, and OUT follows the trip point a hundredfold. With the comparators and the ladder's followers on the same lines, which answer with their own currents, the lines recover over microseconds, and OUT came within 6.9 mV of VTHP about 0.85 µs after PHI3 at ff_hot_high with no input, in the bench below on an earlier timing with one PHI2 for all blocks.
 
-The front end therefore feeds the headstage from a mirror that serves it alone, and no other block connects to its VBN or VCP. IBIAS sets one reference, from which a pfet mirror sources 250 nA into the headstage's `mirror` cell, and the window comparator and the trim ladder share a second leg. The extra mirror draws about 0.5 µA and the pfet reference branch 0.25 µA, which the supply budget of build step 6 must carry. The benches stand in for each leg with an ideal 250 nA source into its own extracted `mirror`. The split also keeps the comparators' first stages, whose currents follow OUT near a compare voltage, from moving the headstage's trip point, which on one mirror made OUT swing about its ramp by up to 30 mV on 600 fF (comparator design note).
+The front end therefore feeds the headstage from a mirror that serves it alone, and no other block connects to its VBN or VCP. IBIAS enters the headstage's `mirror` cell, and a copy of it feeds a second `mirror` cell for the window comparator and the trim ladder's followers (changes to the plan). The second mirror and the copy draw about 0.75 µA more than one shared mirror, which the supply budget of build step 6 must carry. The benches stand in for each mirror's input with an ideal 250 nA source. The split also keeps the comparators' first stages, whose currents follow OUT near a compare voltage, from moving the headstage's trip point, which on one mirror made OUT swing about its ramp by up to 30 mV on 600 fF (comparator design note).
 
-The bench `xschem/tb/range60.sch` holds the range to its job. It runs the extracted headstage with RANGE low, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes (15/15 at tt, 30/23 at ss_cold, 29/23 at ff_hot and 1/8 at ff_hot_high), biased as above. IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The phases come from ideal sources with 2 ns edges. DAZ2 falls 13 ns and DAZ1 7 ns before PHI1 falls, and PHI2 falls 10 ns, DAZ1O 12 ns, SHUNT 15 ns and PHI3 20 ns after it. BLANKB rises 600 ns after PHI3. Each case is one integration from a reset, with no input, ±100 pA or ±3 nA, and ends when a latch sets.
+The bench `xschem/tb/range60.sch` holds the range to its job. It runs the extracted headstage with RANGE low, the extracted window comparator with its three level shifters, and the extracted trim ladder at the trim pick's codes (15/15 at tt, 30/23 at ss_cold, 29/23 at ff_hot and 1/8 at ff_hot_high), biased as above. IN has 5 pF to VSS, and VCMD and VREF are 1.6 V. The phases are those of the front end, the comparators' end-of-reset timing with the headstage's PHI1 at 13 ns and its own PHI2 at 27 ns (comparator design note). Each case is one integration from a reset, with no input, ±100 pA or ±3 nA, and ends when a latch sets.
 
 | Figure | Definition | Row (own) | Limit |
 |---|---|---|---|
 | misfires | cases in which a latch set without input, the latch of the other side set first, or the right latch did not set | range60_misfires | 0 |
-| margin_mv | least distance of OUT from a compare voltage that the current does not drive it to, from the fall of PHI2 to the first latch edge | range60_margin | 7 mV |
+| margin_mv | least distance of OUT from a compare voltage that the current does not drive it to, from the comparators' PHI2 to the first latch edge | range60_margin | 7 mV |
 | settled_mv | OUT − VREF 20 µs after PHI3, with no input | | |
 | charge_ratio | \|I\| times the time from PHI3 to the latch's edge, over 60.06 fF times the compare voltage's distance from VREF | | |
 
@@ -134,12 +134,12 @@ The limit of 7 mV is the threshold row's 5 mV, by which a compare voltage may li
 | Figure | tt | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|
 | misfires | 0 | 0 | 0 | 0 |
-| margin_mv | 78.5 | 114.9 | 74.9 | 41.0 |
-| settled_mv | 124.0 | 69.8 | 149.8 | 195.1 |
-| charge_ratio at +100 pA, −100 pA | 1.55, 0.95 | 1.57, 1.20 | 1.46, 0.80 | 1.56, 0.70 |
-| charge_ratio at +3 nA, −3 nA | 1.73, 1.08 | 1.72, 1.32 | 1.66, 0.95 | 1.77, 0.84 |
+| margin_mv | 231.6 | 223.9 | 223.0 | 160.5 |
+| settled_mv | 99.2 | 36.7 | 130.5 | 178.6 |
+| charge_ratio at +100 pA, −100 pA | 1.50, 1.00 | 1.49, 1.28 | 1.43, 0.83 | 1.53, 0.72 |
+| charge_ratio at +3 nA, −3 nA | 1.68, 1.13 | 1.64, 1.39 | 1.63, 0.98 | 1.74, 0.87 |
 
-The least margin falls at the fall of PHI2 at every corner. OUT floats until S3 closes 10 ns later, and the edge of PHI2 pulls it down by 0.39 V to 0.46 V, to 41 mV above VTHN at ff_hot_high. The latches are blanked at that time and S3 brings OUT back within 2 ns. OUT then settles 70 mV to 195 mV above VREF. This is the start offset of the 600 fF range, from G's coupling to Y and S1's charge, multiplied by the ratio of the two factors, about nine. The period of each polarity is therefore far from Cf·ΔV/I, and it also carries the slope error of the integrate bench's 60 fF runs. The range is held to fire on the right side only, and the calibration of build step 6 must fit it on its own.
+OUT floats for 3 ns between the headstage's PHI2 and PHI3, and the edges pull it down by about 0.28 V, which sets the least margin at tt, ss_cold and ff_hot. When S3 closes, Y and OUT share their charge and OUT steps up by about 0.25 V at ff_hot_high. The headstage's own VBN and VCP dip by 35 mV and 78 mV and recover within about 0.3 µs, and OUT peaks 0.16 V above its settled level 0.14 µs after PHI3 and settles over about 3 µs, 160.5 mV from VTHP at the least. OUT then stands 37 mV to 179 mV above VREF. It comes from the terms of the 600 fF range's start offset, G's coupling to Y and S1's charge, on the larger factor of the 60 fF range. The period of each polarity is therefore far from Cf·ΔV/I, and it also carries the slope error of the integrate bench's 60 fF runs. The range is held to fire on the right side only, and the calibration of build step 6 must fit it on its own.
 
 ## Feedback capacitance from G
 

@@ -54,3 +54,14 @@ A reversal in mid-period hides a compare voltage that a follower has left off af
 | Section | Change |
 |---|---|
 | Benches, fvi | The input current changes at the start of a reset, at least five S2a and auto-zero time constants before φ1 falls, from +30 nA to −30 nA and, after at least two full periods, back to +30 nA. A second pair of reversals comes just before φ1 falls, where the charge of the old current stays on Cs and an ideal-element run gave 0.29 % against 0.03 % for an early reversal. Each first full period is timed from the UP or DN pulse of the reset in which the current changed to the next pulse, which are the same edges that the calibrated period is measured between, and is held against the calibrated period of its polarity. fvi.reversal_error_pct reports the worst of the four |
+
+## Bias of the blocks and the headstage's clamp phase
+
+The plan has one mirror set every inverter and follower current. On the built blocks the headstage and the window comparator disturb each other through it. When S3 closes, the headstage's Y steps about 1 V and moves VBN and VCP through the inverter's current source and cascode, and on 60 fF OUT follows the moved trip point about a hundredfold. A comparator's first stage near its trip point draws a current from the same lines that follows OUT, which closes a loop through the headstage in which OUT swings about its ramp by up to 30 mV on 600 fF. In the front end OUT is also the comparators' SIG, and φ2 released OUT and the comparators' plates on one edge. OUT then floated until S3 closed, and the charge of the plate switches' edge kicked it while the first stage's gate-side auto-zero pfet was still partly on, which moved the falling comparator's offset by about 0.7 mV at ff_hot. The headstage and comparator design notes give the figures, and the review of this change is in the design review.
+
+| Section | Change |
+|---|---|
+| Bias | IBIAS enters the headstage's `mirror` cell, which serves the headstage alone. An nfet unit on the headstage's VBN copies 250 nA into a pfet diode, and a pfet mirror of it sources 250 nA into a second `mirror` cell, which serves the window comparator and the trim ladder's followers. The drain of the copying unit sits on the pfet diode, so nothing that moves reaches the headstage's VBN and VCP. The second mirror has the same units as the stages and followers that it biases |
+| Reset sequencer | The headstage's φ2, which opens S2a and S2b, is a phase of its own. It falls 4 ns after the comparators' φ2 and 3 ns before φ3, when the first stages' AZ1B has risen to about half of AVDD, so that OUT is held at VREF while the plates are released |
+| Budgets, supply current | The copy branch and the second mirror add 0.75 µA, about 0.9 µA at the worst corner, and the copy's error of about 4 % adds about 0.1 µA to the stages and followers. The worst corner of the budget then comes to about 9.8 µA, and to about 10.0 µA with the level shifters at the 0.9 µA of the comparator switches' change, which leaves no margin against the 10 µA row |
+| Benches | The benches that drive the comparators from the headstage bias each block group from a `mirror` of its own, each fed by an ideal 250 nA source, and give the headstage its own φ2 |
