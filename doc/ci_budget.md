@@ -115,3 +115,7 @@ The bench `range60` holds the extracted headstage, window comparator, trim ladde
 ## Offset bench on the headstage
 
 The bench `offset_headstage` holds the same blocks as `range60` with RANGE high and runs two integrations a corner, each to one latch's edge at about 0.1 mV/µs. One run of the deck took about 50 s on one core, so the four corners add about 3.3 minutes of one core to the spec check. Its 40 samples at ff_hot took 26 minutes of one core outside CI, and the rows run with nominal devices only.
+
+## CI on two cores with the front-end benches
+
+`taskset -c 0,1 bash .ci/run` with CI=true and an empty HOME on a clean clone of f2417e6, which holds the range60 and offset_headstage benches, took 5,313 s while other runs loaded the remaining six cores. Its spec check took 3,994 s and its fault check 1,242 s, and pytest passed 564 tests in 42 s. CI on two cores is therefore about 29 minutes past the 60 minutes, against about 12 minutes before these two benches and the offset bench with the trim ladder were added. The two new benches add about 12 minutes of one core, and the trim bench remains the largest part.
