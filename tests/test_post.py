@@ -739,15 +739,19 @@ RANGE60 = {
 }
 
 
-def range60_log(drop=(), **changes):
-    lines = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000", "settled_mv_none = 195.1"]
-    for tag, values in RANGE60.items():
-        values = {"vthp_v": 2.1, "vthn_v": 1.1, "vref_v": 1.6, **values}
-        for name, value in values.items():
-            key = f"{name}_{tag}"
-            if key not in drop:
-                lines.append(f"{key} = {changes.get(key, value)}")
+def tagged_log(head, cases, drop, changes):
+    """A bench log that prints each figure of each case as NAME_TAG, with some dropped or changed."""
+    printed = {f"{name}_{tag}": value for tag, values in cases.items() for name, value in values.items()}
+    unknown = set(changes) - set(printed)
+    assert not unknown, f"no such figure in the default log: {sorted(unknown)}"
+    lines = head + [f"{key} = {changes.get(key, value)}" for key, value in printed.items() if key not in drop]
     return "\n".join(lines) + "\n"
+
+
+def range60_log(drop=(), **changes):
+    cases = {tag: {"vthp_v": 2.1, "vthn_v": 1.1, "vref_v": 1.6, **values} for tag, values in RANGE60.items()}
+    head = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000", "settled_mv_none = 195.1"]
+    return tagged_log(head, cases, drop, changes)
 
 
 def test_range60_figures():
@@ -814,13 +818,8 @@ HEADSTAGE_OFFSET = {
 
 
 def offset_headstage_log(drop=(), **changes):
-    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "edge                 =  1.611400e-04"]
-    for tag, values in HEADSTAGE_OFFSET.items():
-        for name, value in values.items():
-            key = f"{name}_{tag}"
-            if key not in drop:
-                lines.append(f"{key} = {changes.get(key, value)}")
-    return "\n".join(lines) + "\n"
+    head = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "edge                 =  1.611400e-04"]
+    return tagged_log(head, HEADSTAGE_OFFSET, drop, changes)
 
 
 def test_headstage_offsets_are_named_for_their_comparators():
